@@ -19,7 +19,7 @@ WMIN  ?= 200u
 WMAX  ?= 900u
 STEPS ?= 8
 
-.PHONY: all netlists size test signoff pa clean
+.PHONY: all netlists size search crossings test signoff pa clean
 
 all: netlists
 
@@ -44,6 +44,13 @@ build/netlist/%.spice: xschem/%.sch
 size: netlists
 	$(PYTHON) -m powtank.size --vdd $(VDD) --f $(F) --pout $(POUT) --q $(Q) \
 	    --wmin $(WMIN) --wmax $(WMAX) --steps $(STEPS)
+
+# Analyses outside CI and sign-off; both write a small CSV into doc/.
+search: netlists
+	$(PYTHON) -m powtank.search
+
+crossings: netlists
+	$(PYTHON) -m powtank.crossings
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

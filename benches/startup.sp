@@ -1,7 +1,7 @@
-powtank_pa start-up, packet start and end
+powtank_pa start-up, supply ramp with the stage idle
 
 * ------------------------------------------------------------------
-*  startup.sp   bias settling and switch stress across a packet
+*  startup.sp   bias settling after the supply ramp and pd release
 * ------------------------------------------------------------------
 
 .include ../spice/powtank_pa.spice
@@ -9,63 +9,65 @@ powtank_pa start-up, packet start and end
 * defaults for a run by hand; the corner sets both
 .param vdd=1.2 vdd25=2.5
 
-* supply ramp, then the packet sequence
-.param f0=2.44e9 tramp=100n
-.param tidle=1.2u  tburst={tidle+10n}  tenoff={tburst+30/f0}
-.param tenon={tenoff+4n}  tenend={tenon+20/f0}  tstop_rf={tenend+2n}
-.param tend={tstop_rf+5n}
+* ramps, and the delay of vdd25 in the second case
+.param f0=2.44e9 tramp=100n tlate=0
 
-* supplies ramped together in 100 ns, pd low throughout
+* The 1.2 V rails ramp from 0, vdd25 from tlate. pd is held high
+* through the ramp and released at the end of the last one; en stays
+* low and the carrier runs, so the stage must stay idle.
 vpa    vdd_pa   0  pwl(0 0 {tramp} {vdd})
 vdrv   vdd_drv  0  pwl(0 0 {tramp} {vdd})
-v25    vdd25    0  pwl(0 0 {tramp} {vdd25})
-vpd    pd       0  0
+v25    vdd25    0  pwl(0 0 {tlate} 0 {tlate+tramp} {vdd25})
+vpd    pd_src   0  pwl(0 0 {tramp} {vdd} {tlate+tramp} {vdd} {tlate+tramp+50p} 0)
+rpd    pd_src   pd  200
+ven    en       0  0
 
-* Carrier gated by a 50 ps window, from a 50 ohm source. en is high
-* for 10 ns before the carrier starts, the order that would leave the
-* switch gate at the predriver's rest level; en then falls and rises
-* within the burst, and falls 2 ns before the carrier stops.
-vwin   window   0  pwl(0 0 {tburst} 0 {tburst+50p} 1 {tstop_rf} 1 {tstop_rf+50p} 0)
-brf    src      0  v = v(window)*0.6325*sin(2*pi*f0*(time - tburst))
+vrf    src      0  sin(0 0.6325 {f0})
 rsrc   src      rf_in  50
-
-ven    en_src   0  pwl(0 0 {tidle} 0 {tidle+50p} {vdd} {tenoff} {vdd} {tenoff+50p} 0
-+                      {tenon} 0 {tenon+50p} {vdd} {tenend} {vdd} {tenend+50p} 0)
-ren    en_src   en  200
 
 xpa    rf_in  rf_out  en  pd  vdd_pa  vdd_drv  vdd25  0  powtank_pa
 rload  rf_out   0  50
 
+* Probe of the buffer input: the carrier rides on its bias, so the
+* bias is read through two 5 ns poles (ripple under 0.1 mV). The probe
+* draws no current from the buffer, and its own settling (about 35 ns)
+* is counted in the figure.
+bprobe probe_in 0  v = v(xpa.xbuffer.gate)
+rpole1 probe_in p1  5k
+cpole1 p1       0   1p
+rpole2 p1       p2  5k
+cpole2 p2       0   1p
+
 .control
 set num_threads=1
 
-let f0     = 2.44e9
-let tper   = 1/f0
-let tidle  = 1.2e-6
-let tburst = tidle + 10e-9
-let tenoff = tburst + 30*tper
-let tenon  = tenoff + 4e-9
-let tenend = tenon + 20*tper
-let tstop  = tenend + 2e-9
-let tend   = tstop + 5e-9
-let tgate  = tenend - 5*tper
+let tper    = 1/2.44e9
+let tramp   = 100e-9
+let tlate   = 400e-9
+let tstep   = tper/20
+let trelease = tramp
+let tend    = trelease + 1.1e-6
+let tlate_end = tlate + tramp + 300e-9
 
-save v(xpa.xcore.cas) v(xpa.xbuffer.gate) v(xpa.xcore.gate) v(xpa.drain)
-save v(xpa.xcore.xswitch.mid)
-tran 1n $&tend 0 1n
+save v(xpa.xcore.cas) v(p2) v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.xswitch.mid)
+
+* ------------------------------------------------------------------
+*  Rails together, pd released at the end of the ramp
+* ------------------------------------------------------------------
+tran $&tstep $&tend 0 $&tstep
 
 * Settling is the last time each bias leaves a band of 1 % around its
-* level at the end of the idle time, counted from the start of the ramp.
-meas tran cas_end find v(xpa.xcore.cas) at=$&tidle
-meas tran buf_end find v(xpa.xbuffer.gate) at=$&tidle
+* level at the end of the run, counted from the pd release.
+meas tran cas_end find v(xpa.xcore.cas) at=$&tend
+meas tran buf_end find v(p2) at=$&tend
 let cas_dev = abs(v(xpa.xcore.cas) - cas_end)
-let buf_dev = abs(v(xpa.xbuffer.gate) - buf_end)
+let buf_dev = abs(v(p2) - buf_end)
 let cas_tol = 0.01*cas_end
 let buf_tol = 0.01*buf_end
-meas tran t_cas when cas_dev=$&cas_tol cross=last from=0 to=$&tidle
-meas tran t_buf when buf_dev=$&buf_tol cross=last from=0 to=$&tidle
-let settle_cas_ns = 1e9*t_cas
-let settle_buf_ns = 1e9*t_buf
+meas tran t_cas when cas_dev=$&cas_tol cross=last from=$&trelease to=$&tend
+meas tran t_buf when buf_dev=$&buf_tol cross=last from=$&trelease to=$&tend
+let settle_cas_ns = 1e9*(t_cas - trelease)
+let settle_buf_ns = 1e9*(t_buf - trelease)
 let settle_ns = settle_cas_ns
 if settle_buf_ns > settle_ns
   let settle_ns = settle_buf_ns
@@ -74,15 +76,30 @@ echo "settle_cas_ns = $&settle_cas_ns"
 echo "settle_buf_ns = $&settle_buf_ns"
 echo "settle_ns = $&settle_ns"
 
-* switch gate with en high and no carrier, and its swing in the burst
-let tquiet = tidle + 2e-9
-meas tran gate_idle_v max v(xpa.xcore.gate) from=$&tquiet to=$&tburst
-meas tran gate_pp_v pp v(xpa.xcore.gate) from=$&tgate to=$&tenend
-
-* stress over the whole run, packet start and end included
+* the switch gate and the stress with the stage idle
+meas tran gate_ramp_v max v(xpa.xcore.gate) from=0 to=$&tend
 let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch.mid)
-meas tran vds_lv_packet_v max v(xpa.xcore.xswitch.mid) from=0 to=$&tend
-meas tran vds_hv_packet_v max vds_hv from=0 to=$&tend
+meas tran vds_lv_ramp_v max v(xpa.xcore.xswitch.mid) from=0 to=$&tend
+meas tran vds_hv_ramp_v max vds_hv from=0 to=$&tend
+echo "gate_ramp_v = $&gate_ramp_v"
+echo "vds_lv_ramp_v = $&vds_lv_ramp_v"
+echo "vds_hv_ramp_v = $&vds_hv_ramp_v"
+
+* ------------------------------------------------------------------
+*  vdd25 ramped after the 1.2 V rails
+* ------------------------------------------------------------------
+* The second case needs only the ramp and the first few hundred ns of
+* the cascode gate, so it stops 300 ns after pd is released.
+alterparam tlate = 400n
+reset
+tran $&tstep $&tlate_end 0 $&tstep
+meas tran gate_late_v max v(xpa.xcore.gate) from=0 to=$&tlate_end
+let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch.mid)
+meas tran vds_lv_late_v max v(xpa.xcore.xswitch.mid) from=0 to=$&tlate_end
+meas tran vds_hv_late_v max vds_hv from=0 to=$&tlate_end
+echo "gate_late_v = $&gate_late_v"
+echo "vds_lv_late_v = $&vds_lv_late_v"
+echo "vds_hv_late_v = $&vds_hv_late_v"
 .endc
 
 .end

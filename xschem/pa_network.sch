@@ -8,7 +8,7 @@ T {------------------------------------------------------------
  pa_network.sch   class-E feed, series branch, match and trap
 ------------------------------------------------------------} 0 -300 0 0 0.3 0.3 {}
 T {Every inductor is an ideal L with its series loss 2 pi f0 L / Q (Q = 10, f0 = 2.44 GHz),
-frequency independent, so L1 also drops it at DC. Values from make size at POUT 12.6 mW, Q 10 (R_L = 11.3 ohm).} 0 -190 0 0 0.2 0.2 {}
+frequency independent, so L1 also drops it at DC. Values from the ideal-drive search (make search), R_L = 28 ohm.} 0 -190 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -100 0 0 {name=p1 lab=drain}
 C {iopin.sym} 140 -100 0 0 {name=p2 lab=vdd_pa}
 C {opin.sym} 240 -100 0 0 {name=p3 lab=rf_out}
@@ -19,56 +19,56 @@ C {lab_pin.sym} 100 130 0 1 {name=l2 lab=feed}
 C {res.sym} 100 200 0 0 {name=RL1 value=\{omega_design*l_feed/q_inductor\} m=1}
 C {lab_pin.sym} 100 170 0 1 {name=l3 lab=feed}
 C {lab_pin.sym} 100 230 0 1 {name=l4 lab=drain}
-T {L1 1.31 nH finite DC feed,
-loss 2.01 ohm, also at DC} 20 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 150 0 0 {name=CSH model=cap_cmim w=11.44e-6 l=11.44e-6 m=1 spiceprefix=X}
+T {L1 2.6 nH finite DC feed,
+loss 3.99 ohm, also at DC} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 150 0 0 {name=CSH model=cap_cmim w=13.85e-6 l=13.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 120 0 1 {name=l5 lab=drain}
 C {lab_pin.sym} 260 180 0 1 {name=l6 lab=vss}
-T {CSH 198 fF, 11.44 um square,
-linear drain shunt, 10 % of
-the total drain C (switch
-charge average 1.79 pF)} 200 200 0 0 0.2 0.2 {}
+T {CSH 290 fF, 13.85 um square,
+linear drain shunt, so the
+total drain C stays at its
+design value at every corner} 200 200 0 0 0.2 0.2 {}
 C {ind.sym} 460 100 0 0 {name=L2 value=\{l_series\} m=1}
 C {lab_pin.sym} 460 70 0 1 {name=l7 lab=drain}
 C {lab_pin.sym} 460 130 0 1 {name=l8 lab=series1}
 C {res.sym} 460 200 0 0 {name=RL2 value=\{omega_design*l_series/q_inductor\} m=1}
 C {lab_pin.sym} 460 170 0 1 {name=l9 lab=series1}
 C {lab_pin.sym} 460 230 0 1 {name=l10 lab=series2}
-C {sg13g2_pr/cap_cmim.sym} 460 350 0 0 {name=C2 model=cap_cmim w=33.82e-6 l=33.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 350 0 0 {name=C2 model=cap_cmim w=17.40e-6 l=17.40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 320 0 1 {name=l11 lab=series2}
 C {lab_pin.sym} 460 380 0 1 {name=l12 lab=n2}
-T {L2 = 5 R_L / w0 = 3.68 nH,
-loss R_L / 2 = 5.65 ohm.
-C2 1.72 pF, 33.82 um square,
-leaves X = +19.1 ohm at f0} 400 400 0 0 0.2 0.2 {}
+T {L2 = 5 R_L / w0 = 9.13 nH,
+loss R_L / 2 = 14.0 ohm.
+C2 457 fF, 17.40 um square,
+leaves X = -2 ohm at f0} 400 400 0 0 0.2 0.2 {}
 C {ind.sym} 700 100 0 0 {name=LM value=\{l_match\} m=1}
 C {lab_pin.sym} 700 70 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 700 130 0 1 {name=l14 lab=match}
 C {res.sym} 700 200 0 0 {name=RLM value=\{omega_design*l_match/q_inductor\} m=1}
 C {lab_pin.sym} 700 170 0 1 {name=l15 lab=match}
 C {lab_pin.sym} 700 230 0 1 {name=l16 lab=rf_out}
-T {LM 1.36 nH, series arm
-of the L-match 11.3 to 50 ohm} 640 340 0 0 0.2 0.2 {}
+T {LM 1.62 nH, series arm
+of the L-match 28 to 50 ohm} 640 340 0 0 0.2 0.2 {}
 C {ind.sym} 940 100 0 0 {name=LT value=\{l_trap\} m=1}
 C {lab_pin.sym} 940 70 0 1 {name=l17 lab=rf_out}
 C {lab_pin.sym} 940 130 0 1 {name=l18 lab=trap1}
 C {res.sym} 940 200 0 0 {name=RLT value=\{omega_design*l_trap/q_inductor\} m=1}
 C {lab_pin.sym} 940 170 0 1 {name=l19 lab=trap1}
 C {lab_pin.sym} 940 230 0 1 {name=l20 lab=trap2}
-C {sg13g2_pr/cap_cmim.sym} 940 350 0 0 {name=CT model=cap_cmim w=34.70e-6 l=34.70e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 350 0 0 {name=CT model=cap_cmim w=23.99e-6 l=23.99e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 320 0 1 {name=l21 lab=trap2}
 C {lab_pin.sym} 940 380 0 1 {name=l22 lab=vss}
-T {LT 0.587 nH, CT 1.81 pF, 34.70 um
+T {LT 1.23 nH, CT 867 fF, 23.99 um
 square: trap at 2 f0 whose -3 w0 LT
-= -27 ohm at f0 is the match's shunt
+= -56 ohm at f0 is the match's shunt
 arm. It sits at rf_out while R_L is
 below 50 ohm. For R_L above 50 ohm
 relabel the LT top pin to n2.} 880 400 0 0 0.2 0.2 {}
 C {code_shown.sym} 0 560 0 0 {name=s1 only_toplevel=false value="
-.param l_feed       = 1.310n
-.param l_series     = 3.683n
-.param l_match      = 1.364n
-.param l_trap       = 0.587n
+.param l_feed       = 2.600n
+.param l_series     = 9.132n
+.param l_match      = 1.619n
+.param l_trap       = 1.226n
 .param q_inductor   = 10
 .param omega_design = '2*3.14159265*2.44e9'
 "}

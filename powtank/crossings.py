@@ -1,0 +1,147 @@
+# ------------------------------------------------------------------
+#  crossings.py   benches at the crossings of the ranges
+# ------------------------------------------------------------------
+#
+# Outside CI and sign-off. Each bench is first run at tt by
+# `signoff sim`, and its deck is then rerun by ngspice with the model
+# corner, temperature and rails of each crossing below. Only those
+# header lines differ from the deck that signoff wrote.
+
+import argparse
+import csv
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from powtank import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/powtank.toml"
+BENCHES = ("pa", "release", "stability", "startup")
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name:  str
+    about: str
+    mos:   str
+    res:   str
+    cap:   str
+    temp:  float
+    vdd:   float
+    vdd25: float
+
+
+CROSSINGS = (
+    Crossing("ss_cold_1v32", "slow and cold at the top of both rails",
+             "mos_ss", "res_wcs", "cap_wcs", -20, 1.32, 2.6),
+    Crossing("ff_hot_1v08", "fast and hot at the bottom of both rails",
+             "mos_ff", "res_bcs", "cap_bcs", 85, 1.08, 2.4),
+    Crossing("ff_wcs_cold", "fast transistors, wcs passives, cold, top rails",
+             "mos_ff", "res_wcs", "cap_wcs", -20, 1.32, 2.6),
+    Crossing("ss_bcs_hot", "slow transistors, bcs passives, hot, bottom rails",
+             "mos_ss", "res_bcs", "cap_bcs", 85, 1.08, 2.4),
+)
+
+HEADER = {
+    "mos": re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)\S+", re.IGNORECASE),
+    "res": re.compile(r"^(\.lib\s+\S*cornerRES\.lib\s+)\S+", re.IGNORECASE),
+    "cap": re.compile(r"^(\.lib\s+\S*cornerCAP\.lib\s+)\S+", re.IGNORECASE),
+    "temp": re.compile(r"^(\.temp\s+)\S+", re.IGNORECASE),
+    "vdd": re.compile(r"^(\.param\s+vdd\s*=\s*)\S+", re.IGNORECASE),
+    "vdd25": re.compile(r"^(\.param\s+vdd25\s*=\s*)\S+", re.IGNORECASE),
+}
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def rewrite(deck, crossing):
+    """The tt deck with the header lines of a crossing; every one of them
+    must be found, so that no line keeps its tt value unseen."""
+    values = {"mos": crossing.mos, "res": crossing.res, "cap": crossing.cap,
+              "temp": f"{crossing.temp:g}", "vdd": f"{crossing.vdd:g}",
+              "vdd25": f"{crossing.vdd25:g}"}
+    found = dict.fromkeys(values, 0)
+    lines = []
+    for line in deck.splitlines():
+        for key, pattern in HEADER.items():
+            if pattern.match(line):
+                line = pattern.sub(lambda m: m.group(1) + values[key], line)
+                found[key] += 1
+                break
+        lines.append(line)
+    missing = [key for key, count in found.items() if count == 0]
+    if missing:
+        raise CrossingError(f"the tt deck has no line for {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def figures_of(log):
+    return {m.group(1): float(m.group(2)) for m in map(ngspice.FIGURE.match, log.splitlines()) if m}
+
+
+def tt_deck(bench):
+    folder = ROOT / "build" / "signoff" / f"powtank.sim.{bench}" / "spec" / bench / "tt"
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise CrossingError(f"signoff sim left no deck at {deck}")
+    return folder
+
+
+def run(bench, source, crossing, root):
+    folder = root / f"{bench}_{crossing.name}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(source, folder)
+    text = rewrite((folder / "run.sp").read_text(), crossing)
+    result = ngspice.run(text, folder, [], name="crossing.sp")
+    log = (folder / "crossing.log").read_text()
+    found = figures_of(log)
+    if not found:
+        raise CrossingError(f"{folder}: the deck printed no figure")
+    return bench, crossing, found
+
+
+def main(argv=None):
+    parse = argparse.ArgumentParser(prog="python3 -m powtank.crossings",
+                                    description="Benches at the crossings of the ranges.")
+    parse.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES)
+    parse.add_argument("--workers", type=int, default=4)
+    parse.add_argument("--folder", type=Path, default=ROOT / "build" / "crossings")
+    parse.add_argument("--csv", type=Path, default=ROOT / "doc" / "crossings.csv")
+    args = parse.parse_args(argv)
+
+    sources = {bench: tt_deck(bench) for bench in args.benches}
+    args.folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        jobs = [pool.submit(run, bench, sources[bench], crossing, args.folder)
+                for bench in args.benches for crossing in CROSSINGS]
+        results = [job.result() for job in jobs]
+
+    with open(args.csv, "w", newline="") as handle:
+        handle.write("# generated by python3 -m powtank.crossings (make crossings), "
+                     "schematic, outside CI\n")
+        writer = csv.writer(handle)
+        writer.writerow(["bench", "crossing", "process", "res", "cap", "temp_c", "vdd", "vdd25",
+                         "figure", "value"])
+        for bench, crossing, found in results:
+            for name, value in found.items():
+                writer.writerow([bench, crossing.name, crossing.mos, crossing.res, crossing.cap,
+                                 f"{crossing.temp:g}", f"{crossing.vdd:g}",
+                                 f"{crossing.vdd25:g}", name, f"{value:.5g}"])
+    for bench, crossing, found in results:
+        print(f"{bench:10s} {crossing.name:13s} " +
+              "  ".join(f"{k} {v:.4g}" for k, v in found.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
