@@ -74,6 +74,7 @@ reset
 * measured pass
 save v(rf_out) v(xpa.drain) v(xpa.xcore.xswitch.mid) v(xpa.xcore.cas) v(xpa.xbuffer.gate)
 save v(vdd_pa) v(vdd_drv) v(vdd25) i(vpa) i(vdrv) i(v25)
+save v(xpa.xcore.gate)
 tran 1p $&t2 0 2p
 
 * output power and H2 by Fourier integrals over whole cycles
@@ -131,6 +132,57 @@ let buf_drift_mv  = 1e3*(buf_b - buf_a)
 echo "cas_offset_mv = $&cas_offset_mv"
 echo "cas_drift_mv = $&cas_drift_mv"
 echo "buf_drift_mv = $&buf_drift_mv"
+
+* switch-gate edges and duty over the measured cycles
+* Each of the first nine pulses after t1 is followed on from its 10 %
+* crossing, so every pulse lies whole inside the window. A failed meas
+* keeps its old value, so each time is cleared before its meas and must
+* then come after the one before it.
+let vsupply = v(vdd_drv)[0]
+let vlow    = 0.1*vsupply
+let vhalf   = 0.5*vsupply
+let vhigh   = 0.9*vsupply
+let pulses  = 9
+let gate_rise_ps = 0
+let gate_fall_ps = 0
+let high_time    = 0
+let found        = 0
+let k = 1
+while k <= pulses
+  let t_low_rise  = 0
+  let t_half_rise = 0
+  let t_high_rise = 0
+  let t_high_fall = 0
+  let t_half_fall = 0
+  let t_low_fall  = 0
+  meas tran t_low_rise  when v(xpa.xcore.gate)=$&vlow  rise=$&k td=$&t1
+  meas tran t_half_rise when v(xpa.xcore.gate)=$&vhalf rise=1 td=$&t_low_rise
+  meas tran t_high_rise when v(xpa.xcore.gate)=$&vhigh rise=1 td=$&t_half_rise
+  meas tran t_high_fall when v(xpa.xcore.gate)=$&vhigh fall=1 td=$&t_high_rise
+  meas tran t_half_fall when v(xpa.xcore.gate)=$&vhalf fall=1 td=$&t_high_fall
+  meas tran t_low_fall  when v(xpa.xcore.gate)=$&vlow  fall=1 td=$&t_half_fall
+  if t_low_rise > t1 & t_half_rise > t_low_rise & t_high_rise > t_half_rise & t_high_fall > t_high_rise & t_half_fall > t_high_fall & t_low_fall > t_half_fall
+    let found = found + 1
+  end
+  let rise_ps = 1e12*(t_high_rise - t_low_rise)
+  let fall_ps = 1e12*(t_low_fall - t_high_fall)
+  if rise_ps > gate_rise_ps
+    let gate_rise_ps = rise_ps
+  end
+  if fall_ps > gate_fall_ps
+    let gate_fall_ps = fall_ps
+  end
+  let high_time = high_time + t_half_fall - t_half_rise
+  let k = k + 1
+end
+if found < pulses
+  echo "Error: only $&found of $&pulses switch-gate pulses found after t1"
+  quit 1
+end
+let gate_duty_pct = 100*high_time/(pulses*tper)
+echo "gate_rise_ps = $&gate_rise_ps"
+echo "gate_fall_ps = $&gate_fall_ps"
+echo "gate_duty_pct = $&gate_duty_pct"
 .endc
 
 .end
