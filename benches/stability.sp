@@ -1,14 +1,16 @@
-pa_buffer Rf loop gain and phase margin, predriver load
+pa_buffer Rf loop gain and phase margin, loaded by the drive chain
 
 * ------------------------------------------------------------------
 *  stability.sp   phase margin of the self-biased buffer loop
 * ------------------------------------------------------------------
 
-* default for a run by hand; the corner sets it
-.param vdd=1.2
+* defaults for a run by hand; the corner sets both
+.param vdd=1.2 vdd25=2.5
 
 * supplies and control pins, en high and pd low
 vdrv   vdd_drv  0  {vdd}
+v25    vdd25    0  {vdd25}
+vpa    drain    0  {vdd}
 ven    en       0  {vdd}
 vpd    pd       0  0
 
@@ -22,8 +24,10 @@ iout   0        buf  dc 0 ac 0
 xbuf   rf_in  buf  pd  vdd_drv  0             pa_buffer
 xpre   buf    pre  en  pd       vdd_drv  0    pa_predriver
 
-* first final-driver stage as seen by the predriver (about 0.42 pF)
-xcload pre    0    cap_cmim  w=16.7u  l=16.7u  m=1
+* the core behind the predriver, drain held at the rail
+xdrv   pre    gate  vdd_drv  0                pa_driver_final
+xsw    gate   cas   drain    0                pa_switch
+xbias  vdd25  cas   0                         pa_cascode_bias
 
 .control
 set num_threads=1
