@@ -85,14 +85,14 @@ C {lab_pin.sym} 80 1440 0 0 {name=l38 lab=nor}
 C {lab_pin.sym} 120 1410 0 1 {name=l39 lab=vdd_drv}
 C {lab_pin.sym} 120 1440 0 1 {name=l40 lab=vdd_drv}
 T {weak pull-up of the correcting stage, 1.5 times M9} 190 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=M11 l=0.13u w=108u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=M11 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1630 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 80 1600 0 0 {name=l42 lab=skew}
 C {lab_pin.sym} 120 1570 0 1 {name=l43 lab=out}
 C {lab_pin.sym} 120 1600 0 1 {name=l44 lab=vss}
 T {restores the edges and drives the final
-driver input (700 um) in 74 to 77 ps} 190 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1760 0 0 {name=M12 l=0.13u w=252u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
+driver input (420 um)} 190 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1760 0 0 {name=M12 l=0.13u w=152u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1790 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 80 1760 0 0 {name=l46 lab=skew}
 C {lab_pin.sym} 120 1730 0 1 {name=l47 lab=vdd_drv}
