@@ -45,7 +45,7 @@ T {en device three times M1, so the stack
 is nearly as strong as M1 alone} 190 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 640 0 0 {name=M7 l=0.13u w=144u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 670 0 1 {name=l17 lab=pullup}
-C {lab_pin.sym} 80 640 0 0 {name=l18 lab=pd}
+C {lab_pin.sym} 80 640 0 0 {name=l18 lab=pd_slow}
 C {lab_pin.sym} 120 610 0 1 {name=l19 lab=vdd_drv}
 C {lab_pin.sym} 120 640 0 1 {name=l20 lab=vdd_drv}
 T {pd device three times M6; its gate is static,
@@ -65,7 +65,7 @@ C {lab_pin.sym} 120 960 0 1 {name=l28 lab=vss}
 T {NOR pull-down} 190 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1120 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1150 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 80 1120 0 0 {name=l30 lab=pd}
+C {lab_pin.sym} 80 1120 0 0 {name=l30 lab=pd_slow}
 C {lab_pin.sym} 120 1090 0 1 {name=l31 lab=nor}
 C {lab_pin.sym} 120 1120 0 1 {name=l32 lab=vss}
 T {holds nor low in power-down, static only} 190 1100 0 0 0.2 0.2 {}
@@ -114,3 +114,17 @@ C {sg13g2_pr/cap_cpara.sym} 100 2400 0 0 {name=C4 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 100 2370 0 1 {name=l55 lab=skew}
 C {lab_pin.sym} 100 2430 0 1 {name=l56 lab=vss}
 T {wire load between the correcting stage and M11, M12} 190 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2560 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 2530 0 0 {name=l57 lab=pd}
+C {lab_pin.sym} 400 2590 0 0 {name=l58 lab=pd_slow}
+C {sg13g2_pr/cap_cmim.sym} 560 2560 0 0 {name=C5 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 2530 0 1 {name=l59 lab=pd_slow}
+C {lab_pin.sym} 560 2590 0 1 {name=l60 lab=vss}
+T {pd reaches M7 and M8 through 25 kohm and about 0.35 pF
+(0.2 pF of cap_cmim and the M7 gate), about 9 ns. On a
+release with en high the buffer input starts from 0 V, so
+its output sits high for about 2 ns and the first switch
+gate pulse would last that long; the drain then rang to
+6.8 V at tt. Held until the buffer has settled, the stage
+starts with short pulses. On assertion the buffer stops
+at once and holds the gate low by itself.} 640 2520 0 0 0.2 0.2 {}
