@@ -15,6 +15,10 @@ second reading of the plan added S1 and S2, which were checked here by
 simulation before they were taken in. The plan was corrected for each
 finding that held, and no requirement was eased.
 
+After the first transistor cut the plan was revised and read again
+(R10 to R15), and the first cut itself was read at the same review
+(C1 to C8). Section 3 gives both.
+
 2. Findings
 -----------
 
@@ -114,3 +118,122 @@ locked limits.
        step that a first short run measures, so its average while
        switching equals the divider's own level.
      - pa bench, row cas_offset
+
+3. Review of the first cut
+--------------------------
+
+The table below gives the findings of the revised plan (R10 to R15) and of
+the first cut (C1 to C8) in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Below the cascode's knee the drain sees about 7 fF per um of
+       sg13_lv width, so w Rs C_total is about 0.10 at every width and no
+       exact class-E point reaches the power. The first cut fell back,
+       unprinted, to the point of least turn-on voltage.
+     - blocker
+     - The design point is the periodic solution with the highest drain
+       efficiency at the power, printed with the turn-on voltage and
+       slope that it leaves. The transistor search of the stage sets the
+       schematic values.
+     - ``make size`` (point kind, turn-on state, w Rs C_total);
+       ``make search`` (doc/search.csv); pa bench, row drain_eff
+   * - R11
+     - A charge-average drain C under-reads the drain peak by 31 to 35 %.
+     - blocker
+     - The sizing uses the two-region law for the peak and the refusal.
+     - tests/test_drain.py; pa bench, rows vds_lv and vds_hv
+   * - R12
+     - The first turn-off of a packet overshoots, because L1 starts from
+       zero current.
+     - blocker
+     - ``make size`` prints the packet-start peak beside the steady one.
+       The stress maxima of the benches count from the enabling edge.
+     - release bench, rows vds_lv_packet and vds_hv_packet
+   * - R13
+     - The cascode gate needs 150 to 230 ns after the ramp to reach the
+       level that protects the sg13_hv device, so switching may not start
+       at the end of the ramp.
+     - major
+     - en must stay low, or pd high, until 1 us after vdd25 has reached
+       2.4 V (README, pins).
+     - startup bench (second case, vdd25 last); release bench
+   * - R14
+     - One start-up deck with the stage switching for 1 us would take an
+       hour a corner.
+     - major
+     - A ramp deck with the stage idle and a 50-cycle release deck from
+       settled biases.
+     - startup and release benches, timed in the README
+   * - R15
+     - An inductor at the mid node overstresses the sg13_lv device at
+       every packet start (4.44 V at ff_cold).
+     - blocker
+     - Not adopted.
+     - none, nothing is built
+   * - C1
+     - ``classe.solve`` fell back by default, and silently, to the point
+       of least turn-on voltage: R_L 10 to 11 ohm, 54 mA, 49 % of the
+       stage power in the switch.
+     - blocker
+     - The solver refuses by default where (10a) and (10b) cannot hold.
+       The best periodic point is asked for by name, and ``make size``
+       prints its kind and turn-on state and sweeps the width ratio and
+       the cascode level. The stage was re-centred (failures, note 9).
+     - tests/test_classe.py (refusal and named point); ``make size``;
+       pa bench, rows drain_eff and pdc_typ
+   * - C2
+     - pa_switch said that both devices share Rs equally, but the
+       sg13_hv part was the larger.
+     - major
+     - The switch comments give the split at the new point.
+     - ``make size`` (Rs split)
+   * - C3
+     - The switch gate's turn-off edge was slow, because the duty cycle
+       was corrected in the last stages.
+     - major
+     - The duty cycle is corrected in the predriver, and the last two
+       stages are plain inverters. Edges under 30 ps cost more power than
+       the total DC power row allows (failures, note 10), so the stages
+       are sized for that row and the edge rows stand on the pending
+       list.
+     - pa bench, rows gate_rise and gate_fall (missed)
+   * - C4
+     - The startup bench never toggled pd, and tried one supply order.
+     - major
+     - A ramp deck with pd released at the end of the ramp, also with
+       vdd25 ramped last, and a release deck from settled biases. The
+       release deck found a long first pulse on a pd release with en
+       high (failures, note 12), now fixed.
+     - startup bench, row startup; release bench, rows gate_idle,
+       vds_lv_packet and vds_hv_packet
+   * - C5
+     - The cascode gate moved 67 to 137 mV peak to peak while switching.
+     - minor
+     - 100 pF of decoupling and a 300 uA divider (failures, note 13).
+     - pa bench, row cas_swing
+   * - C6
+     - The stability bench loaded the predriver with a capacitor.
+     - minor
+     - The bench loads it with pa_driver_final and pa_switch, biased.
+     - stability bench, row buffer_pm
+   * - C7
+     - The pending list and the README gave causes that the runs did not
+       show.
+     - major
+     - Each reason is rewritten from the runs, with its figure and run.
+     - signoff/pending; README
+   * - C8
+     - The specification's trend case was a listed miss, because no
+       solution exists with a total C below 144 fF.
+     - minor
+     - The solver takes a made-up shunt.
+     - tests/test_classe.py

@@ -122,3 +122,90 @@ whole IP with the 500 um switch draws 12.0 mW from vdd_drv at tt
 predriver short of the rails (note 3). A smaller final stage gave
 10.3 mW with 37 to 38 ps edges at tt and 53 ps at ss_hot. The larger one
 was kept, because the slow corners already miss their output power.
+
+9. The stage sat at a fallback point
+------------------------------------
+
+The first cut took the periodic point with the least drain voltage at
+turn-on, which the solver returned without saying so when no exact
+class-E point reached the power. That point had R_L of 11.3 ohm, 54 mA of
+DC current and about half of the stage's DC power in the switch, for
+18.3 % drain efficiency at tt and 10.6 % at ss_hot (signoff run of
+2026-12-23, schematic). An ideal-drive transistor search of the stage
+(``make search``, doc/search.csv) moved it to 600 um of sg13_lv under
+1236 um of sg13_hv, L1 of 2.6 nH, 290 fF of shunt, R_L of 28 ohm and a
+branch reactance near zero. The whole IP then gave 28.9 % at tt and
+25.0 % at ss_hot, at 10.60 and 8.59 dBm, with 57.2 mW of total DC power
+at tt (pa bench, schematic). The solver no longer falls back by itself.
+
+10. Faster switch-gate edges cost more than they return
+-------------------------------------------------------
+
+The last two driver stages were made plain inverters, with the duty cycle
+corrected in the predriver. Edges under 30 ps at ss_hot needed a last
+stage of 920 um and 23.2 mW from vdd_drv at tt, which put the total DC
+power at 65 mW, over its 60 mW row, while the output power and the drain
+efficiency moved by under 0.1 dB and 0.3 points against slower edges
+(pa bench at tt and ss_hot, schematic). Scaling the restoring stage and
+both driver stages together gave these edges at ss_hot and powers at tt
+into the 500 um switch of the first cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scale
+     - Rise / fall at ss_hot, ps
+     - vdd_drv power at tt, mW
+   * - 0.8
+     - 31.0 / 31.3
+     - 18.4
+   * - 0.9
+     - 29.6 / 29.9
+     - 20.2
+   * - 1.0
+     - 28.4 / 28.7
+     - 21.8
+   * - 1.1
+     - 27.5 / 27.7
+     - 23.5
+
+The stages are kept at 0.6 of the 28 ps design, which gives 45 ps and
+40 ps at ss_hot and 16.7 mW at tt into the 600 um switch. A taper of
+about 2 into the last stage gave 35 to 38 ps at ss_hot, because an
+sg13_lv inverter's edge grows by 25 to 30 ps per unit of fan-out there.
+Tapering the earlier stages down more steeply (0.35, 0.45 and 0.8) gave
+59 ps and lost 0.27 dB at ss_hot.
+
+11. Predriver stages that failed at ss_hot
+------------------------------------------
+
+A 240 um NOR as the drive stage collapsed the pulse to 5 to 29 % duty at
+ss_hot, because the NAND's stacked 24 um nMOS could not switch that load.
+The NOR is now 60 um, followed by a correcting and a restoring inverter.
+A correcting stage with a 30 um pull-up overcorrected to 56 % duty with a
+190 ps edge and about 7 mW of crowbar current. Its pull-up is now 1.5
+times its pull-down, for 50.7 to 51.2 % duty at every corner.
+
+12. Releasing pd with en high rang the drain to 6.8 V
+-----------------------------------------------------
+
+In power-down the buffer's output is held low, and with it its input
+through Rf. On release its output therefore rose at once and stayed high
+for about 2 ns while the input charged, so the first switch-gate pulse
+was about 0.6 ns long with the carrier on, and 2.5 ns with no carrier.
+L1 built up current in that pulse, and the drain rang to 6.8 V at tt,
+5.96 V across the sg13_hv device (release bench at tt, schematic). pd
+now reaches the predriver's pd devices through 25 kohm and about
+0.35 pF, so the predriver holds the switch gate low for a few ns more,
+until the buffer has settled. The peak fell to 2.52 V at tt, and to
+3.31 V at ff_cold with vdd25 at 2.4 V, and the switch gate stays below
+6 uV with en high and no carrier.
+
+13. The cascode gate swung twice its budget
+-------------------------------------------
+
+With 40 pF of decoupling the cascode gate swung 82 mV peak to peak at tt
+and 110 mV at ff_cold while switching, against 50 mV. 80 pF gave 56 mV
+at ff_cold, and 100 pF gives 45 mV (pa bench, schematic). The divider
+current was doubled to 300 uA (1.33 kohm Thevenin) to keep its time
+constant near 130 ns, so that the start-up row still holds.

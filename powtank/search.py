@@ -7,7 +7,8 @@
 # pulse source with 20 ps edges (10 to 90 %) in place of the driver.
 # Each point runs at tt, at ss_hot and at ff_cold with vdd25 at 2.4 V,
 # and the search keeps the point with the highest drain efficiency at
-# ss_hot among those that hold the power and stress bounds below.
+# ss_hot among those that hold the power, stress and total DC power
+# bounds below.
 
 import argparse
 import csv
@@ -42,8 +43,15 @@ CMIM_EDGE   = 40e-18   # F/um
 POUT_TT_DBM   = 10.6
 POUT_SS_DBM   = 8.4
 VDS_HV_MOST   = 3.45   # V, at ff_cold and 2.4 V
-VDS_LV_MOST   = 1.42   # V, at ff_cold and 2.4 V; 2.6 V added 15 mV on the first cut
+VDS_LV_MOST   = 1.45   # V, at ff_cold and 2.4 V; 2.6 V added 15 mV on the first cut
 PENALTY       = 20.0   # % of efficiency per unit of violation
+
+# Total DC power at tt with the real drive chain, which the ideal drive
+# leaves out: the chain scales with the switch gate, 16.7 mW at 600 um
+# (pa bench at tt, schematic), and the divider takes 0.75 mW.
+PDC_TT_MOST     = 58.0   # mW, 2 mW under the row
+DRIVE_PER_WIDTH = 16.7 / 600   # mW/um of sg13_lv at tt
+DIVIDER_POWER   = 0.75   # mW
 
 # divider taps that a row of equal rppd units can give
 TAPS = ((4, 5), (5, 6), (6, 7), (7, 8))
@@ -234,11 +242,18 @@ def bias_scale(point, divider_ratio):
     return point.level / divider_ratio
 
 
-def score(figures):
+def total_power(point, tt):
+    """Estimated total DC power at tt, mW, with the real drive chain."""
+    stage = 10 ** (tt["pout_dbm"] / 10) / (tt["de_pct"] / 100)
+    return stage + DRIVE_PER_WIDTH * point.width_lv + DIVIDER_POWER
+
+
+def score(point, figures):
     """Drain efficiency at ss_hot, less a penalty for every bound missed."""
     tt, ss, ff = (figures[c.name] for c in CORNERS)
     short = (max(0.0, POUT_TT_DBM - tt["pout_dbm"]) + max(0.0, POUT_SS_DBM - ss["pout_dbm"])
-             + max(0.0, ff["vds_hv_v"] - VDS_HV_MOST) + max(0.0, ff["vds_lv_v"] - VDS_LV_MOST))
+             + max(0.0, ff["vds_hv_v"] - VDS_HV_MOST) + max(0.0, ff["vds_lv_v"] - VDS_LV_MOST)
+             + max(0.0, total_power(point, tt) - PDC_TT_MOST))
     return ss["de_pct"] - PENALTY * short, short == 0
 
 
@@ -278,7 +293,7 @@ class Search:
                 print(f"  point {index}: {error}", file=sys.stderr)
                 self.known[point] = (-math.inf, False, None)
                 continue
-            value, valid = score(figures)
+            value, valid = score(point, figures)
             self.known[point] = (value, valid, figures)
             self.rows.append((index, point, figures, value, valid))
         return [self.known[p] for p in points]
