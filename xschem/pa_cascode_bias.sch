@@ -61,7 +61,3 @@ C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=C8 model=cap_cmim w=57.68e-6 l=57.
 C {lab_pin.sym} 1400 170 0 1 {name=l25 lab=cas}
 C {lab_pin.sym} 1400 230 0 1 {name=l26 lab=vss}
 T {unit 5.0 pF: 57.68 um square at 1.5 fF/um2 plus 40 aF/um perimeter} 560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 560 400 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 560 370 0 1 {name=l27 lab=cas}
-C {lab_pin.sym} 560 430 0 1 {name=l28 lab=vss}
-T {estimated wire load of the strap to the sg13_hv gate} 590 390 0 0 0.2 0.2 {}

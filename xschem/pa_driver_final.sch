@@ -25,10 +25,6 @@ C {lab_pin.sym} 120 190 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 120 160 0 1 {name=l8 lab=vss}
 T {first stage, 0.45 of the last one in width,
 keeps mid edges near those of the gate} 190 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 320 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 100 290 0 1 {name=l9 lab=mid}
-C {lab_pin.sym} 100 350 0 1 {name=l10 lab=vss}
-T {wire load between the two stages} 190 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 480 0 0 {name=M4 l=0.13u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 510 0 1 {name=l11 lab=out}
 C {lab_pin.sym} 80 480 0 0 {name=l12 lab=mid}

@@ -18,9 +18,6 @@ split into 16 arrays (2.2 ohm), as the layout will draw it.} 380 0 0 0 0.2 0.2 {
 T {sg13_lv 500 um in 100 fingers of 5 um,
 0.34 of the hv width so that both
 devices share Rs about equally} 380 260 0 0 0.2 0.2 {}
-T {estimated wire loads until drawn:
-driver wire to the gate, mid-node
-strap, drain strap} 620 450 0 0 0.2 0.2 {}
 C {ipin.sym} 40 20 0 0 {name=p1 lab=gate}
 C {ipin.sym} 40 60 0 0 {name=p2 lab=cas}
 C {iopin.sym} 140 20 0 0 {name=p3 lab=drain}
@@ -35,12 +32,3 @@ C {lab_pin.sym} 320 270 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} 280 300 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 320 330 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 400 0 0 {name=C1 model=cparasitic C=45f spiceprefix=X}
-C {lab_pin.sym} 640 370 0 1 {name=l9 lab=gate}
-C {lab_pin.sym} 640 430 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 400 0 0 {name=C2 model=cparasitic C=92f spiceprefix=X}
-C {lab_pin.sym} 760 370 0 1 {name=l11 lab=mid}
-C {lab_pin.sym} 760 430 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 400 0 0 {name=C3 model=cparasitic C=92f spiceprefix=X}
-C {lab_pin.sym} 880 370 0 1 {name=l13 lab=drain}
-C {lab_pin.sym} 880 430 0 1 {name=l14 lab=vss}
