@@ -7,9 +7,12 @@ export PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := pa_buffer pa_predriver pa_driver_final pa_switch pa_cascode_bias pa_network
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/pa_core.spice
+CORE     := pa_driver_final pa_switch pa_cascode_bias
 
 VDD   ?= 1.2
 F     ?= 2.44e9
@@ -19,7 +22,7 @@ WMIN  ?= 200u
 WMAX  ?= 900u
 STEPS ?= 8
 
-.PHONY: all netlists size test signoff pa clean
+.PHONY: all netlists layout picture size test signoff pa clean
 
 all: netlists
 
@@ -36,6 +39,32 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory' -o $(@D) $<
 	@if grep -n "IS MISSING" $@; then rm -f $@; echo "$@: missing symbols" >&2; exit 1; fi
 	@grep -q "^\.subckt $*\b" $@ || { rm -f $@; echo "$@: no .subckt $*" >&2; exit 1; }
+
+# the drawn core's schematic: its own level and its three cells
+build/netlist/pa_core.spice: spice/pa_core.spice $(CORE:%=build/netlist/%.spice)
+	cat $^ > $@
+
+# ------------------------------------------------------------------
+#  Layout of the drawn core
+# ------------------------------------------------------------------
+
+layout: build/layout/pa_core.gds
+
+# Magic exits 0 after a Tcl error, so its log and its GDS are checked.
+# Magic leaves EXTBlock off the rppd, which the second step adds.
+build/layout/pa_core.gds: layout/pa_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $(@D)/pa_core_magic.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pa_core.tcl \
+	    > magic.log 2>&1 < /dev/null
+	@if grep -n "Error" $(@D)/magic.log; then echo "$(@D)/magic.log: Magic failed" >&2; exit 1; fi
+	@test -s $(@D)/pa_core_magic.gds || { echo "$(@D): Magic wrote no GDS" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/pa_core_magic.gds $@
+
+picture: doc/pa_core_layout.png
+
+doc/pa_core_layout.png: build/layout/pa_core.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
 # ------------------------------------------------------------------
 #  Sizing, tests and sign-off
