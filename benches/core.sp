@@ -1,0 +1,64 @@
+pa_core transient, buffer and predriver ahead, output network and 50 ohm load behind
+
+* ------------------------------------------------------------------
+*  core.sp   output power of the drawn core
+* ------------------------------------------------------------------
+
+.include ../build/netlist/pa_buffer.spice
+.include ../build/netlist/pa_predriver.spice
+.include ../build/netlist/pa_core.spice
+.include ../build/netlist/pa_network.spice
+
+* defaults for a run by hand; the corner sets both
+.param vdd=1.2 vdd25=2.5
+
+* carrier and timing
+.param f0=2.44e9 ten=1n
+
+* supplies
+vpa    vdd_pa   0  {vdd}
+vdrv   vdd_drv  0  {vdd}
+v25    vdd25    0  {vdd25}
+
+* 0 dBm available from a 50 ohm source
+vrf    src      0  sin(0 0.6325 {f0})
+rsrc   src      rf_in  50
+
+* enable with a 50 ps edge through a gate-driver resistance
+ven    en_src   0  pulse(0 {vdd} {ten} 50p 50p 1 2)
+ren    en_src   en  200
+vpd    pd       0  0
+
+* the drawn core between its own driving stages and the network
+xbuffer     rf_in  buf     pd       vdd_drv  0          pa_buffer
+xpredriver  buf    pre     en       pd       vdd_drv  0 pa_predriver
+xcore       pre    drain   vdd_drv  vdd25    0          pa_core
+xnetwork    drain  vdd_pa  rf_out   0                   pa_network
+rload       rf_out 0  50
+
+.control
+set num_threads=1
+set noaskquit
+
+* 50 cycles to settle after en, 10 measured
+let f0   = 2.44e9
+let tper = 1/f0
+let t1   = 1e-9 + 50*tper
+let t2   = t1 + 10*tper
+
+save v(rf_out)
+tran 1p $&t2 0 2p
+
+* output power by Fourier integrals over whole cycles
+let wt   = 2*pi*f0*time
+let vout = v(rf_out)
+let c1   = vout*cos(wt)
+let s1   = vout*sin(wt)
+meas tran ic1 integ c1 from=$&t1 to=$&t2
+meas tran is1 integ s1 from=$&t1 to=$&t2
+let v1       = 2*sqrt(ic1^2 + is1^2)/(t2 - t1)
+let pout_dbm = 10*log10(v1^2/(2*50)/1e-3)
+echo "pout_dbm = $&pout_dbm"
+.endc
+
+.end
