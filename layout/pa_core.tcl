@@ -65,8 +65,21 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Metals go over the whole box and cuts 0.1 um inside it, which gives
+# a corner cut its end-cap enclosure. TopVia1 needs 0.42 um of
+# TopMetal1 around it.
 proc stack {layers x1 y1 x2 y2} {
-    foreach layer $layers { rect $layer $x1 $y1 $x2 $y2 }
+    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6} via6 {m6 m7}}
+    foreach layer $layers {
+        foreach metal [expr {[dict exists $metals $layer] ? [dict get $metals $layer] : $layer}] {
+            rect $metal $x1 $y1 $x2 $y2
+        }
+    }
+    foreach layer $layers {
+        if {![dict exists $metals $layer]} continue
+        set inset [expr {$layer eq "via5" ? 0.35 : 0.1}]
+        rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
 }
 
 proc tag {name layer x y {number 0}} {
@@ -268,9 +281,7 @@ set y_top [expr {$y_drain + $drain_h}]
 
 # MIM array beside the switch, its top row level with the drain strap
 set mim_pitch [expr {[dict get [lindex $mim_devs 0] width] + 0.6}]
-set mim_rows [expr {($mim_count + $mim_columns - 1) / $mim_columns}]
 set xc0 [expr {$xs1 + 3.0}]
-set yc0 [expr {$y_top - $mim_rows * $mim_pitch + 0.6}]
 set placed {}
 foreach dev $mim_devs {
     set k [llength $placed]
@@ -303,12 +314,12 @@ stack {via3 via4} $x_drv0 0 $x_drv1 $vdd_h
 
 # last-stage output and first-stage output between the rows
 set y_out1 [expr {$y_out + $out_h}]
-rect m3 $x_drv0 $y_out [expr {$mid_riser - 0.8}] $y_out1
-rect via3 $x_drv0 $y_out [expr {$mid_riser - 0.8}] $y_out1
+stack via3 $x_drv0 $y_out [expr {$mid_riser - 0.8}] $y_out1
 rect m3 [expr {$mid_riser - 0.3}] $y_out [expr {$xd1 + $w1}] $y_out1
 rect m4 0 $y_out $xs1 $y_out1
 
-# vss over the driver's nmos row; metal4 stays clear of the gate risers
+# vss between the driver's nmos row and the sg13_lv row; metal4 stays
+# clear of the gate risers
 set y_vss1 [expr {$y_vss + $vss_h}]
 rect m3 0 $y_vss $xs1 $y_vss1
 stack {via3 via4} $x_in0 $y_vss $x_in1 $y_vss1
@@ -318,10 +329,8 @@ rect m5 $x_in0 $y_vss [expr {$xc0 + 2.0}] $y_vss1
 set y_mid1 [expr {$y_mid + $mid_h}]
 stack {via3 via4} [expr {$xh0 - 1.0}] $y_mid [expr {$xh1 + 1.0}] $y_mid1
 
-# drain over the sg13_hv row, every metal in parallel; TopVia1 sits
-# 0.42 um inside TopMetal1
-stack {via3 via4 via6} [expr {$xh0 - 1.0}] $y_drain [expr {$xh1 + 1.0}] $y_top
-rect via5 [expr {$xh0 - 0.65}] [expr {$y_drain + 0.35}] [expr {$xh1 + 0.65}] [expr {$y_top - 0.35}]
+# drain over the sg13_hv row, every metal in parallel
+stack {via3 via4 via5 via6} [expr {$xh0 - 1.0}] $y_drain [expr {$xh1 + 1.0}] $y_top
 
 # ------------------------------------------------------------------
 #  Driver wiring
@@ -402,15 +411,18 @@ rect m6 [expr {$x_cas - 0.45}] [expr {$cas_band1 - 0.45}] \
 #  Decoupling array
 # ------------------------------------------------------------------
 
-# bottom plates merged into one vss plane, top plates bridged
-rect m5 $xc0 $yc0 [expr {$xc0 + $mim_columns * $mim_pitch - 0.6}] $y_top
+# Bottom plates are joined across each gap into one vss plane and top
+# plates are bridged. Metal5 stays off the empty places of the array,
+# where it would need slits.
 for {set k 0} {$k < $mim_count} {incr k} {
     set dev [lindex $mim_devs $k]
     dict with dev {}
     if {$k % $mim_columns < $mim_columns - 1 && $k + 1 < $mim_count} {
+        rect m5 $x1 $y1 [expr {$x2 + 0.6}] $y2
         rect m6 [expr {$x2 - 5.0}] [expr {$cy - 10.0}] [expr {$x2 + 5.6}] [expr {$cy + 10.0}]
     }
     if {$k + $mim_columns < $mim_count} {
+        rect m5 $x1 [expr {$y1 - 0.6}] $x2 $y2
         rect m6 [expr {$cx - 10.0}] [expr {$y1 - 5.6}] [expr {$cx + 10.0}] [expr {$y1 + 5.0}]
     }
 }
@@ -455,16 +467,16 @@ for {set k 1} {$k < $units} {incr k} {
 # tap to the spine in TopMetal1
 set x [expr {([node_x [expr {$div_above - 1}]] + [node_x $div_above]) / 2.0}]
 set y [node_y $div_above]
-stack {m2 via2 via3 via4 via5} [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+stack {m2 via2 via3 via4 via5} [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] $x_spine [expr {$y + 0.95}]
 set y_spine0 [expr {$y - 0.95}]
 
-# far end over the dummy to the vss plane
+# far end over the dummy, then up in metal5 to the vss strap
 set y [node_y $units]
 set x [expr {$xc0 - 2.5}]
 rect m2 [expr {[node_x [expr {$units - 1}]] - 0.9}] [expr {$y - 0.185}] $x [expr {$y + 0.185}]
 stack {via2 via3 via4} [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$xc0 + 1.0}] [expr {$y + 0.5}]
+rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y_vss + 1.0}]
 
 rect m6 [expr {$x_spine - 2.0}] $y_spine0 $x_spine [expr {$cas_band2 + 0.45}]
 
@@ -481,7 +493,7 @@ tag vss      m3 [expr {$xs1 / 2.0}] [expr {($y_vss + $y_vss1) / 2.0}] 5
 # inner nets that the testbenches probe, named as extraction names them
 tag gate        m4 [expr {$xs1 / 2.0}] [expr {($gate_band1 + $gate_band2) / 2.0}]
 tag cas         m4 [expr {($xh0 + $xh1) / 2.0}] [expr {($cas_band1 + $cas_band2) / 2.0}]
-tag xswitch_mid m3 [expr {($xh0 + $xh1) / 2.0}] [expr {($y_mid + $y_mid1) / 2.0}]
+tag xswitch_mid m3 [expr {$xh0 + 1.0}] [expr {($y_mid + $y_mid1) / 2.0}]
 
 # ------------------------------------------------------------------
 #  Output
