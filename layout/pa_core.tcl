@@ -47,6 +47,7 @@ set out_h        5
 set vss_h        8
 set mid_h        6
 set drain_h      10
+set tower_h      2.5
 
 # Generator geometry: contact centre beyond the gate, gate contact row
 # and guard ring beyond the channel, rppd contact row beyond the body.
@@ -329,8 +330,10 @@ rect m5 $x_in0 $y_vss [expr {$xc0 + 2.0}] $y_vss1
 set y_mid1 [expr {$y_mid + $mid_h}]
 stack {via3 via4} [expr {$xh0 - 1.0}] $y_mid [expr {$xh1 + 1.0}] $y_mid1
 
-# drain over the sg13_hv row, every metal in parallel
-stack {via3 via4 via5 via6} [expr {$xh0 - 1.0}] $y_drain [expr {$xh1 + 1.0}] $y_top
+# Drain over the sg13_hv row in both top metals, which meet the
+# devices' bands in via towers only, to keep the drain's capacitance
+# to the substrate low.
+stack via6 [expr {$xh0 - 1.0}] $y_drain [expr {$xh1 + 1.0}] $y_top
 
 # ------------------------------------------------------------------
 #  Driver wiring
@@ -396,8 +399,10 @@ for {set i 0} {$i <= $hv_count} {incr i} {
         [expr {$cas_band1 + 0.2}] [expr {$cas_band2 - 0.2}]
 }
 foreach dev $hv_devs {
-    band $dev 0 up [expr {$y_drain + 1.0}]
+    band $dev 0 up [expr {$y_drain + $tower_h}]
     band $dev 1 down [expr {$y_mid1 - 1.0}]
+    stack {via3 via4 via5} [expr {[column $dev 0] - 0.15}] $y_drain \
+        [expr {[column $dev $hv_nf] + 0.15}] [expr {$y_drain + $tower_h}]
 }
 
 # short wide strap from the cascode gate band to the MIM top plates
