@@ -72,7 +72,7 @@ alterparam vcas0 = $vstart
 reset
 
 * measured pass
-save v(rf_out) v(xpa.drain) v(xpa.xcore.xswitch.mid) v(xpa.xcore.cas) v(xpa.xbuffer.gate)
+save v(rf_out) v(xpa.drain) v(xpa.xcore.xswitch_mid) v(xpa.xcore.cas) v(xpa.xbuffer.gate)
 save v(vdd_pa) v(vdd_drv) v(vdd25) i(vpa) i(vdrv) i(v25)
 save v(xpa.xcore.gate)
 tran 1p $&t2 0 2p
@@ -115,8 +115,8 @@ echo "pdc_mw = $&pdc_mw"
 echo "h2_dbc = $&h2_dbc"
 
 * device stress from t = 0, so the start of a packet counts
-let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch.mid)
-meas tran vds_lv_v max v(xpa.xcore.xswitch.mid) from=0 to=$&t2
+let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
+meas tran vds_lv_v max v(xpa.xcore.xswitch_mid) from=0 to=$&t2
 meas tran vds_hv_v max vds_hv from=0 to=$&t2
 
 * cascode gate against the divider, and bias drift over the window

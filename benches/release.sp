@@ -47,7 +47,7 @@ let tgate  = tenoff - 10*tper
 let tquiet = trel + 2e-9
 let tstill = trel + 10e-9
 
-save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.xswitch.mid) v(xpa.xcore.cas)
+save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.xswitch_mid) v(xpa.xcore.cas)
 
 * ------------------------------------------------------------------
 *  pd released with en high and the carrier on
@@ -55,8 +55,8 @@ save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.xswitch.mid) v(xpa.xcore.cas)
 tran 1p $&tend 0 2p
 
 * stress from the pd edge, packet end and restart included
-let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch.mid)
-meas tran vds_lv_packet_v max v(xpa.xcore.xswitch.mid) from=$&trel to=$&tend
+let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
+meas tran vds_lv_packet_v max v(xpa.xcore.xswitch_mid) from=$&trel to=$&tend
 meas tran vds_hv_packet_v max vds_hv from=$&trel to=$&tend
 meas tran drain_packet_v max v(xpa.drain) from=$&trel to=$&tend
 meas tran gate_pp_v pp v(xpa.xcore.gate) from=$&tgate to=$&tenoff

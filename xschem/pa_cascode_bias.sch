@@ -97,7 +97,3 @@ C {sg13g2_pr/cap_cmim.sym} 920 420 0 0 {name=C21 model=cap_cmim w=57.68e-6 l=57.
 C {lab_pin.sym} 920 390 0 1 {name=l140 lab=cas}
 C {lab_pin.sym} 920 450 0 1 {name=l141 lab=vss}
 T {unit 5.0 pF: 57.68 um square at 1.5 fF/um2 plus 40 aF/um perimeter} 560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 560 600 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 560 570 0 1 {name=l27 lab=cas}
-C {lab_pin.sym} 560 630 0 1 {name=l28 lab=vss}
-T {estimated wire load of the strap to the sg13_hv gate} 590 590 0 0 0.2 0.2 {}
