@@ -11,13 +11,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := pa_buffer pa_predriver pa_driver_final pa_switch pa_cascode_bias pa_network
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-VDD   ?= 1.2
-F     ?= 2.44e9
-POUT  ?= 12.6m
-Q     ?= 10
-WMIN  ?= 200u
-WMAX  ?= 900u
-STEPS ?= 8
+VDD     ?= 1.2
+F       ?= 2.44e9
+POUT    ?= 11.2m
+Q       ?= 10
+WMIN    ?= 300u
+WMAX    ?= 700u
+STEPS   ?= 5
+RATIOS  ?= 1.4 1.66 2 2.4 2.9
+CASCODE ?= 4/5 5/6 6/7
+JOBS    ?= 2
 
 .PHONY: all netlists size test signoff pa clean
 
@@ -43,7 +46,8 @@ build/netlist/%.spice: xschem/%.sch
 
 size: netlists
 	$(PYTHON) -m powtank.size --vdd $(VDD) --f $(F) --pout $(POUT) --q $(Q) \
-	    --wmin $(WMIN) --wmax $(WMAX) --steps $(STEPS)
+	    --wmin $(WMIN) --wmax $(WMAX) --steps $(STEPS) --ratios $(RATIOS) \
+	    --cascode $(CASCODE) --jobs $(JOBS)
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -25,7 +25,7 @@ import functools
 import itertools
 import math
 from collections import namedtuple
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import optimize
@@ -34,6 +34,15 @@ from scipy.linalg import expm
 
 class ClassEError(ValueError):
     pass
+
+
+class NoExactPoint(ClassEError):
+    """(10a) and (10b) cannot hold at the power. most is the highest power
+    that an exact point delivers."""
+
+    def __init__(self, message, most):
+        super().__init__(message)
+        self.most = most
 
 
 # state index, the mid node of the cascode model last
@@ -333,6 +342,8 @@ class SteadyState:
     v2:        complex
     i1:        complex
     peak:      float
+    trough:    float = math.nan   # lowest drain voltage of the off half
+    kind:      str = "periodic"   # exact, best or nearest where solve() made it
 
     @property
     def impedance(self):
@@ -480,10 +491,9 @@ def _off_samples(circuit, start):
     return np.array(samples)
 
 
-def _peak(circuit, start):
+def _peak(circuit, start, samples):
     a_off = _halves(circuit)["a_off"]
     half = circuit.period / 2
-    samples = _off_samples(circuit, start)[:, V_DRAIN]
     index = int(np.argmax(samples))
     if index in (0, OFF_SAMPLES):
         return float(samples[index])
@@ -496,10 +506,12 @@ def _peak(circuit, start):
     return max(float(samples[index]), -float(result.fun))
 
 
-def periodic_state(circuit, io, phi):
-    """Periodic steady state of the drain for a given output current."""
+def periodic_state(circuit, io, phi, guess=None, light=False):
+    """Periodic steady state of the drain for a given output current.
+    guess, a start state, is the first guess of a drain model's Newton
+    solve, and light asks a drain model for a light state (_model_state)."""
     if not circuit.linear:
-        return _model_periodic(circuit, io, phi)
+        return _model_periodic(circuit, io, phi, guess, light)
     start = _periodic_map(circuit) @ _drive(circuit, io, phi)
     return _state(circuit, io, phi, start)
 
@@ -515,14 +527,17 @@ def _state(circuit, io, phi, start):
     on_square = (square_on @ np.outer(turn_on, turn_on).ravel()).reshape(5, 5) / circuit.period
     off_square = (square_off @ np.outer(start, start).ravel()).reshape(5, 5) / circuit.period
     feed_square = on_square[I_FEED, I_FEED] + off_square[I_FEED, I_FEED]
+    samples = _off_samples(circuit, start)[:, V_DRAIN]
 
     return _steady_state(circuit, io, phi, start, turn_on, mean, first, second,
                          p_switch = float(on_square[V_DRAIN, V_DRAIN]) / circuit.rs,
                          p_feed   = circuit.r1 * float(feed_square),
-                         peak     = _peak(circuit, start))
+                         peak     = _peak(circuit, start, samples),
+                         trough   = float(samples.min()))
 
 
-def _steady_state(circuit, io, phi, start, turn_on, mean, first, second, p_switch, p_feed, peak):
+def _steady_state(circuit, io, phi, start, turn_on, mean, first, second, p_switch, p_feed, peak,
+                  trough):
     v1 = complex(first[V_DRAIN])
     i1 = complex(first[SINE])
     return SteadyState(
@@ -540,6 +555,7 @@ def _steady_state(circuit, io, phi, start, turn_on, mean, first, second, p_switc
         v2       = complex(second[V_DRAIN]),
         i1       = i1,
         peak     = peak,
+        trough   = trough,
     )
 
 
@@ -859,12 +875,21 @@ def _model_peak(circuit, segments, samples):
     return max(value, -float(result.fun))
 
 
-def _model_state(circuit, io, phi, start):
+def _model_state(circuit, io, phi, start, light=False):
+    """Steady state from a periodic start. A light state, for searches,
+    holds only the powers at DC and at f0, the trough and the sampled peak,
+    with the losses and the second harmonic left as NaN."""
     off, turn_on, on, _ = _period(circuit, start)
     segments = off + on
+    samples = _model_samples(circuit, off)
 
     mean = _model_harmonic(circuit, segments, 0).real
     first = 2j * _model_harmonic(circuit, segments, 1)
+    if light:
+        return _steady_state(circuit, io, phi, start, turn_on, mean, first,
+                             np.full(len(first), complex(math.nan)), math.nan, math.nan,
+                             peak   = max(sample[0] for sample in samples),
+                             trough = min(sample[0] for sample in samples))
     second = 2j * _model_harmonic(circuit, segments, 2)
 
     feed_square, dissipated = 0.0, 0.0
@@ -876,7 +901,8 @@ def _model_state(circuit, io, phi, start):
     return _steady_state(circuit, io, phi, start, turn_on, mean, first, second,
                          p_switch = float(dissipated) / circuit.period,
                          p_feed   = circuit.r1 * float(feed_square) / circuit.period,
-                         peak     = _model_peak(circuit, off, _model_samples(circuit, off)))
+                         peak     = _model_peak(circuit, off, samples),
+                         trough   = min(sample[0] for sample in samples))
 
 
 # constant-C stand-ins for first guesses, the charge average first
@@ -899,7 +925,7 @@ def _scales(circuit, rows):
     return np.array([current if row in (I_FEED, SINE, COSINE) else circuit.vdd for row in rows])
 
 
-def _model_periodic(circuit, io, phi):
+def _model_periodic(circuit, io, phi, guess=None, light=False):
     model = circuit.c
     drive = _drive(circuit, io, phi)
     free = list(model.free)
@@ -914,14 +940,22 @@ def _model_periodic(circuit, io, phi):
         z = whole(x)
         return (_period(circuit, z)[3][free] - z[free]) / scale
 
-    for stand_in in _stand_ins(circuit):
+    def guesses():
+        if guess is not None:
+            yield np.asarray(guess, dtype=float)[free] / scale
+        for stand_in in _stand_ins(circuit):
+            try:
+                yield model.extend(_periodic_map(stand_in) @ drive)[free] / scale
+            except ClassEError:
+                continue
+
+    for first in guesses():
         try:
-            guess = model.extend(_periodic_map(stand_in) @ drive)[free] / scale
+            result = optimize.root(residual, first, method="hybr")
         except ClassEError:
             continue
-        result = optimize.root(residual, guess, method="hybr")
         if result.success and max(abs(result.fun)) < 1e-10:
-            return _model_state(circuit, io, phi, whole(result.x))
+            return _model_state(circuit, io, phi, whole(result.x), light)
     raise ClassEError(f"no periodic state found for L1 = {circuit.l1 * 1e9:.4g} nH, "
                       f"C {circuit.c}")
 
@@ -971,6 +1005,37 @@ def _model_waveform(state, points):
         segment = segments[max(bisect.bisect_right(starts, t) - 1, 0)]
         values.append(segment.table.advance(t - segment.start, segment.state))
     return times, np.array(values)
+
+
+PACKET_PERIODS = 8
+
+
+def packet_peaks(state, periods=PACKET_PERIODS):
+    """Drain peak of each off half from the start of a packet.
+
+    Before the packet the switch has been off, so the drain rests at VDD
+    with no current in L1 (and a cascode's mid node at VDD or its knee).
+    The first on half starts at t = T/2. The model has no state for the
+    output branch, so the branch carries its steady current from the first
+    period on, and only L1 starts from rest."""
+    circuit = state.circuit
+    z = np.array(state.turn_on[:5], dtype=float)
+    z[I_FEED], z[V_DRAIN] = 0.0, circuit.vdd
+    peaks = []
+    if circuit.linear:
+        halves = _halves(circuit)
+        for _ in range(periods):
+            start = halves["on"] @ z
+            peaks.append(_peak(circuit, start, _off_samples(circuit, start)[:, V_DRAIN]))
+            z = halves["off"] @ start
+        return peaks
+
+    z = circuit.c.extend(z)
+    for _ in range(periods):
+        start = _trace(circuit, z, circuit.period / 2, on=True)[1]
+        off, z = _trace(circuit, start, 0.0, on=False)
+        peaks.append(_model_peak(circuit, off, _model_samples(circuit, off)))
+    return peaks
 
 
 def on_current(state, points=400):
@@ -1264,35 +1329,62 @@ def branch(vdd, frequency, c, rs, q=None, load=None):
     return Branch(l1_low, l1_high, p_low, p_high)
 
 
-def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, nearest=True):
+POINTS = ("exact", "best", "nearest")
+
+
+def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, point="exact",
+          shunt=0.0, start=None):
     """Class-E solution for L1, Io and phi at a given delivered power.
 
     load(r_branch) is the fraction of the branch power that reaches the
-    output, 1 when omitted. The root of (11) is taken on the part of the
-    L1 range where the delivered power rises with L1. Above its maximum
-    the loss of a finite-Q L1 dominates, and that second root is never used.
+    output, 1 when omitted. shunt is a linear capacitance added to the
+    drain, so that the total drain C can exceed the switch's own.
 
-    A drain model (ChargeLaw or Cascode) whose exact point delivers too
-    little, or that has none, falls back to the nearest point (see
-    _nearest) unless nearest is False."""
+    point names the kind of solution, and no other kind is ever returned:
+      exact    (8) to (11), refused where (10a) and (10b) cannot hold at
+               the power
+      best     the periodic solution of (8), (9) and (11) with the highest
+               drain efficiency at the power, (10a) and (10b) left open
+               (see _best; start, a SteadyState, seeds its search)
+      nearest  (10b) and (11) with the least drain voltage at turn-on, for
+               a drain model (see _nearest)
+
+    The exact root of (11) is taken on the part of the L1 range where the
+    delivered power rises with L1. Above its maximum the loss of a finite-Q
+    L1 dominates, and that second root is never used."""
+    if point not in POINTS:
+        raise ClassEError(f"point must be one of {', '.join(POINTS)}, got {point!r}")
     _check_inputs(vdd=vdd, frequency=frequency, power=power, c=c, rs=rs, q=q)
-    if isinstance(c, DRAIN_MODELS) and nearest:
+    if not (isinstance(shunt, (int, float)) and math.isfinite(shunt) and shunt >= 0):
+        raise ClassEError(f"shunt must be a capacitance of at least 0, got {shunt!r}")
+    c = with_shunt(c, shunt)
+
+    if point == "best":
+        return replace(_best(vdd, frequency, power, c, rs, q, load, start, iterations),
+                       kind="best")
+    if point == "nearest":
+        if not isinstance(c, DRAIN_MODELS):
+            raise ClassEError("the nearest point needs a drain model (ChargeLaw or Cascode)")
+        found = None
         try:
             found = branch(vdd, frequency, c, rs, q, load)
-        except ClassEError as error:
-            try:
-                return _nearest(vdd, frequency, power, c, rs, q, load)
-            except ClassEError:
-                raise error from None
-        if power > found.p_high:
-            return _nearest(vdd, frequency, power, c, rs, q, load, found)
-    else:
+        except ClassEError:
+            pass
+        if found is None or power > found.p_high:
+            return replace(_nearest(vdd, frequency, power, c, rs, q, load, found),
+                           kind="nearest")
+
+    try:
         found = branch(vdd, frequency, c, rs, q, load)
+    except ClassEError as error:
+        raise ClassEError(f"{error}, so no exact class-E point exists (0 mW with (10a) and "
+                          f"(10b) held)") from None
 
     if power > found.p_high:
-        raise ClassEError(
-            f"{_describe(c)} is too small for {power * 1e3:.3g} mW: "
-            f"at most {found.p_high * 1e3:.3g} mW at any L1 (Rs = {rs:.3g} ohm)")
+        raise NoExactPoint(
+            f"{_describe(c)} is too small for {power * 1e3:.3g} mW: an exact class-E point, "
+            f"with (10a) and (10b) held, delivers at most {found.p_high * 1e3:.3g} mW at any "
+            f"L1 (Rs = {rs:.3g} ohm)", found.p_high)
     if power < found.p_low:
         raise ClassEError(
             f"{_describe(c)} is too large for {power * 1e3:.3g} mW: "
@@ -1316,8 +1408,20 @@ def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, neare
     # state is found by Newton steps, so only the linear case is polished
     circuit = _circuit(vdd, frequency, c, rs, q, math.exp(x))
     if not circuit.linear:
-        return _model_class_e(circuit, memory.get("drive"))
-    return _polish(class_e_state(circuit), power, q, load, iterations)
+        return replace(_model_class_e(circuit, memory.get("drive")), kind="exact")
+    return replace(_polish(class_e_state(circuit), power, q, load, iterations), kind="exact")
+
+
+def with_shunt(c, shunt):
+    """Drain C with a linear shunt added: a capacitance, a ChargeLaw with the
+    shunt in every region, or a Cascode with it on the drain node."""
+    if not shunt:
+        return c
+    if isinstance(c, Cascode):
+        return replace(c, drain=c.drain + shunt)
+    if isinstance(c, ChargeLaw):
+        return c.plus(shunt)
+    return c + shunt
 
 
 # ------------------------------------------------------------------
@@ -1420,6 +1524,147 @@ def _nearest(vdd, frequency, power, c, rs, q, load, found=None):
                           f"{power * 1e3:.3g} mW, {_describe(c)}: {error}") from None
     sine, cosine = unknowns[:2]
     return _model_state(circuit, math.hypot(sine, cosine), math.atan2(sine, cosine), start)
+
+
+# ------------------------------------------------------------------
+#  Best periodic point where (10a) and (10b) are left open
+# ------------------------------------------------------------------
+
+BEST_STARTS     = (0.7, 1.0, 1.4)   # q of the cold starts
+BEST_DRIVE      = 20.0              # bound of each drive component, in the current scale
+BEST_STEP       = 1e-6              # finite-difference step of the search
+BEST_ITERATIONS = 40                # SLSQP iterations, 15 to 25 where the power is reached
+BEST_TOLERANCE  = 1e-10
+BEST_POWER_TOLERANCE = 1e-9
+
+
+def port_power(state, load=None):
+    """Branch power times the share of it that load passes to the port."""
+    if load is None or not state.r_branch > 0:
+        return state.p_branch
+    return state.p_branch * load(state.r_branch)
+
+
+def _best(vdd, frequency, power, c, rs, q, load, start=None, iterations=100):
+    """Periodic state of (8), (9) and (11) with the highest drain efficiency
+    (port power over DC power) at the given port power.
+
+    The unknowns are L1 and the drive (Io sin phi, Io cos phi), searched
+    by SLSQP with (11) as an equality and, as an inequality, a drain that
+    stays at or above 0 V through the off half, where the switch's body
+    diode would otherwise clamp it. The drive is then scaled so that (11)
+    holds to BEST_POWER_TOLERANCE. A search seeded by start that fails
+    short of the power refuses it, and any other failed search is followed
+    by the cold starts, in turn until one succeeds."""
+    omega = 2 * math.pi * frequency
+    nominal = _nominal(c, vdd)
+    resonant = 1 / (omega ** 2 * nominal)
+    current = omega * nominal * vdd
+    highest = Q_MODEL_LOW if isinstance(c, DRAIN_MODELS) else Q_FEED_LOW
+    bounds = [(math.log(1 / Q_FEED_HIGH ** 2), math.log(1 / highest ** 2)),
+              (-BEST_DRIVE, BEST_DRIVE), (-BEST_DRIVE, BEST_DRIVE)]
+    memory, known = {}, {}
+
+    # efficiency, power excess and lowest off-state drain, in VDD
+    def figures(x):
+        key = tuple(float(v) for v in x)
+        if key in known:
+            return known[key]
+        l1 = resonant * math.exp(key[0])
+        sine, cosine = key[1] * current, key[2] * current
+        value = (0.0, -1.0, -1.0, None)
+        try:
+            state = periodic_state(_circuit(vdd, frequency, c, rs, q, l1),
+                                   math.hypot(sine, cosine), math.atan2(sine, cosine),
+                                   memory.get("start"), light=True)
+            delivered = port_power(state, load)
+            if math.isfinite(delivered) and state.p_dc > 0:
+                memory["start"] = state.start
+                value = (delivered / state.p_dc, delivered / power - 1, state.trough / vdd, state)
+        except (ClassEError, np.linalg.LinAlgError, ValueError):
+            pass
+        known[key] = value
+        return value
+
+    def seed(l1, sine, cosine):
+        return np.array([math.log(l1 / resonant), sine / current, cosine / current])
+
+    # the exact point of the highest power first, then a drive that meets
+    # (10a) and (10b) with the constant-C stand-in at a few L1
+    def cold():
+        try:
+            top = branch(vdd, frequency, c, rs, q, load).l1_high
+            state = class_e_state(_circuit(vdd, frequency, c, rs, q, top))
+            yield seed(top, state.io * math.sin(state.phi), state.io * math.cos(state.phi))
+        except (ClassEError, np.linalg.LinAlgError):
+            pass
+        for q_feed in BEST_STARTS:
+            l1 = resonant / q_feed ** 2
+            stand_in = Circuit(vdd, frequency, l1, nominal, rs, feed_resistance(frequency, l1, q))
+            try:
+                yield seed(l1, *_linear_drive(stand_in))
+            except (ClassEError, np.linalg.LinAlgError):
+                continue
+
+    # (11) exactly, by the drive's size at the search's L1 and phase
+    def polished(x):
+        def excess(scale):
+            return figures([x[0], x[1] * scale, x[2] * scale])[1]
+
+        low, high = 1 - 1e-3, 1 + 1e-3
+        for _ in range(12):
+            if excess(low) * excess(high) < 0:
+                break
+            low, high = 1 - 2 * (1 - low), 1 + 2 * (high - 1)
+        else:
+            return None
+        try:
+            scale = optimize.brentq(excess, low, high, xtol=1e-14,
+                                    rtol=BEST_POWER_TOLERANCE / 10, maxiter=100)
+        except (ValueError, RuntimeError):
+            return None
+        efficiency, surplus, lowest, state = figures([x[0], x[1] * scale, x[2] * scale])
+        if state is None or abs(surplus) > BEST_POWER_TOLERANCE or lowest < -1e-6:
+            return None
+        return periodic_state(state.circuit, state.io, state.phi, state.start)
+
+    # A search that ends short of the power, at a stationary point or at its
+    # iteration limit, has found about the most power that the periodic
+    # states give, so no other start is tried.
+    def search(x0):
+        result = optimize.minimize(
+            lambda x: -figures(x)[0], x0, method="SLSQP", bounds=bounds,
+            constraints=[{"type": "eq", "fun": lambda x: figures(x)[1]},
+                         {"type": "ineq", "fun": lambda x: figures(x)[2]}],
+            options={"maxiter": min(iterations, BEST_ITERATIONS), "ftol": BEST_TOLERANCE,
+                     "eps": BEST_STEP})
+        state = polished(result.x)
+        short = state is None and result.status in (0, 8, 9) and figures(result.x)[1] < -1e-3
+        return state, short
+
+    found, short = [], False
+    if start is not None:
+        state, short = search(seed(start.circuit.l1, start.io * math.sin(start.phi),
+                                   start.io * math.cos(start.phi)))
+        if state is not None:
+            found.append(state)
+    if not found and not short:
+        for x0 in cold():
+            state, short = search(x0)
+            if state is not None:
+                found.append(state)
+                break
+            if short:
+                break
+
+    if not found:
+        reached = [value[1] for value in known.values() if value[3] is not None and value[2] >= 0]
+        most = (max(reached) + 1) * power if reached else 0.0
+        raise ClassEError(
+            f"{_describe(c)} is too small for {power * 1e3:.3g} mW: no periodic point of (8), "
+            f"(9) and (11) reaches it, the search found at most {most * 1e3:.3g} mW with the "
+            f"drain above 0 V (Rs = {rs:.3g} ohm)")
+    return max(found, key=lambda state: port_power(state, load) / state.p_dc)
 
 
 # (10a), (10b) and (11) in L1, Io and phi, from the bracketed solution

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------
-#  size.py   switch width sweep and class-E design point
+#  size.py   switch sweep and class-E design point
 # ------------------------------------------------------------------
 
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +20,15 @@ PEAK_START   = 3.45    # first drain peak guess, in VDD
 PEAK_PASSES  = 12
 PEAK_TOLERANCE = 1e-3  # V
 RS_TOLERANCE = 2e-3
-INEXACT      = 1e-6    # turn-on drain voltage, in VDD, above which (10a) does not hold
 L1_LEAST     = 0.5e-9
+JOBS_MOST    = 2       # ngspice runs at once
+
+# stress rows of the specification
+STRESS_VDD   = 1.32    # V, top of the drain rail
+VDS_LV_MOST  = 1.5     # V, sg13_lv
+VDS_HV_MOST  = 3.6     # V, sg13_hv
+
+KINDS = {"exact": "exact", "best": "best periodic, (10a) and (10b) open"}
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,6 +39,10 @@ class DesignPoint:
     q:       float | None
     state:   classe.SteadyState
     network: network.Network
+
+    @property
+    def kind(self):
+        return self.state.kind
 
     @property
     def losses(self):
@@ -56,11 +69,12 @@ class DesignPoint:
         return self.network.port_h2(self.state.v1, self.state.v2)
 
 
-def design_point(vdd, frequency, pout, c, rs, q=None):
-    """Class-E solution and output network for POUT at the 50 ohm port."""
+def design_point(vdd, frequency, pout, c, rs, q=None, point="exact", start=None):
+    """Class-E solution of the named kind and its output network for POUT
+    at the 50 ohm port."""
     q = q or None
     load = network.PortLoad(frequency, q)
-    state = classe.solve(vdd, frequency, pout, c, rs, q, load=load)
+    state = classe.solve(vdd, frequency, pout, c, rs, q, load=load, point=point, start=start)
     tail = network.design(state.r_branch, state.x_branch, frequency, q)
 
     delivered = tail.losses(state.v1)["port"]
@@ -70,8 +84,66 @@ def design_point(vdd, frequency, pout, c, rs, q=None):
     return DesignPoint(pout, q, state, tail)
 
 
+def exact_or_best(vdd, frequency, pout, c, rs, q=None, start=None, point="exact"):
+    """The exact point, or where (10a) and (10b) cannot hold at the power,
+    the best periodic point, asked for by name. point="best" asks for the
+    best point at once. Returns the point and the reason that the exact
+    point was refused ('' where it was taken or not asked for)."""
+    if point == "exact":
+        try:
+            return design_point(vdd, frequency, pout, c, rs, q), ""
+        except classe.NoExactPoint as error:
+            return design_point(vdd, frequency, pout, c, rs, q, "best", start), str(error)
+    return design_point(vdd, frequency, pout, c, rs, q, point, start), ""
+
+
 # ------------------------------------------------------------------
-#  One width
+#  Stress at the top of the drain rail
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stress:
+    """Drain peaks of the fixed design at one drain rail, steady and over
+    the first periods of a packet, and the mid node at the highest."""
+    vdd:     float
+    steady:  float
+    packet:  tuple
+    mid:     float
+
+    @property
+    def first(self):
+        return self.packet[0]
+
+    @property
+    def drain(self):
+        return max(self.steady, *self.packet)
+
+    @property
+    def vds_lv(self):
+        return self.mid
+
+    @property
+    def vds_hv(self):
+        return self.drain - self.mid
+
+    @property
+    def met(self):
+        return self.vds_lv <= VDS_LV_MOST and self.vds_hv <= VDS_HV_MOST
+
+
+def stress(point, data, vdd):
+    """The design's network and switch held fixed with the drain rail at
+    vdd: the loaded periodic state, the packet start from rest, and the
+    mid node read from the switch's fast drain edge at the highest peak."""
+    circuit = replace(point.state.circuit, vdd=vdd)
+    state = classe.loaded_state(circuit, point.state.impedance)
+    packet = tuple(classe.packet_peaks(state))
+    drain = max(state.peak, *packet)
+    return Stress(vdd, state.peak, packet, data.mid_peak(drain))
+
+
+# ------------------------------------------------------------------
+#  One switch
 # ------------------------------------------------------------------
 
 @dataclass
@@ -85,6 +157,11 @@ class WidthResult:
     law:    classe.ChargeLaw | None = None   # the switch's own regions
     rs:     float = math.nan                 # Rs in the solution
     resistances: tuple | None = None         # sg13_lv and sg13_hv R for the next pass
+    exact_reason: str = ""                   # why the exact point was refused
+    level:  tuple | None = None              # divider units below the tap, units
+    packet: tuple = ()                       # drain peaks of a packet at the design rail
+    stress: Stress | None = None             # at STRESS_VDD
+    stress_reason: str = ""
 
     @property
     def shunt(self):
@@ -96,12 +173,18 @@ class WidthResult:
 
     @property
     def eligible(self):
-        return self.solved and self.point.state.circuit.l1 >= L1_LEAST
+        return (self.solved and self.point.state.circuit.l1 >= L1_LEAST
+                and self.stress is not None and self.stress.met)
+
+    def product(self, frequency):
+        """w Rs C_total, with Rs of the solution and the charge-average C."""
+        rs = self.rs if math.isfinite(self.rs) else self.data.rs
+        return 2 * math.pi * frequency * rs * self.c
 
 
 def size_width(data, vdd, frequency, pout, q=None, peak=None, share=SHUNT_SHARE,
-               resistances=None):
-    """Design point at one width.
+               resistances=None, start=None, stress_vdd=STRESS_VDD):
+    """Design point of one switch.
 
     The drain follows the two-region law of the switch's charge table,
     taken over the swing of its own peak, with the shunt (share of the
@@ -110,12 +193,18 @@ def size_width(data, vdd, frequency, pout, q=None, peak=None, share=SHUNT_SHARE,
     below the knee sits behind the sg13_hv channel (classe.Cascode), and
     Rs is the loss-equivalent R of each device at the model's own on-state
     current. The peak and Rs are iterated together, Rs with half steps
-    because a higher Rs asks for more current and so a higher Rs again."""
+    because a higher Rs asks for more current and so a higher Rs again.
+    start, a SteadyState, seeds the search of a best periodic point.
+
+    The exact point is asked for until a pass refuses it, and the best
+    periodic point from then on. An exact point that holds only at a law
+    taken over another peak than its own is therefore never taken, and the
+    passes cannot swing between the two kinds."""
     peak = peak or PEAK_START * vdd
     cascode = data.has_cascode
     if cascode:
         lv, hv = resistances or data.split()
-    result = None
+    result, asked, exact_reason, last = None, "exact", "", None
     for _ in range(PEAK_PASSES):
         try:
             cds = data.cds(peak)
@@ -133,35 +222,64 @@ def size_width(data, vdd, frequency, pout, q=None, peak=None, share=SHUNT_SHARE,
         else:
             rs, model = data.rs, law.plus(c - cds)
         try:
-            point = design_point(vdd, frequency, pout, model, rs, q)
+            point, refused = exact_or_best(vdd, frequency, pout, model, rs, q, start, asked)
+            if refused:
+                asked, exact_reason = "best", refused
             if cascode and law.knees:
                 new_lv, new_hv = data.on_resistances(classe.on_current(point.state))
         except (classe.ClassEError, network.NetworkError, switch.SwitchError) as error:
             reason = _reason(error, vdd, frequency, pout, model, c, rs, q)
             return WidthResult(data, cds, c, peak, reason=reason, law=law, rs=rs)
-        result = WidthResult(data, cds, c, peak, point, law=law, rs=rs)
+        result = WidthResult(data, cds, c, peak, point, law=law, rs=rs,
+                             exact_reason=exact_reason)
+        start = point.state
 
         settled = abs(point.state.peak - peak) < PEAK_TOLERANCE
         peak = point.state.peak
         if cascode and law.knees:
             settled = settled and max(abs(new_lv / lv - 1), abs(new_hv / hv - 1)) < RS_TOLERANCE
-            lv, hv = 0.5 * (lv + new_lv), 0.5 * (hv + new_hv)
+            steps = [_rs_step(lv, new_lv, last[0] if last else None),
+                     _rs_step(hv, new_hv, last[1] if last else None)]
+            last = ((lv, new_lv - lv), (hv, new_hv - hv))
+            lv, hv = steps
             result.resistances = (lv, hv)
         if settled:
-            return result
+            return _stressed(result, stress_vdd)
 
     result.reason = f"drain peak or Rs still moving after {PEAK_PASSES} passes"
     result.point = None
     return result
 
 
-# peak and on-state R of a solved width, as the start of another width
+# Next Rs of one device. A secant step on the change that the solution asks
+# for, where the last pass gives a slope that the fixed point can follow, and
+# a half step otherwise.
+def _rs_step(value, asked, last):
+    change = asked - value
+    if last is not None and value != last[0]:
+        slope = (change - last[1]) / (value - last[0])
+        if -5.0 < slope < -0.2:
+            return value - change / slope
+    return value + 0.5 * change
+
+
+# packet peaks at the design rail, and the stress rows where the fast edge is known
+def _stressed(result, stress_vdd):
+    result.packet = tuple(classe.packet_peaks(result.point.state))
+    try:
+        result.stress = stress(result.point, result.data, stress_vdd)
+    except (classe.ClassEError, switch.SwitchError) as error:
+        result.stress_reason = f"no stress figures at {stress_vdd:g} V: {error}"
+    return result
+
+
+# peak, on-state R and state of a solved switch, as the start of another width
 def _start(result, width):
     scale = result.data.width_lv / width
     resistances = None
     if result.resistances:
         resistances = tuple(r * scale for r in result.resistances)
-    return result.point.state.peak, resistances
+    return result.point.state.peak, resistances, result.point.state
 
 
 def _reason(error, vdd, frequency, pout, total, c, rs, q):
@@ -188,14 +306,97 @@ def widths(low, high, steps):
 
 
 def choose(results):
-    """Highest drain efficiency among the widths that solve with L1 of at
-    least 0.5 nH. With finite-Q inductors the feed, L2 and match losses grow
-    faster with width than the switch loss falls, so the widest width is
-    seldom the best, and the narrower one also loads the driver less."""
+    """Highest drain efficiency among the switches that solve with L1 of at
+    least 0.5 nH and meet both stress rows. With finite-Q inductors the
+    feed, L2 and match losses grow faster with width than the switch loss
+    falls, so the widest switch is seldom the best, and a narrower one also
+    loads the driver less."""
     eligible = [r for r in results if r.eligible]
     if not eligible:
         return None
     return max(eligible, key=lambda r: r.point.efficiency)
+
+
+# ------------------------------------------------------------------
+#  Sweep of one ratio and cascode level over width
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Series:
+    ratio:  float | None        # sg13_hv over sg13_lv width, None for the drawn ratio
+    level:  tuple | None        # divider units below the tap and units, None as drawn
+    widths: tuple = field(default=())
+
+    @property
+    def name(self):
+        ratio = "drawn" if self.ratio is None else f"{self.ratio:g}"
+        level = "drawn" if self.level is None else f"{self.level[0]}-{self.level[1]}"
+        return f"r{ratio}_c{level}"
+
+
+@dataclass(frozen=True)
+class Settings:
+    vdd:      float
+    frequency: float
+    pout:     float
+    q:        float | None
+    share:    float
+    vdd25:    float
+    corner:   ngspice.Corner
+    switch_netlist: Path
+    bias_netlist:   Path
+    runs:     Path
+    stress_vdd: float = STRESS_VDD
+
+
+def sweep_series(series, settings):
+    """Every width of one ratio and level, the widest first and each started
+    from the nearest solved one. A width refused without such a start is
+    tried again from its nearest solved neighbour once there is one,
+    because a lower peak raises the charge-average Cds. Returns the
+    results by rising width, or raises on a failed ngspice run."""
+    results, started = {}, set()
+    for width in sorted(series.widths, reverse=True):
+        folder = settings.runs / series.name / f"w{width * 1e6:.1f}u"
+        data = switch.simulate(settings.switch_netlist, settings.bias_netlist, width,
+                               settings.vdd, folder, settings.corner, settings.vdd25,
+                               frequency=settings.frequency, ratio=series.ratio,
+                               divider=series.level)
+        peak, resistances, start = _nearest_start(results, width)
+        if start is not None:
+            started.add(width)
+        results[width] = size_width(data, settings.vdd, settings.frequency, settings.pout,
+                                    settings.q, peak, settings.share, resistances, start,
+                                    settings.stress_vdd)
+
+    for width, result in results.items():
+        if result.solved or width in started:
+            continue
+        peak, resistances, start = _nearest_start(results, width)
+        if start is not None:
+            retry = size_width(result.data, settings.vdd, settings.frequency, settings.pout,
+                               settings.q, peak, settings.share, resistances, start,
+                               settings.stress_vdd)
+            if retry.solved:
+                results[width] = retry
+
+    ordered = [results[width] for width in sorted(results)]
+    for result in ordered:
+        result.level = series.level
+    return ordered
+
+
+def _nearest_start(results, width):
+    solved = [r for r in results.values() if r.solved]
+    if not solved:
+        return None, None, None
+    nearest = min(solved, key=lambda r: abs(r.data.width_lv - width))
+    return _start(nearest, width)
+
+
+def _timed(series, settings):
+    began = time.monotonic()
+    return sweep_series(series, settings), time.monotonic() - began
 
 
 # ------------------------------------------------------------------
@@ -205,10 +406,18 @@ def choose(results):
 def _status(result, chosen):
     if not result.solved:
         return "refused"
-    if not result.eligible:
+    if result.point.state.circuit.l1 < L1_LEAST:
         return f"L1 < {L1_LEAST * 1e9:.1f} nH"
-    status = "chosen" if result is chosen else "ok"
-    return status + (", nearest" if _inexact(result.point.state) else "")
+    if result.stress is None:
+        return "no stress figures"
+    if not result.stress.met:
+        over = []
+        if result.stress.vds_lv > VDS_LV_MOST:
+            over.append("lv")
+        if result.stress.vds_hv > VDS_HV_MOST:
+            over.append("hv")
+        return "stress " + " ".join(over)
+    return "chosen" if result is chosen else "ok"
 
 
 def _regions(law):
@@ -220,34 +429,50 @@ def _regions(law):
             f"{law.knees[0]:.3f}")
 
 
-def table(results, chosen, q):
+def _level(result):
+    if result.level is None:
+        return f"{result.data.cascode:.3f}" if math.isfinite(result.data.cascode) else "-"
+    return f"{result.level[0]}/{result.level[1]}"
+
+
+def table(results, chosen, q, frequency, stress_vdd=STRESS_VDD):
     port = "port" if q else "branch"
+    top = f"@{stress_vdd:g}V"
     lines = [
-        f"{'W lv':>7} {'W hv':>8} {'Rs':>7} {'Cds':>7} {'C low':>7} {'C high':>7} {'knee':>6} "
-        f"{'C total':>8} {'L1':>7} {'R_L':>7} {'drain eff':>9} {'peak':>6}  status",
-        f"{'um':>7} {'um':>8} {'ohm':>7} {'fF':>7} {'fF':>7} {'fF':>7} {'V':>6} "
-        f"{'fF':>8} {'nH':>7} {'ohm':>7} {'% ' + port:>9} {'V':>6}",
+        f"{'W lv':>6} {'W hv':>7} {'ratio':>5} {'cas':>5} {'Rs':>6} {'Cds':>6} {'C low':>6} "
+        f"{'C high':>6} {'knee':>5} {'C tot':>6} {'wRsC':>5} {'L1':>6} {'R_L':>6} {'kind':>5} "
+        f"{'v on':>5} {'slope':>6} {'eff':>5} {'peak':>5} {'first':>5} {'lv' + top:>8} "
+        f"{'hv' + top:>8}  status",
+        f"{'um':>6} {'um':>7} {'':>5} {'':>5} {'ohm':>6} {'fF':>6} {'fF':>6} "
+        f"{'fF':>6} {'V':>5} {'fF':>6} {'':>5} {'nH':>6} {'ohm':>6} {'':>5} "
+        f"{'V':>5} {'V/ns':>6} {'%' + port[0]:>5} {'V':>5} {'V':>5} {'V':>8} {'V':>8}",
     ]
     for r in results:
         low, high, knee = _regions(r.law)
         rs = r.rs if math.isfinite(r.rs) else r.data.rs
-        head = (f"{r.data.width_lv * 1e6:7.1f} {r.data.width_hv * 1e6:8.1f} {rs:7.3f} "
-                f"{r.cds * 1e15:7.0f} {low:>7} {high:>7} {knee:>6} {r.c * 1e15:8.0f}")
-        if r.solved:
-            lines.append(f"{head} {r.point.state.circuit.l1 * 1e9:7.3f} "
-                         f"{r.point.network.r_load:7.2f} {r.point.efficiency * 100:9.1f} "
-                         f"{r.point.state.peak:6.3f}  {_status(r, chosen)}")
+        head = (f"{r.data.width_lv * 1e6:6.1f} {r.data.width_hv * 1e6:7.1f} "
+                f"{r.data.ratio:5.2f} {_level(r):>5} {rs:6.3f} {r.cds * 1e15:6.0f} "
+                f"{low:>6} {high:>6} {knee:>5} {r.c * 1e15:6.0f} {r.product(frequency):5.3f}")
+        if not r.solved:
+            lines.append(f"{head} {'-':>6} {'-':>6} {'-':>5} {'-':>5} {'-':>6} "
+                         f"{'-':>5} {'-':>5} {'-':>5} {'-':>8} {'-':>8}  refused")
+            continue
+        state = r.point.state
+        first = f"{r.packet[0]:5.2f}" if r.packet else "-"
+        if r.stress is not None:
+            lv, hv = f"{r.stress.vds_lv:8.3f}", f"{r.stress.vds_hv:8.3f}"
         else:
-            lines.append(f"{head} {'-':>7} {'-':>7} {'-':>9} {'-':>6}  refused")
+            lv = hv = f"{'-':>8}"
+        lines.append(
+            f"{head} {state.circuit.l1 * 1e9:6.3f} "
+            f"{r.point.network.r_load:6.2f} {r.point.kind:>5} {state.v_turn_on:5.2f} "
+            f"{state.slope_turn_on * 1e-9:6.2f} {r.point.efficiency * 100:5.1f} "
+            f"{state.peak:5.2f} {first:>5} {lv} {hv}  {_status(r, chosen)}")
     return "\n".join(lines)
 
 
-def _inexact(state):
-    return abs(state.v_turn_on) > INEXACT * state.circuit.vdd
-
-
 def _row(name, value, unit=""):
-    return f"  {name:<24} {value:>12} {unit}".rstrip()
+    return f"  {name:<26} {value:>12} {unit}".rstrip()
 
 
 def report(result, vdd):
@@ -256,12 +481,17 @@ def report(result, vdd):
     circuit = state.circuit
     tail = point.network
     losses = point.losses
+    data = result.data
     f0 = tail.frequency
 
     lines = [
-        f"Design point at W lv = {result.data.width_lv * 1e6:.1f} um, "
-        f"W hv = {result.data.width_hv * 1e6:.1f} um",
-        _row("Rs at 20 mV", f"{result.data.rs:.3f}", "ohm"),
+        f"Design point at W lv = {data.width_lv * 1e6:.1f} um, W hv = {data.width_hv * 1e6:.1f} um",
+        _row("sg13_hv / sg13_lv width", f"{data.ratio:.3f}"),
+        _row("cascode gate", f"{data.cascode:.3f}",
+             "V" + (f"  (divider {result.level[0]}/{result.level[1]} of vdd25)"
+                    if result.level else "")),
+        _row("kind of point", KINDS.get(point.kind, point.kind)),
+        _row("Rs at 20 mV", f"{data.rs:.3f}", "ohm"),
     ]
     if isinstance(circuit.c, classe.Cascode):
         share = circuit.c.lv_share
@@ -270,7 +500,6 @@ def report(result, vdd):
                  f"ohm  (sg13_lv {circuit.rs * share:.3f}, sg13_hv {circuit.rs * (1 - share):.3f})"),
         ]
     lines += [
-        _row("cascode gate", f"{result.data.cascode:.3f}", "V"),
         _row("Cds (charge average)", f"{result.cds * 1e15:.0f}",
              f"fF over 0 to {result.peak:.3f} V"),
     ]
@@ -288,6 +517,7 @@ def report(result, vdd):
         ]
     lines += [
         _row("C total", f"{result.c * 1e15:.0f}", "fF (charge average, with Csh)"),
+        _row("w Rs C total", f"{result.product(f0):.3f}"),
         _row("L1", f"{circuit.l1 * 1e9:.3f}", "nH"),
         _row("R_L", f"{tail.r_load:.2f}", "ohm"),
         _row("branch R + jX", f"{state.r_branch:.2f} {state.x_branch:+.2f}j", "ohm"),
@@ -295,16 +525,36 @@ def report(result, vdd):
         _row("phi", f"{math.degrees(state.phi):.1f}", "deg"),
         _row("DC current", f"{state.idc * 1e3:.2f}", "mA"),
         _row("DC power", f"{state.p_dc * 1e3:.2f}", "mW"),
+        _row("port power", f"{losses['port'] * 1e3:.2f}", "mW"),
         _row("drain efficiency", f"{point.efficiency * 100:.1f}",
              "% (power at the 50 ohm port)" if point.q else "%"),
-        _row("drain peak", f"{state.peak:.3f}", f"V ({state.peak / vdd:.2f} VDD)"),
-        _row("drain at turn-on", f"{state.v_turn_on:.3f}",
-             "V  (no exact class-E point, the nearest)" if _inexact(state) else "V"),
+        _row("drain at turn-on", f"{state.v_turn_on:.3f}", "V"),
+        _row("drain slope at turn-on", f"{state.slope_turn_on * 1e-9:.3f}", "V/ns"),
+        _row("drain peak, steady", f"{state.peak:.3f}", f"V ({state.peak / vdd:.2f} VDD)"),
+    ]
+    if result.packet:
+        lines += [
+            _row("drain peak, first pulse", f"{result.packet[0]:.3f}",
+                 f"V ({result.packet[0] / state.peak:.3f} of steady)"),
+            _row("drain peak, packet", f"{max(result.packet):.3f}",
+                 f"V (highest of the first {len(result.packet)} pulses)"),
+        ]
+    if result.stress is not None:
+        s = result.stress
+        lines += [
+            _row(f"at {s.vdd:g} V: drain peak", f"{s.steady:.3f}",
+                 f"V steady, {s.first:.3f} V first pulse, {s.drain:.3f} V highest"),
+            _row(f"at {s.vdd:g} V: mid node", f"{s.mid:.3f}", "V at the highest drain peak"),
+            _row(f"at {s.vdd:g} V: sg13_lv VDS", f"{s.vds_lv:.3f}", f"V (at most {VDS_LV_MOST:g})"),
+            _row(f"at {s.vdd:g} V: sg13_hv VDS", f"{s.vds_hv:.3f}", f"V (at most {VDS_HV_MOST:g})"),
+        ]
+    lines += [
         _row("drain H2", f"{point.drain_h2:.1f}", "dBc"),
         _row("port H2", f"{point.port_h2:.1f}", "dBc"),
-        "",
-        "Loss split",
     ]
+    if result.exact_reason:
+        lines += ["", "No exact point: " + result.exact_reason]
+    lines += ["", "Loss split"]
     for name, value in losses.items():
         lines.append(_row(name, f"{value * 1e3:.2f}", f"mW  {value / state.p_dc * 100:5.1f} %"))
     lines.append(_row("sum", f"{sum(losses.values()) * 1e3:.2f}",
@@ -322,6 +572,30 @@ def report(result, vdd):
         _row("Ct", f"{tail.ct * 1e15:.0f}", f"fF  (trap at {2 * f0 / 1e9:.2f} GHz)"),
     ]
     return "\n".join(lines)
+
+
+def notes(settings):
+    share = settings.share
+    return "\n".join([
+        "Rs is taken at the solution's own on-state current. Cds is the charge average from 0 V "
+        "to the drain peak",
+        f"({PEAK_START:g} VDD where refused), C low, C high and the knee the switch's own "
+        f"two-region law, and C tot is",
+        f"Cds / {1 - share:g}, the rest being Csh on both regions. The solver holds the charge "
+        f"below the knee behind the",
+        "sg13_hv channel. kind 'exact' meets (10a) and (10b); 'best' is the best periodic point, "
+        "with (10a) and (10b) open,",
+        "taken where no exact point reaches the power. v on and slope are the drain voltage and "
+        "slope left at turn-on.",
+        "peak is the steady drain peak and first the first pulse of a packet (L1 from rest, the "
+        "branch at its steady",
+        f"current). The stress columns hold the same network at {settings.stress_vdd:g} V: "
+        f"lv is the mid node, read from a fast",
+        "drain edge of the off-state switch in ngspice at the highest steady or packet peak, and "
+        "hv that peak less the",
+        "mid node. The switch data are at the corner above, so the fast corners of the stress "
+        "rows are not covered here.",
+    ])
 
 
 # ------------------------------------------------------------------
@@ -368,10 +642,31 @@ def _count(text):
     return value
 
 
+def _jobs(text):
+    value = _count(text)
+    if value > JOBS_MOST:
+        raise argparse.ArgumentTypeError(f"at most {JOBS_MOST} ngspice runs at once, "
+                                         f"got {text!r}")
+    return value
+
+
+def _tap(text):
+    """Divider tap as units below it over units, for example 5/6."""
+    try:
+        below, units = (int(part) for part in text.split("/"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"a tap is written BELOW/UNITS, for example 5/6, "
+                                         f"got {text!r}") from None
+    if not 0 < below < units:
+        raise argparse.ArgumentTypeError(f"the tap needs units above and below it, got {text!r}")
+    return below, units
+
+
 def parser():
     parse = argparse.ArgumentParser(
         prog="python3 -m powtank.size",
-        description="Sweep the switch width and size the class-E stage and its network.")
+        description="Sweep the switch width, width ratio and cascode level, and size the "
+                    "class-E stage and its network.")
     parse.add_argument("--vdd", type=_positive, required=True, help="drain rail, V")
     parse.add_argument("--f", type=_positive, required=True, help="carrier, Hz")
     parse.add_argument("--pout", type=_positive, required=True,
@@ -381,10 +676,19 @@ def parser():
     parse.add_argument("--wmin", type=_positive, required=True, help="least sg13_lv width, m")
     parse.add_argument("--wmax", type=_positive, required=True, help="largest sg13_lv width, m")
     parse.add_argument("--steps", type=_count, default=8, help="widths in the sweep")
+    parse.add_argument("--ratios", type=_positive, nargs="+",
+                       help="sg13_hv to sg13_lv width ratios (the drawn ratio if omitted)")
+    parse.add_argument("--cascode", type=_tap, nargs="+",
+                       help="cascode divider taps as BELOW/UNITS of vdd25 (the drawn divider "
+                            "if omitted)")
     parse.add_argument("--shunt-share", type=_share, default=SHUNT_SHARE,
                        help="share of the linear cap_cmim shunt in the charge-average drain C")
     parse.add_argument("--vdd25", type=_positive, default=2.5, help="cascode divider rail, V")
+    parse.add_argument("--stress-vdd", type=_positive, default=STRESS_VDD,
+                       help="drain rail at which the stress rows are judged, V")
     parse.add_argument("--temp", type=float, default=27.0, help="temperature, C")
+    parse.add_argument("--jobs", type=_jobs, default=JOBS_MOST,
+                       help=f"switches simulated and solved at once, at most {JOBS_MOST}")
     parse.add_argument("--switch-netlist", type=Path,
                        default=ROOT / "build" / "netlist" / "pa_switch.spice")
     parse.add_argument("--bias-netlist", type=Path,
@@ -403,75 +707,86 @@ def main(argv=None):
         if not path.is_file():
             parse.error(f"netlist {path} not found, run make netlists first")
     try:
-        sweep = widths(args.wmin, args.wmax, args.steps)
+        sweep = tuple(widths(args.wmin, args.wmax, args.steps))
     except ValueError as error:
         parse.error(str(error))
     q = args.q or None
     corner = ngspice.Corner(temperature=args.temp)
+    settings = Settings(args.vdd, args.f, args.pout, q, args.shunt_share, args.vdd25, corner,
+                        args.switch_netlist, args.bias_netlist, args.runs, args.stress_vdd)
+    series = [Series(ratio, level, sweep)
+              for ratio in (args.ratios or [None]) for level in (args.cascode or [None])]
 
     print(f"powtank sizing: VDD {args.vdd:g} V, f {args.f / 1e9:g} GHz, "
           f"POUT {args.pout * 1e3:g} mW " + (f"at the 50 ohm port, Q {q:g}" if q else
                                              "into the branch, lossless inductors"))
-    print(f"switch data: ngspice {corner.mos} {corner.temperature:g} C, schematic "
-          f"{args.switch_netlist.name} with {args.bias_netlist.name}, runs in {args.runs}")
+    print(f"switch data: ngspice {corner.mos} {corner.temperature:g} C, vdd25 {args.vdd25:g} V, "
+          f"schematic {args.switch_netlist.name} with {args.bias_netlist.name}, runs in "
+          f"{args.runs}")
+    print(f"sweep: {len(sweep)} widths x {len(args.ratios or [None])} ratios x "
+          f"{len(args.cascode or [None])} cascode levels, {args.jobs} at once")
     print()
 
     results = []
-    for width in sweep:
-        folder = args.runs / f"w{width * 1e6:.1f}u"
-        try:
-            data = switch.simulate(args.switch_netlist, args.bias_netlist, width, args.vdd,
-                                   folder, corner, args.vdd25)
-        except (ngspice.NgspiceError, switch.SwitchError) as error:
-            print(f"error: width {width * 1e6:.1f} um: {error}", file=sys.stderr)
-            return 2
-        solved = [r for r in results if r.solved]
-        peak, resistances = _start(solved[-1], width) if solved else (None, None)
-        results.append(size_width(data, args.vdd, args.f, args.pout, q, peak,
-                                  args.shunt_share, resistances))
+    try:
+        if args.jobs == 1:
+            outcomes = (_timed(one, settings) for one in series)
+            for one, (found, seconds) in zip(series, outcomes):
+                results += _progress(one, found, seconds)
+        else:
+            with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+                outcomes = pool.map(_timed, series, [settings] * len(series))
+                for one, (found, seconds) in zip(series, outcomes):
+                    results += _progress(one, found, seconds)
+    except (ngspice.NgspiceError, switch.SwitchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print()
 
-    # A refused width is tried again from the peak of its nearest solved
-    # neighbour, because a lower peak raises the charge-average Cds.
-    for index, result in enumerate(results):
-        if result.solved:
-            continue
-        solved = [(abs(index - n), r) for n, r in enumerate(results) if r.solved]
-        if solved:
-            nearest = min(solved, key=lambda pair: pair[0])[1]
-            peak, resistances = _start(nearest, result.data.width_lv)
-            retry = size_width(result.data, args.vdd, args.f, args.pout, q, peak,
-                               args.shunt_share, resistances)
-            if retry.solved:
-                results[index] = retry
-        if not results[index].solved:
-            print(f"width {result.data.width_lv * 1e6:.1f} um refused: {result.reason}",
-                  file=sys.stderr)
+    for result in results:
+        where = (f"width {result.data.width_lv * 1e6:.1f} um",
+                 f"(ratio {result.data.ratio:.2f}, cascode {_level(result)})")
+        if not result.solved:
+            print(f"{where[0]} refused {where[1]}: {result.reason}", file=sys.stderr)
+        elif result.stress_reason:
+            print(f"{where[0]} {where[1]}: {result.stress_reason}", file=sys.stderr)
 
     chosen = choose(results)
-    print(table(results, chosen, q))
-    print(f"Cds is the charge average from 0 V to the width's own drain peak "
-          f"({PEAK_START:g} VDD where refused), and C low, C high and\n"
-          f"the knee the switch's own two-region law. C total is Cds / "
-          f"{1 - args.shunt_share:g}, the rest being Csh, which adds to both regions.\n"
-          f"The solver holds the charge below the knee behind the sg13_hv channel, and Rs is "
-          f"taken at its own on-state\ncurrent. 'nearest' marks a width without an exact "
-          f"class-E point, solved for the least drain voltage at turn-on.")
+    print(table(results, chosen, q, args.f, args.stress_vdd))
+    print(notes(settings))
     print()
 
     if chosen is None:
         solved = [r for r in results if r.solved]
-        if solved:
+        if not solved:
+            print("error: every width was refused", file=sys.stderr)
+        elif not any(r.point.state.circuit.l1 >= L1_LEAST for r in solved):
             print(f"error: no width solves with L1 of at least {L1_LEAST * 1e9:.1f} nH",
                   file=sys.stderr)
         else:
-            print("error: every width was refused", file=sys.stderr)
+            print(f"error: no point meets both stress rows at {args.stress_vdd:g} V "
+                  f"(sg13_lv at most {VDS_LV_MOST:g} V, sg13_hv at most {VDS_HV_MOST:g} V)",
+                  file=sys.stderr)
         return 1
 
-    print("Chosen: the highest drain efficiency with L1 of at least "
-          f"{L1_LEAST * 1e9:.1f} nH.")
+    print(f"Chosen: the highest drain efficiency with L1 of at least {L1_LEAST * 1e9:.1f} nH "
+          f"that meets both stress rows.")
+    if chosen.point.kind != "exact":
+        print("No exact class-E point reaches the power at that switch, so the best "
+              "periodic point was taken, with (10a) and (10b) open.")
     print()
     print(report(chosen, args.vdd))
     return 0
+
+
+def _progress(series, found, seconds):
+    solved = [r for r in found if r.solved]
+    best = max((r.point.efficiency for r in solved), default=math.nan)
+    ratio = "drawn" if series.ratio is None else f"{series.ratio:g}"
+    level = "drawn" if series.level is None else f"{series.level[0]}/{series.level[1]}"
+    print(f"ratio {ratio:>5}, cascode {level:>5}: {len(solved)} of {len(found)} widths solved, "
+          f"best {best * 100:.1f} %, {seconds:.0f} s", flush=True)
+    return found
 
 
 if __name__ == "__main__":

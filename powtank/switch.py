@@ -23,9 +23,14 @@ ON_STEP      = 0.005
 CHANNEL_VDS  = 0.01    # V across the sg13_hv channel for its conductance
 CHANNEL_STEP = 0.01
 BANDS        = (0.5, 0.75, 0.9)   # band edges of the sg13_hv channel, in the knee
+EDGE_TOP     = 5.0     # fast drain edge top in units of VDD
+EDGE_RATE    = 14.0    # its rise in VDD per period, 3.5 VDD in a quarter period
+EDGE_HOLD    = 50e-12  # s at 0 V before the edge and at the top after it
+EDGE_STEP    = 0.5e-12
 
 MOS_LINE = re.compile(r"^(x\S+)(\s.*?)\s(sg13_lv_nmos|sg13_hv_nmos)\s(.*)$", re.IGNORECASE)
 CAP_LINE = re.compile(r"^(x\S+)(\s.*?)\scparasitic\s(.*)$", re.IGNORECASE)
+RPPD_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(.*)$", re.IGNORECASE)
 
 
 class SwitchError(RuntimeError):
@@ -49,6 +54,12 @@ class SwitchData:
     on_mid:    tuple = field(default=(), repr=False)
     channel_source: tuple = field(default=(), repr=False)
     channel_conductance: tuple = field(default=(), repr=False)
+    edge_drain: tuple = field(default=(), repr=False)
+    edge_mid:   tuple = field(default=(), repr=False)
+
+    @property
+    def ratio(self):
+        return self.width_hv / self.width_lv
 
     def cds(self, peak):
         return charge_average(self.voltages, self.charges, peak)
@@ -59,6 +70,22 @@ class SwitchData:
     @property
     def has_cascode(self):
         return bool(self.on_drain) and bool(self.channel_source)
+
+    def mid_peak(self, drain):
+        """Mid node when the drain has risen to drain on the fast edge of the
+        off-state switch. It follows the drain up to the knee, where the
+        sg13_hv channel cuts off (cascode gate less its threshold with body
+        effect), and then rises by the charge that the drain couples through
+        the sg13_hv drain-source capacitance."""
+        volts = np.asarray(self.edge_drain, dtype=float)
+        mid = np.asarray(self.edge_mid, dtype=float)
+        if volts.size < 2 or volts.shape != mid.shape or np.any(np.diff(volts) <= 0):
+            raise SwitchError("the fast drain edge needs rising drain and matching mid-node "
+                              "columns")
+        if not volts[0] <= drain <= volts[-1]:
+            raise SwitchError(f"a drain of {drain:.3f} V lies outside the fast edge, "
+                              f"{volts[0]:.3f} to {volts[-1]:.3f} V")
+        return float(np.interp(drain, volts, mid))
 
     def split(self):
         """sg13_lv and sg13_hv on-state R at the lowest point of the sweep."""
@@ -269,17 +296,33 @@ def schematic_widths(text):
     return widths["sg13_lv_nmos"], widths["sg13_hv_nmos"]
 
 
-def scale_netlist(text, width_lv):
+def scale_netlist(text, width_lv, ratio=None):
     """pa_switch with every device width, finger count and wire load scaled
-    so that the sg13_lv width is width_lv. The wire loads are scaled too
-    because the drain and mid-node straps run the length of the array."""
+    so that the sg13_lv width is width_lv and the sg13_hv width ratio times
+    that (the drawn ratio where ratio is None). Every device line is scaled
+    alone, so repeated instances keep their count. A wire load scales with
+    the devices on its net (the mean where both kinds meet, as on the mid
+    node), because the straps run the length of the arrays."""
     drawn_lv, drawn_hv = schematic_widths(text)
-    factor = width_lv / drawn_lv
-    lines = []
-    for line in _joined(text):
+    width_hv = drawn_hv * width_lv / drawn_lv if ratio is None else ratio * width_lv
+    if not width_hv > 0:
+        raise SwitchError(f"the sg13_hv to sg13_lv width ratio must be positive, got {ratio}")
+    factors = {"sg13_lv_nmos": width_lv / drawn_lv, "sg13_hv_nmos": width_hv / drawn_hv}
+
+    lines = _joined(text)
+    touching = {}
+    for line in lines:
+        mos = MOS_LINE.match(line.strip())
+        if mos:
+            for net in mos.group(2).split()[:3]:
+                touching.setdefault(net.lower(), set()).add(mos.group(3).lower())
+
+    scaled = []
+    for line in lines:
         mos = MOS_LINE.match(line.strip())
         cap = CAP_LINE.match(line.strip())
         if mos:
+            factor = factors[mos.group(3).lower()]
             rest = mos.group(4)
             rest = _replace(rest, "w", f"{parse_value(_parameter(rest, 'w')) * factor * 1e6:.6g}u")
             fingers = _parameter(rest, "ng")
@@ -287,13 +330,82 @@ def scale_netlist(text, width_lv):
                 rest = _replace(rest, "ng", str(max(1, round(float(fingers) * factor))))
             line = f"{mos.group(1)}{mos.group(2)} {mos.group(3)} {rest}"
         elif cap:
+            net = cap.group(2).split()[0].lower()
+            kinds = touching.get(net, set()) or {"sg13_lv_nmos"}
+            factor = sum(factors[kind] for kind in kinds) / len(kinds)
             rest = cap.group(3)
             value = _parameter(rest, "c")
             if value:
                 rest = _replace(rest, "c", f"{parse_value(value) * factor * 1e15:.6g}f")
             line = f"{cap.group(1)}{cap.group(2)} cparasitic {rest}"
+        scaled.append(line)
+    return "\n".join(scaled) + "\n", width_hv
+
+
+# ------------------------------------------------------------------
+#  Cascode divider at another tap
+# ------------------------------------------------------------------
+
+def divider_chain(text, top="vdd25", tap="cas", bottom="vss"):
+    """rppd lines of pa_cascode_bias in order from top to bottom, and the
+    number of units below the tap. The units must be equal and in one
+    chain."""
+    units = []
+    for line in _joined(text):
+        match = RPPD_LINE.match(line.strip())
+        if match:
+            units.append((match, line.strip()))
+    if not units:
+        raise SwitchError("pa_cascode_bias has no rppd divider")
+    values = {match.group(5).lower() for match, _ in units}
+    if len(values) != 1:
+        raise SwitchError("the divider's rppd units must be equal, found "
+                          + "; ".join(sorted(values)))
+
+    chain, net, below = [], top.lower(), None
+    left = list(units)
+    while net != bottom.lower():
+        step = [unit for unit in left
+                if net in (unit[0].group(2).lower(), unit[0].group(3).lower())]
+        if len(step) != 1:
+            raise SwitchError(f"the divider does not run as one chain of rppd units from "
+                              f"{top} to {bottom} (at net {net})")
+        match, line = step[0]
+        left.remove(step[0])
+        chain.append(line)
+        ends = (match.group(2).lower(), match.group(3).lower())
+        net = ends[1] if ends[0] == net else ends[0]
+        if net == tap.lower():
+            below = len(units) - len(chain)
+    if left or below is None:
+        raise SwitchError(f"the divider chain from {top} to {bottom} must hold every rppd "
+                          f"unit and the tap {tap}")
+    return chain, below
+
+
+def divider_netlist(text, below, units, top="vdd25", tap="cas", bottom="vss"):
+    """pa_cascode_bias with its divider rebuilt as units equal rppd units,
+    below of them under the tap, so the tap sits at below / units of the
+    rail. Every other line is kept."""
+    if not 0 < below < units:
+        raise SwitchError(f"the tap needs units above and below it, got {below}/{units}")
+    chain, _ = divider_chain(text, top, tap, bottom)
+    match = RPPD_LINE.match(chain[0])
+    body, parameters = match.group(4), match.group(5)
+
+    nets = [top] + [f"div{n}" for n in range(1, units)] + [bottom]
+    nets[units - below] = tap
+    rows = [f"XR{n + 1} {nets[n]} {nets[n + 1]} {body} rppd {parameters}" for n in range(units)]
+
+    lines, placed = [], False
+    for line in _joined(text):
+        if RPPD_LINE.match(line.strip()):
+            if not placed:
+                lines += rows
+                placed = True
+            continue
         lines.append(line)
-    return "\n".join(lines) + "\n", drawn_hv * factor
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------
@@ -311,7 +423,7 @@ DECK = """pa_switch Rs and drain charge at one width
 .include pa_cascode_bias.spice
 .include hv_channel.spice
 
-.param vdd={vdd} vdd25={vdd25} vtop={vtop} tramp={tramp}
+.param vdd={vdd} vdd25={vdd25} vtop={vtop} tramp={tramp} vedge={vedge}
 
 vcas25  vdd25  0  {{vdd25}}
 
@@ -326,6 +438,11 @@ vdoff   doff   0  pwl(0 0 {{tramp}} {{vtop}} {{2*tramp}} 0)
 xswoff  0      casoff  doff  0  pa_switch
 xbioff  vdd25  casoff  0        pa_cascode_bias
 
+* off state, fast drain edge for the mid node
+vdedge  dedge  0  pwl(0 0 {edge_hold} 0 {edge_end} {{vedge}} {edge_stop} {{vedge}})
+xswedge 0      casedge dedge 0  pa_switch
+xbiedge vdd25  casedge 0        pa_cascode_bias
+
 * sg13_hv channel alone, source swept with a small drop across it
 vsch    sch    0  0
 vdch    dch    sch  {channel_vds}
@@ -336,7 +453,7 @@ xbich   vdd25  casch  0         pa_cascode_bias
 
 .control
 set num_threads=1
-save v(doff) i(vdoff) i(vdon) v(cason) v(xswon.{mid}) i(vdch)
+save v(doff) i(vdoff) i(vdon) v(cason) v(xswon.{mid}) i(vdch) v(dedge) v(xswedge.{mid})
 op
 let rs_ohm = {rs_drain} / (-i(vdon))
 let cas_v = v(cason)
@@ -352,6 +469,10 @@ tran {step} {stop} 0 {step}
 wrdata ramp.txt v(doff) i(vdoff)
 meas tran top_v max v(doff)
 echo "top_v = $&top_v"
+tran {edge_step} {edge_stop} 0 {edge_step}
+wrdata edge.txt v(dedge) v(xswedge.{mid})
+meas tran edge_v max v(dedge)
+echo "edge_v = $&edge_v"
 .endc
 .end
 """
@@ -377,14 +498,19 @@ def channel_netlist(text):
 
 
 def simulate(switch_netlist, bias_netlist, width_lv, vdd, folder,
-             corner=TYPICAL, vdd25=2.5):
-    """Rs, the drain charge table, the on-state sweep and the sg13_hv
-    channel table of pa_switch scaled to width_lv."""
+             corner=TYPICAL, vdd25=2.5, frequency=2.44e9, ratio=None, divider=None):
+    """Rs, the drain charge table, the on-state sweep, the sg13_hv channel
+    table and the mid node on a fast drain edge of pa_switch scaled to
+    width_lv, with an sg13_hv width of ratio times that (the drawn ratio
+    where None). divider, a pair (units below the tap, units), rebuilds the
+    cascode divider; None keeps the drawn one."""
     switch_text = Path(switch_netlist).read_text()
     bias_text = Path(bias_netlist).read_text()
     if not re.search(r"^\.subckt\s+pa_cascode_bias\b", bias_text, re.IGNORECASE | re.MULTILINE):
         raise SwitchError(f"{bias_netlist} has no .subckt pa_cascode_bias")
-    scaled, width_hv = scale_netlist(switch_text, width_lv)
+    if divider is not None:
+        bias_text = divider_netlist(bias_text, *divider)
+    scaled, width_hv = scale_netlist(switch_text, width_lv, ratio)
     channel, mid = channel_netlist(scaled)
 
     folder = Path(folder)
@@ -394,16 +520,24 @@ def simulate(switch_netlist, bias_netlist, width_lv, vdd, folder,
     (folder / "hv_channel.spice").write_text(channel)
 
     vtop = RAMP_TOP * vdd
+    vedge = EDGE_TOP * vdd
+    edge_end = EDGE_HOLD + EDGE_TOP / (EDGE_RATE * frequency)
     deck = DECK.format(libs=corner.lib_lines(), vdd=vdd, vdd25=vdd25, vtop=vtop,
                        tramp=RAMP_TIME, rs_drain=RS_DRAIN, step=RAMP_STEP,
                        stop=2 * RAMP_TIME, mid=mid, on_step=ON_STEP, on_top=ON_TOP,
                        channel_vds=CHANNEL_VDS, channel_top=vdd25 - 1.0,
-                       channel_step=CHANNEL_STEP)
-    figures = ngspice.run(deck, folder, ["rs_ohm", "cas_v", "top_v"], name="switch.sp")
+                       channel_step=CHANNEL_STEP, vedge=vedge, edge_hold=EDGE_HOLD,
+                       edge_end=edge_end, edge_stop=edge_end + EDGE_HOLD,
+                       edge_step=EDGE_STEP)
+    figures = ngspice.run(deck, folder, ["rs_ohm", "cas_v", "top_v", "edge_v"],
+                          name="switch.sp")
     if not figures["rs_ohm"] > 0:
         raise SwitchError(f"{folder}: on-state Rs is not positive ({figures['rs_ohm']})")
     if abs(figures["top_v"] - vtop) > 1e-3 * vtop:
         raise SwitchError(f"{folder}: the drain ramp peaked at {figures['top_v']} V, not {vtop} V")
+    if abs(figures["edge_v"] - vedge) > 1e-3 * vedge:
+        raise SwitchError(f"{folder}: the fast drain edge peaked at {figures['edge_v']} V, "
+                          f"not {vedge} V")
 
     data = np.loadtxt(folder / "ramp.txt")
     if data.ndim != 2 or data.shape[1] < 4:
@@ -414,11 +548,34 @@ def simulate(switch_netlist, bias_netlist, width_lv, vdd, folder,
 
     on = np.loadtxt(folder / "on.txt")
     channel_table = np.loadtxt(folder / "channel.txt")
+    edge = np.loadtxt(folder / "edge.txt")
     if on.ndim != 2 or on.shape[1] < 4 or channel_table.ndim != 2 or channel_table.shape[1] < 2:
         raise SwitchError(f"{folder}: the on-state or channel sweep is missing its columns")
+    if edge.ndim != 2 or edge.shape[1] < 4:
+        raise SwitchError(f"{folder / 'edge.txt'}: expected time, v(dedge), time, mid node")
+    edge_drain, edge_mid = rising_edge(edge[:, 0], edge[:, 1], edge[:, 3])
     return SwitchData(width_lv=width_lv, width_hv=width_hv, rs=figures["rs_ohm"],
                       voltages=tuple(voltages), charges=tuple(charges), corner=corner,
                       cascode=figures["cas_v"], on_drain=tuple(on[:, 0]),
                       on_current=tuple(on[:, 1]), on_mid=tuple(on[:, 3]),
                       channel_source=tuple(channel_table[:, 0]),
-                      channel_conductance=tuple(channel_table[:, 1]))
+                      channel_conductance=tuple(channel_table[:, 1]),
+                      edge_drain=tuple(edge_drain), edge_mid=tuple(edge_mid))
+
+
+def rising_edge(times, drain, mid):
+    """Drain and mid node over the rise of the fast edge, with the drain
+    strictly rising, from its last sample at 0 V to its first at the top."""
+    drain = np.asarray(drain, dtype=float)
+    mid = np.asarray(mid, dtype=float)
+    if drain.size < 8 or drain.shape != mid.shape:
+        raise SwitchError("the fast edge needs matching drain and mid-node samples")
+    top = drain.max()
+    first = int(np.flatnonzero(drain >= top * (1 - 1e-6))[0])
+    last = int(np.flatnonzero(drain[:first + 1] <= top * 1e-6)[-1]) if np.any(
+        drain[:first + 1] <= top * 1e-6) else -1
+    if last < 0 or first - last < 8:
+        raise SwitchError("the fast edge must rise from 0 V to its top over several samples")
+    rise, follow = drain[last:first + 1], mid[last:first + 1]
+    keep = np.concatenate([[True], np.diff(rise) > 0])
+    return rise[keep], follow[keep]

@@ -104,8 +104,8 @@ TREND = [180e-15, 250e-15, 350e-15, 500e-15, 700e-15, 1000e-15]
 
 
 # solutions at Rs x Cds = 1 ps, with efficiency rising and L1 falling
-def rising_trend(capacitances):
-    states = [classe.solve(VDD, F0, POUT, c, 1e-12 / c) for c in capacitances]
+def rising_trend(capacitances, shunt=0.0):
+    states = [classe.solve(VDD, F0, POUT, c, 1e-12 / c, shunt=shunt) for c in capacitances]
     efficiency = [s.efficiency for s in states]
     inductance = [s.circuit.l1 for s in states]
 
@@ -126,16 +126,47 @@ def test_width_trend():
         assert abs(state.balance_error) < 1e-8
 
 
-# The specification asks for the same trend over 40 to 180 fF. No class-E
-# solution delivers 10 mW there (the infinite-feed shunt alone is 144 fF),
-# so this case stays in as a listed miss (signoff/pending).
+# The specification's trend over 40 to 180 fF, with a fixed shunt so that
+# the total drain C can exceed Cds. With Rs x Cds at 1 ps, Cds of 40 fF has
+# Rs of 25 ohm, and no exact point then gives more than 6.1 mW at any shunt
+# up to 0.8 pF (5.99 mW with 300 fF), so the case stays a listed miss. The
+# same trend from 80 fF holds.
 SPECIFIED_TREND = [40e-15, 80e-15, 120e-15, 180e-15]
+TREND_SHUNT     = 300e-15
 
 
 @pytest.mark.xfail(strict=True, raises=ClassEError,
-                   reason="listed miss: no L1 reaches 10 mW with Cds below about 175 fF")
+                   reason="listed miss: at Cds 40 fF the 1 ps product sets Rs to 25 ohm, and "
+                          "no exact point gives more than 5.99 mW with the 300 fF shunt "
+                          "(6.1 mW at any shunt up to 0.8 pF)")
 def test_width_trend_specified_range():
-    rising_trend(SPECIFIED_TREND)
+    rising_trend(SPECIFIED_TREND, TREND_SHUNT)
+
+
+def test_width_trend_with_shunt():
+    states, efficiency, inductance = rising_trend(SPECIFIED_TREND[1:], TREND_SHUNT)
+    assert efficiency == pytest.approx([0.7137, 0.8434, 0.9044], abs=0.002)
+    assert inductance[-1] == pytest.approx(2.646e-9, rel=0.01)
+    for state, cds in zip(states, SPECIFIED_TREND[1:]):
+        assert state.circuit.c == pytest.approx(cds + TREND_SHUNT, rel=1e-12)
+        assert abs(state.v_turn_on) < 1e-8 * VDD
+
+    with pytest.raises(classe.NoExactPoint, match="at most 5.99 mW"):
+        classe.solve(VDD, F0, POUT, 40e-15, 25.0, shunt=TREND_SHUNT)
+
+
+def test_shunt_is_added_to_the_drain():
+    alone = classe.solve(VDD, F0, POUT, 400e-15, 2.0)
+    shunted = classe.solve(VDD, F0, POUT, 250e-15, 2.0, shunt=150e-15)
+    assert shunted.circuit.l1 == pytest.approx(alone.circuit.l1, rel=1e-9)
+
+    law = classe.ChargeLaw((1.3,), (2e-12, 0.5e-12))
+    assert classe.with_shunt(law, 0.1e-12).capacitances == pytest.approx((2.1e-12, 0.6e-12))
+    model = classe.Cascode(0.57e-12, 2.1e-12, 1.29, (0.64,), (0.3, 0.01))
+    assert classe.with_shunt(model, 0.1e-12).drain == pytest.approx(0.67e-12)
+    assert classe.with_shunt(model, 0.1e-12).mid == model.mid
+    with pytest.raises(ClassEError, match="shunt"):
+        classe.solve(VDD, F0, POUT, 250e-15, 2.0, shunt=-1e-15)
 
 
 def test_small_width_fails():
@@ -150,6 +181,30 @@ def test_largest_shunt():
     classe.solve(VDD, F0, POUT, 0.98 * limit, rs)
     with pytest.raises(ClassEError, match="too large"):
         classe.solve(VDD, F0, POUT, 1.05 * limit, rs)
+
+
+# ------------------------------------------------------------------
+#  Exact refusal and the best periodic point
+# ------------------------------------------------------------------
+
+def test_exact_refusal_names_the_most_power():
+    most = classe.branch(VDD, F0, 300e-15, 3.0, 10).p_high
+    assert 5e-3 < most < 20e-3
+    with pytest.raises(classe.NoExactPoint) as refusal:
+        classe.solve(VDD, F0, 1.2 * most, 300e-15, 3.0, q=10)
+    assert refusal.value.most == pytest.approx(most, rel=1e-12)
+    assert f"at most {most * 1e3:.3g} mW" in str(refusal.value)
+
+
+# An exact point is one of the periodic points, so the best is never below it.
+def test_best_not_below_exact():
+    exact = classe.solve(VDD, F0, 20e-3, 1e-12, 2.0, q=10)
+    best = classe.solve(VDD, F0, 20e-3, 1e-12, 2.0, q=10, point="best")
+    assert exact.kind == "exact" and best.kind == "best"
+    assert best.p_branch == pytest.approx(20e-3, rel=1e-8)
+    assert abs(best.balance_error) < 1e-9
+    assert best.efficiency >= exact.efficiency - 1e-9
+    assert best.efficiency < 1.0
 
 
 # ------------------------------------------------------------------

@@ -9,7 +9,7 @@ import powtank
 
 import numpy as np
 import pytest
-from scipy import integrate
+from scipy import integrate, optimize
 
 from powtank import classe, network, switch
 from powtank.classe import Cascode, ChargeLaw, Circuit, ClassEError
@@ -169,23 +169,203 @@ def test_law_loaded_state_reproduces_design():
 
 
 # ------------------------------------------------------------------
-#  Nearest point where (10a) cannot hold
+#  Kinds of point where (10a) and (10b) cannot hold
 # ------------------------------------------------------------------
 
-def test_nearest_point():
+# 900 um of the stepped table with a 10 % shunt, 12.6 mW at the port
+NO_EXACT_POWER = 12.6e-3
+NO_EXACT_RS    = 4.47
+
+
+def no_exact_law():
     voltages, charges = stepped_table(900.0)
-    peak = 4.5
-    cds = switch.charge_average(voltages, charges, peak)
-    law = switch.charge_law(voltages, charges, peak).plus(cds / 9)
-    load = network.PortLoad(F0, 10)
+    cds = switch.charge_average(voltages, charges, 4.5)
+    return switch.charge_law(voltages, charges, 4.5).plus(cds / 9)
 
-    with pytest.raises(ClassEError, match="too small"):
-        classe.solve(VDD, F0, 12.6e-3, law, 4.47, q=10, load=load, nearest=False)
 
-    state = classe.solve(VDD, F0, 12.6e-3, law, 4.47, q=10, load=load)
+def port_load():
+    return network.PortLoad(F0, 10)
+
+
+def test_refused_by_default():
+    law, load = no_exact_law(), port_load()
+    most = classe.branch(VDD, F0, law, NO_EXACT_RS, 10, load).p_high
+    assert 0.5 * NO_EXACT_POWER < most < NO_EXACT_POWER
+
+    with pytest.raises(classe.NoExactPoint, match="too small") as refusal:
+        classe.solve(VDD, F0, NO_EXACT_POWER, law, NO_EXACT_RS, q=10, load=load)
+    assert refusal.value.most == pytest.approx(most, rel=1e-12)
+    assert f"at most {most * 1e3:.3g} mW" in str(refusal.value)
+    with pytest.raises(classe.NoExactPoint):
+        classe.solve(VDD, F0, NO_EXACT_POWER, law, NO_EXACT_RS, q=10, load=load, point="exact")
+
+
+def test_nearest_point():
+    law, load = no_exact_law(), port_load()
+    state = classe.solve(VDD, F0, NO_EXACT_POWER, law, NO_EXACT_RS, q=10, load=load,
+                         point="nearest")
+    assert state.kind == "nearest"
     assert 0.01 * VDD < state.v_turn_on < 0.5 * VDD
     assert abs(state.slope_turn_on) * T < 1e-8 * VDD
-    assert state.p_branch * load(state.r_branch) == pytest.approx(12.6e-3, rel=1e-8)
+    assert state.p_branch * load(state.r_branch) == pytest.approx(NO_EXACT_POWER, rel=1e-8)
+
+
+@pytest.fixture(scope="module")
+def best_and_nearest():
+    law, load = no_exact_law(), port_load()
+    best = classe.solve(VDD, F0, NO_EXACT_POWER, law, NO_EXACT_RS, q=10, load=load, point="best")
+    nearest = classe.solve(VDD, F0, NO_EXACT_POWER, law, NO_EXACT_RS, q=10, load=load,
+                           point="nearest")
+    return best, nearest, load
+
+
+def test_best_point_conditions(best_and_nearest):
+    state, _, load = best_and_nearest
+    circuit = state.circuit
+    assert state.kind == "best"
+
+    # (8) one period from the start comes back to it, (9) the off half ends at turn-on
+    off, turn_on, on, end = classe._period(circuit, state.start)
+    assert end[:2] == pytest.approx(state.start[:2], rel=1e-8, abs=1e-10)
+    assert turn_on[:2] == pytest.approx(state.turn_on[:2], rel=1e-8, abs=1e-10)
+
+    # (11) at the port, and the DC power split without rest
+    assert classe.port_power(state, load) == pytest.approx(NO_EXACT_POWER, rel=1e-8)
+    assert abs(state.balance_error) < 1e-9
+    assert circuit.r1 == pytest.approx(OMEGA * circuit.l1 / 10, rel=1e-12)
+
+    # (10a) and (10b) open, the drain never below 0 V while off
+    assert state.v_turn_on > 0.01 * VDD
+    assert state.trough >= -1e-6 * VDD
+
+
+def test_best_point_efficiency(best_and_nearest):
+    state, nearest, load = best_and_nearest
+    efficiency = classe.port_power(state, load) / state.p_dc
+
+    # the network's own loss split gives the same port power
+    tail = network.design(state.r_branch, state.x_branch, F0, 10)
+    assert tail.losses(state.v1)["port"] / state.p_dc == pytest.approx(efficiency, rel=1e-6)
+
+    # mean feed current from the waveform
+    times, current, _ = classe.waveform(state, 4000)
+    assert VDD * np.mean(current) == pytest.approx(state.p_dc, rel=2e-3)
+
+    nearest_efficiency = classe.port_power(nearest, load) / nearest.p_dc
+    assert efficiency >= nearest_efficiency
+    assert 0.15 < efficiency < 0.45
+
+
+# L1 and the phase moved off the best point, Io set again for the power
+def test_best_point_is_a_maximum(best_and_nearest):
+    state, _, load = best_and_nearest
+    efficiency = classe.port_power(state, load) / state.p_dc
+    lowered = []
+    for factor, turn in ((0.97, 0.0), (1.03, 0.0), (1.0, -0.03), (1.0, 0.03)):
+        circuit = classe._circuit(VDD, F0, state.circuit.c, NO_EXACT_RS, 10,
+                                  factor * state.circuit.l1)
+        phi = state.phi + turn
+
+        def excess(io):
+            trial = classe.periodic_state(circuit, io, phi, state.start)
+            return classe.port_power(trial, load) - NO_EXACT_POWER
+
+        io = optimize.brentq(excess, 0.9 * state.io, 1.1 * state.io, xtol=1e-12)
+        trial = classe.periodic_state(circuit, io, phi, state.start)
+        if trial.trough >= 0:
+            lowered.append(classe.port_power(trial, load) / trial.p_dc)
+    assert lowered
+    assert all(value < efficiency + 1e-7 for value in lowered)
+
+
+def test_best_point_from_a_start(best_and_nearest):
+    state, _, load = best_and_nearest
+    again = classe.solve(VDD, F0, NO_EXACT_POWER, state.circuit.c, NO_EXACT_RS, q=10, load=load,
+                         point="best", start=state)
+    assert again.circuit.l1 == pytest.approx(state.circuit.l1, rel=1e-3)
+    assert again.p_dc == pytest.approx(state.p_dc, rel=1e-6)
+
+
+# the cascode of about 300 um at 8 mW, where an exact point gives at most 5.9 mW
+@pytest.fixture(scope="module")
+def cascode_points():
+    load = port_load()
+    arguments = dict(vdd=VDD, frequency=F0, power=8e-3, c=cascode(), rs=6.1, q=10, load=load)
+    with pytest.raises(classe.NoExactPoint) as refusal:
+        classe.solve(**arguments)
+    return (classe.solve(**arguments, point="best"), classe.solve(**arguments, point="nearest"),
+            refusal.value.most, load)
+
+
+def test_cascode_best_point(cascode_points):
+    best, nearest, most, load = cascode_points
+    assert 5e-3 < most < 7e-3
+    assert classe.port_power(best, load) == pytest.approx(8e-3, rel=1e-8)
+    assert abs(best.balance_error) < 1e-9
+    assert best.v_turn_on > 0.1 * VDD
+    assert best.trough >= -1e-6 * VDD
+
+    efficiency = classe.port_power(best, load) / best.p_dc
+    assert efficiency >= classe.port_power(nearest, load) / nearest.p_dc
+    assert 0.2 < efficiency < 0.4
+
+
+def test_best_point_out_of_reach():
+    law, load = no_exact_law(), port_load()
+    with pytest.raises(ClassEError, match="no periodic point"):
+        classe.solve(VDD, F0, 25e-3, law, NO_EXACT_RS, q=10, load=load, point="best")
+
+
+def test_unknown_kind():
+    with pytest.raises(ClassEError, match="point must be one of"):
+        classe.solve(VDD, F0, 10e-3, 1e-12, 3.0, point="closest")
+
+
+# ------------------------------------------------------------------
+#  Packet start
+# ------------------------------------------------------------------
+
+# each half period of the linear circuit by a time-stepped reference
+def reference_packet(state, periods):
+    circuit = state.circuit
+    c = circuit.c
+    z = [0.0, VDD]
+    peaks = []
+    for period in range(periods):
+        for on in (True, False):
+            begin = period * T + (T / 2 if on else T)
+
+            def rates(time, x, on=on):
+                output = state.io * math.sin(OMEGA * time + state.phi)
+                switch_current = x[1] / circuit.rs if on else 0.0
+                return [(VDD - x[1] - circuit.r1 * x[0]) / circuit.l1,
+                        (x[0] - output - switch_current) / c]
+
+            solution = integrate.solve_ivp(rates, (begin, begin + T / 2), z, method="Radau",
+                                           rtol=1e-10, atol=1e-13, max_step=T / 400)
+            z = solution.y[:, -1]
+            if not on:
+                peaks.append(solution.y[1].max())
+    return peaks
+
+
+# class-E point at q = 1 / (w sqrt(L1 C)) = 1.44, 1 pF, Rs 0.5 ohm
+def test_packet_peaks_linear():
+    l1 = 1 / (OMEGA ** 2 * 1e-12 * 1.44 ** 2)
+    state = classe.class_e_state(Circuit(VDD, F0, l1, 1e-12, 0.5, feed(l1)))
+    peaks = classe.packet_peaks(state, 3)
+    assert peaks == pytest.approx(reference_packet(state, 3), rel=1e-3)
+
+    # L1 from rest lifts the first peak, and the packet settles on the steady one
+    assert 1.05 * state.peak < peaks[0] < 1.25 * state.peak
+    assert classe.packet_peaks(state, 40)[-1] == pytest.approx(state.peak, rel=1e-3)
+
+
+def test_packet_peaks_equal_regions():
+    constant = classe.loaded_state(Circuit(VDD, F0, 2e-9, C_EQUAL, 3.0, feed(2e-9)), 40 + 10j)
+    law = classe.loaded_state(Circuit(VDD, F0, 2e-9, EQUAL, 3.0, feed(2e-9)), 40 + 10j)
+    assert classe.packet_peaks(law, 3) == pytest.approx(classe.packet_peaks(constant, 3),
+                                                        rel=1e-6)
 
 
 # ------------------------------------------------------------------

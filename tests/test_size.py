@@ -96,14 +96,160 @@ def test_scale_netlist_needs_both_devices():
         switch.schematic_widths("XM1 mid gate vss vss sg13_lv_nmos w=550u l=0.13u ng=110\n")
 
 
+# 4 x 90.9 um of sg13_hv over 2 x 125 um of sg13_lv, no m=
+def test_scale_repeated_instances():
+    text = (CASES / "pa_switch_repeated.spice").read_text()
+    assert switch.schematic_widths(text) == pytest.approx((250e-6, 363.6e-6))
+
+    scaled, width_hv = switch.scale_netlist(text, 500e-6)
+    assert width_hv == pytest.approx(727.2e-6)
+    assert switch.schematic_widths(scaled) == pytest.approx((500e-6, 727.2e-6))
+    assert scaled.count("sg13_hv_nmos w=181.8u") == 4
+    assert scaled.count("sg13_lv_nmos w=250u") == 2
+    assert scaled.count("ng=36") == 4 and scaled.count("ng=50") == 2
+
+
+def test_scale_to_a_ratio():
+    text = (CASES / "pa_switch_repeated.spice").read_text()
+    scaled, width_hv = switch.scale_netlist(text, 500e-6, ratio=1.66)
+    assert width_hv == pytest.approx(830e-6)
+    assert switch.schematic_widths(scaled) == pytest.approx((500e-6, 830e-6))
+
+    # each hv line 207.5 um in 41 fingers, each lv line 250 um in 50
+    assert scaled.count("sg13_hv_nmos w=207.5u l=0.45u ng=41") == 4
+    assert scaled.count("sg13_lv_nmos w=250u l=0.13u ng=50") == 2
+
+    # gate load with the lv factor 2, drain with the hv factor 2.2827, mid the mean
+    hv = 830 / 363.6
+    assert "XC1 gate vss cparasitic C=80f" in scaled
+    assert f"XC3 drain vss cparasitic C={60 * hv:.6g}f" in scaled
+    assert f"XC2 mid vss cparasitic C={80 * (2 + hv) / 2:.6g}f" in scaled
+
+    # the other ratio of the same switch moves only the hv device
+    other, other_hv = switch.scale_netlist(text, 500e-6, ratio=2.9)
+    assert other_hv == pytest.approx(1450e-6)
+    assert other.count("sg13_lv_nmos w=250u l=0.13u ng=50") == 2
+
+
+def test_scale_refuses_bad_ratio():
+    text = (CASES / "pa_switch_repeated.spice").read_text()
+    with pytest.raises(SwitchError, match="ratio"):
+        switch.scale_netlist(text, 500e-6, ratio=-1.0)
+
+
+# ------------------------------------------------------------------
+#  Cascode divider
+# ------------------------------------------------------------------
+
+def test_divider_chain():
+    text = (CASES / "pa_cascode_bias_divider.spice").read_text()
+    chain, below = switch.divider_chain(text)
+    assert below == 4 and len(chain) == 5
+    assert chain[0].startswith("XR1 vdd25 cas") and chain[-1].startswith("XR5 div3 vss")
+
+
+@pytest.mark.parametrize("below, units", [(5, 6), (6, 7), (1, 2)])
+def test_divider_netlist(below, units):
+    text = (CASES / "pa_cascode_bias_divider.spice").read_text()
+    rebuilt = switch.divider_netlist(text, below, units)
+    chain, tap = switch.divider_chain(rebuilt)
+    assert (tap, len(chain)) == (below, units)
+    assert all(line.endswith("vss rppd w=2e-6 l=25.4e-6 m=1 b=0") for line in chain)
+    assert "XC1 cas vss cap_cmim" in rebuilt and "XC2 cas vss cparasitic C=50f" in rebuilt
+    assert rebuilt.count(" rppd ") == units
+
+
+@pytest.mark.parametrize("text, message", [
+    ("XR1 vdd25 cas vss rppd w=2e-6 l=25.4e-6\nXR2 cas vss vss rppd w=2e-6 l=20e-6\n",
+     "must be equal"),
+    ("XR1 vdd25 cas vss rppd w=2e-6 l=25.4e-6\nXR2 cas div1 vss rppd w=2e-6 l=25.4e-6\n",
+     "one chain"),
+    ("XR1 vdd25 div1 vss rppd w=2e-6 l=25.4e-6\nXR2 div1 vss vss rppd w=2e-6 l=25.4e-6\n",
+     "the tap cas"),
+    ("XC1 cas vss cap_cmim w=5e-6 l=5e-6\n", "no rppd"),
+])
+def test_bad_divider(text, message):
+    with pytest.raises(SwitchError, match=message):
+        switch.divider_chain(text)
+
+
+def test_divider_needs_units_on_both_sides():
+    text = (CASES / "pa_cascode_bias_divider.spice").read_text()
+    with pytest.raises(SwitchError, match="above and below"):
+        switch.divider_netlist(text, 6, 6)
+
+
+# ------------------------------------------------------------------
+#  Mid node on the fast drain edge
+# ------------------------------------------------------------------
+
+# The mid node follows the drain to 1.3 V, then rises 0.05 V per volt.
+def edge_table(top=6.0, points=601):
+    drain = np.linspace(0.0, top, points)
+    return drain, np.where(drain < 1.3, drain, 1.3 + 0.05 * (drain - 1.3))
+
+
+def test_rising_edge_and_mid_peak():
+    drain, mid = edge_table()
+    times = np.arange(drain.size + 40) * 0.5e-12
+    volts = np.concatenate([np.zeros(20), drain, np.full(20, drain[-1])])
+    follow = np.concatenate([np.zeros(20), mid, np.full(20, mid[-1] + 0.01)])
+    rise, level = switch.rising_edge(times, volts, follow)
+    assert rise[0] == 0.0 and rise[-1] == pytest.approx(6.0)
+    assert np.all(np.diff(rise) > 0)
+
+    data = fake_switch(4.47, 900.0)
+    data = SwitchData(**{**data.__dict__, "edge_drain": tuple(rise), "edge_mid": tuple(level)})
+    assert data.mid_peak(4.0) == pytest.approx(1.435, abs=1e-9)
+    assert data.mid_peak(1.0) == pytest.approx(1.0, abs=1e-9)
+    with pytest.raises(SwitchError, match="outside the fast edge"):
+        data.mid_peak(6.5)
+
+
+def test_rising_edge_must_rise():
+    times = np.arange(100) * 1e-12
+    with pytest.raises(SwitchError, match="rise from 0 V"):
+        switch.rising_edge(times, np.full(100, 3.0), np.full(100, 1.0))
+
+
+# ------------------------------------------------------------------
+#  Stress rows
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("steady, packet, mid, met", [
+    (4.0, (4.2, 4.1), 1.40, True),       # hv 2.8 V, lv 1.4 V
+    (4.0, (4.1, 5.2), 1.45, False),      # hv 3.75 V from the second pulse
+    (5.2, (4.1, 4.0), 1.45, False),      # the same from the steady peak
+    (4.0, (4.2, 4.1), 1.55, False),      # lv over
+    (4.0, (5.1, 4.1), 1.50, True),       # both on their limits
+])
+def test_stress_rows(steady, packet, mid, met):
+    stress = size.Stress(1.32, steady, packet, mid)
+    assert stress.drain == max(steady, *packet)
+    assert stress.vds_hv == pytest.approx(stress.drain - mid)
+    assert stress.vds_lv == mid
+    assert stress.first == packet[0]
+    assert stress.met is met
+
+
+def test_rs_step():
+    # half step without a slope, then the secant onto the fixed point of g(x) = 2 + 0.3 x
+    assert size._rs_step(4.0, 3.2, None) == pytest.approx(3.6)
+    root = 2 / 0.7
+    first = size._rs_step(3.6, 2 + 0.3 * 3.6, (4.0, 2 + 0.3 * 4.0 - 4.0))
+    assert first == pytest.approx(root, rel=1e-12)
+
+
 # ------------------------------------------------------------------
 #  Design point and one width, from a charge table
 # ------------------------------------------------------------------
 
 def fake_switch(rs, width_um):
     voltages, charges = stepped_table(width_um)
+    drain, mid = edge_table()
     return SwitchData(width_lv=300e-6, width_hv=873e-6, rs=rs,
-                      voltages=tuple(voltages), charges=tuple(charges))
+                      voltages=tuple(voltages), charges=tuple(charges),
+                      edge_drain=tuple(drain), edge_mid=tuple(mid))
 
 
 def test_design_point():
@@ -138,15 +284,53 @@ def test_size_width_refuses_large_c():
     assert "exceeds the largest drain capacitance" in result.reason
 
 
-def test_choose_highest_efficiency():
+MET = size.Stress(1.32, 4.0, (4.2, 4.1), 1.3)
+OVER = size.Stress(1.32, 4.0, (5.2, 4.1), 1.3)
+
+
+@pytest.fixture(scope="module")
+def two_switches():
     first = size.size_width(fake_switch(4.47, 900.0), VDD, F0, 12.6e-3, q=10)
     second = size.size_width(fake_switch(3.5, 700.0), VDD, F0, 12.6e-3, q=10)
     refused = size.size_width(fake_switch(7.0, 600.0), VDD, F0, 12.6e-3, q=10)
+    assert first.stress is not None and second.stress is not None
+    assert first.point.efficiency != second.point.efficiency
+    return first, second, refused
+
+
+# the fake switches peak high, so their stress is set here
+def test_choose_highest_efficiency(two_switches):
+    first, second, refused = two_switches
+    first.stress = second.stress = MET
     best = max((first, second), key=lambda r: r.point.efficiency)
 
     assert size.choose([refused, first, second]) is best
     assert size.choose([second, refused, first]) is best
     assert size.choose([refused]) is None
+
+
+def test_choose_meets_the_stress_rows(two_switches):
+    first, second, _ = two_switches
+    better, worse = sorted((first, second), key=lambda r: -r.point.efficiency)
+    better.stress, worse.stress = OVER, MET
+    assert size.choose([better, worse]) is worse
+    assert size.choose([worse, better]) is worse
+    worse.stress = OVER
+    assert size.choose([better, worse]) is None
+
+
+def test_stress_figures_of_a_switch(two_switches):
+    first = two_switches[0]
+    stress = size.stress(first.point, first.data, 1.32)
+    assert stress.vdd == 1.32
+    assert stress.steady > 1.05 * first.point.state.peak
+    assert stress.mid == pytest.approx(1.3 + 0.05 * (stress.drain - 1.3), rel=1e-9)
+    assert len(first.packet) == classe.PACKET_PERIODS
+
+    bare = SwitchData(**{**first.data.__dict__, "edge_drain": (), "edge_mid": ()})
+    result = size.size_width(bare, VDD, F0, 12.6e-3, q=10)
+    assert result.solved and not result.eligible
+    assert "fast drain edge" in result.stress_reason
 
 
 # ------------------------------------------------------------------
@@ -213,9 +397,11 @@ def test_widths():
 
 
 def fake_simulate(rs_per_um, capacitance_scale):
-    def simulate(switch_netlist, bias_netlist, width, vdd, folder, corner, vdd25):
+    def simulate(switch_netlist, bias_netlist, width, vdd, folder, corner, vdd25,
+                 frequency, ratio=None, divider=None):
         data = fake_switch(rs_per_um / (width * 1e6), capacitance_scale * width * 1e6)
-        return SwitchData(width, 2.9 * width, data.rs, data.voltages, data.charges)
+        return SwitchData(width, (ratio or 2.9) * width, data.rs, data.voltages, data.charges,
+                          edge_drain=data.edge_drain, edge_mid=data.edge_mid)
     return simulate
 
 
