@@ -36,6 +36,10 @@ class ClassEError(ValueError):
     pass
 
 
+class ConvergenceError(ClassEError):
+    pass
+
+
 class NoExactPoint(ClassEError):
     """(10a) and (10b) cannot hold at the power. most is the highest power
     that an exact point delivers."""
@@ -1347,7 +1351,8 @@ def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, point
                drain efficiency at the power, (10a) and (10b) left open
                (see _best; start, a SteadyState, seeds its search)
       nearest  (10b) and (11) with the least drain voltage at turn-on, for
-               a drain model (see _nearest)
+               a drain model (see _nearest); where an exact point reaches
+               the power, that is the point, and its kind says exact
 
     The exact root of (11) is taken on the part of the L1 range where the
     delivered power rises with L1. Above its maximum the loss of a finite-Q
@@ -1401,7 +1406,7 @@ def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, point
         x = optimize.brentq(excess, math.log(found.l1_low), math.log(found.l1_high),
                             xtol=1e-12, maxiter=iterations)
     except (RuntimeError, ValueError) as error:
-        raise ClassEError(f"L1 did not converge for {power * 1e3:.3g} mW, {_describe(c)}: "
+        raise ConvergenceError(f"L1 did not converge for {power * 1e3:.3g} mW, {_describe(c)}: "
                           f"{error}") from None
 
     # brentq already holds (11) to its tolerance, and the law's class-E
@@ -1520,7 +1525,7 @@ def _nearest(vdd, frequency, power, c, rs, q, load, found=None):
         circuit = _circuit(vdd, frequency, c, rs, q, math.exp(x))
         unknowns, start = _model_drive(circuit, memory.get("drive"), v_turn_on)
     except (ValueError, RuntimeError, ClassEError) as error:
-        raise ClassEError(f"the nearest class-E point did not converge for "
+        raise ConvergenceError(f"the nearest class-E point did not converge for "
                           f"{power * 1e3:.3g} mW, {_describe(c)}: {error}") from None
     sine, cosine = unknowns[:2]
     return _model_state(circuit, math.hypot(sine, cosine), math.atan2(sine, cosine), start)
@@ -1531,11 +1536,15 @@ def _nearest(vdd, frequency, power, c, rs, q, load, found=None):
 # ------------------------------------------------------------------
 
 BEST_STARTS     = (0.7, 1.0, 1.4)   # q of the cold starts
-BEST_DRIVE      = 20.0              # bound of each drive component, in the current scale
-BEST_STEP       = 1e-6              # finite-difference step of the search
-BEST_ITERATIONS = 40                # SLSQP iterations, 15 to 25 where the power is reached
-BEST_TOLERANCE  = 1e-10
+BEST_SIMPLEX    = (0.15, 0.15)      # first simplex of a cold start, log L1 and phase
+BEST_NEAR       = (0.03, 0.03)      # and of a start from a nearby point
+BEST_L1_TOLERANCE = 2e-3            # in the log of L1, and the phase in rad
+BEST_TOLERANCE  = 1e-5              # drain efficiency
 BEST_POWER_TOLERANCE = 1e-9
+ROOT_STEP       = 1.2               # Io step while bracketing the power
+ROOT_SECANT     = 0.01              # first secant step without a nearby slope
+ROOT_TOLERANCE  = 1e-7              # port power inside the search
+ROOT_STEPS      = 30
 
 
 def port_power(state, load=None):
@@ -1549,122 +1558,170 @@ def _best(vdd, frequency, power, c, rs, q, load, start=None, iterations=100):
     """Periodic state of (8), (9) and (11) with the highest drain efficiency
     (port power over DC power) at the given port power.
 
-    The unknowns are L1 and the drive (Io sin phi, Io cos phi), searched
-    by SLSQP with (11) as an equality and, as an inequality, a drain that
-    stays at or above 0 V through the off half, where the switch's body
-    diode would otherwise clamp it. The drive is then scaled so that (11)
-    holds to BEST_POWER_TOLERANCE. A search seeded by start that fails
-    short of the power refuses it, and any other failed search is followed
-    by the cold starts, in turn until one succeeds."""
+    At each L1 and phase the output current Io is set for the power, at
+    the lower of its two roots, where the power still rises with Io. The
+    efficiency is then maximised over L1 and the phase by Nelder-Mead,
+    because the banded sg13_hv channel puts kinks into it that defeat a
+    gradient search. A point whose drain falls below 0 V in the off half
+    counts as no solution, because the switch's body diode would clamp it
+    there. A start that gives no point at the power, or a search that
+    fails, is followed by the next start."""
     omega = 2 * math.pi * frequency
     nominal = _nominal(c, vdd)
     resonant = 1 / (omega ** 2 * nominal)
-    current = omega * nominal * vdd
-    highest = Q_MODEL_LOW if isinstance(c, DRAIN_MODELS) else Q_FEED_LOW
-    bounds = [(math.log(1 / Q_FEED_HIGH ** 2), math.log(1 / highest ** 2)),
-              (-BEST_DRIVE, BEST_DRIVE), (-BEST_DRIVE, BEST_DRIVE)]
-    memory, known = {}, {}
+    memory, reached = {}, [0.0]
 
-    # efficiency, power excess and lowest off-state drain, in VDD
-    def figures(x):
-        key = tuple(float(v) for v in x)
-        if key in known:
-            return known[key]
-        l1 = resonant * math.exp(key[0])
-        sine, cosine = key[1] * current, key[2] * current
-        value = (0.0, -1.0, -1.0, None)
+    def delivered(circuit, io, phi):
         try:
-            state = periodic_state(_circuit(vdd, frequency, c, rs, q, l1),
-                                   math.hypot(sine, cosine), math.atan2(sine, cosine),
-                                   memory.get("start"), light=True)
-            delivered = port_power(state, load)
-            if math.isfinite(delivered) and state.p_dc > 0:
-                memory["start"] = state.start
-                value = (delivered / state.p_dc, delivered / power - 1, state.trough / vdd, state)
+            state = periodic_state(circuit, io, phi, memory.get("start"), light=True)
+            value = port_power(state, load)
         except (ClassEError, np.linalg.LinAlgError, ValueError):
-            pass
-        known[key] = value
-        return value
+            return None
+        if not (math.isfinite(value) and state.p_dc > 0):
+            return None
+        memory["start"] = state.start
+        if state.trough >= -1e-6 * vdd:
+            reached[0] = max(reached[0], value)
+        return value, state
 
-    def seed(l1, sine, cosine):
-        return np.array([math.log(l1 / resonant), sine / current, cosine / current])
+    # Lower root in Io of the port power, and the slope of the power there,
+    # or None. Secant steps first, from the slope of a nearby point, then
+    # a bracket walk from the guess.
+    def at_power(x, guess, slope=None, tolerance=ROOT_TOLERANCE):
+        circuit = _circuit(vdd, frequency, c, rs, q, resonant * math.exp(x[0]))
+        known = {}
+
+        def excess(io):
+            if io not in known:
+                found = delivered(circuit, io, x[1])
+                known[io] = (-power, None) if found is None else (found[0] - power, found[1])
+            return known[io][0]
+
+        def accepted(io, rise):
+            state = known[io][1]
+            if rise > 0 and state is not None and state.trough >= -1e-6 * vdd:
+                return state, rise
+            return None
+
+        a, value_a = guess, excess(guess)
+        b = a - value_a / slope if slope and slope > 0 else a * (1 + ROOT_SECANT)
+        b = b if b > 0 else a * (1 + ROOT_SECANT)
+        value_b = excess(b)
+        for _ in range(ROOT_STEPS):
+            if abs(value_b) <= tolerance * power or value_b == value_a:
+                break
+            step = value_b * (b - a) / (value_b - value_a)
+            if not 0 < b - step:
+                break
+            a, value_a, b = b, value_b, b - step
+            value_b = excess(b)
+        if abs(value_b) <= tolerance * power and a != b:
+            found = accepted(b, (value_b - value_a) / (b - a))
+            if found:
+                return found
+
+        io, value = guess, excess(guess)
+        bracket = None
+        for _ in range(ROOT_STEPS):
+            if value >= 0:
+                lower = io / ROOT_STEP
+                if excess(lower) < 0:
+                    bracket = (lower, io)
+                    break
+                io, value = lower, excess(lower)
+            else:
+                upper = io * ROOT_STEP
+                if excess(upper) >= 0:
+                    bracket = (io, upper)
+                    break
+                if excess(upper) < value:
+                    return None
+                io, value = upper, excess(upper)
+        if bracket is None:
+            return None
+        try:
+            io = optimize.brentq(excess, *bracket, xtol=1e-15, rtol=tolerance / 10, maxiter=100)
+        except (ValueError, RuntimeError):
+            return None
+        if abs(excess(io)) > tolerance * power:
+            return None
+        low, high = bracket
+        return accepted(io, (excess(high) - excess(low)) / (high - low))
+
+    # efficiency at the power, 0 where there is no point
+    points = {}
+
+    def loss(x):
+        key = (float(x[0]), float(x[1]))
+        if key not in points:
+            known = [k for k in points if points[k]]
+            if known:
+                nearest = points[min(known, key=lambda k: abs(k[0] - key[0]) + abs(k[1] - key[1]))]
+                points[key] = at_power(key, nearest[0].io, nearest[1])
+            else:
+                points[key] = at_power(key, memory["io"])
+        found = points[key]
+        return 0.0 if found is None else -port_power(found[0], load) / found[0].p_dc
+
+    def search(x0, io, steps):
+        points.clear()
+        memory["io"] = io
+        simplex = [x0, x0 + [steps[0], 0.0], x0 + [0.0, steps[1]]]
+        if all(loss(x) == 0.0 for x in simplex):
+            return None
+        result = optimize.minimize(
+            loss, x0, method="Nelder-Mead",
+            options={"initial_simplex": simplex, "xatol": BEST_L1_TOLERANCE,
+                     "fatol": BEST_TOLERANCE, "maxiter": iterations,
+                     "maxfev": 3 * iterations})
+        found = points.get((float(result.x[0]), float(result.x[1])))
+        if not result.success or found is None:
+            return None
+        found = at_power(result.x, found[0].io, found[1], BEST_POWER_TOLERANCE)
+        if found is None:
+            return None
+        state = found[0]
+        return periodic_state(state.circuit, state.io, state.phi, state.start)
+
+    def seed(state):
+        return np.array([math.log(state.circuit.l1 / resonant), state.phi]), state.io
 
     # the exact point of the highest power first, then a drive that meets
     # (10a) and (10b) with the constant-C stand-in at a few L1
     def cold():
         try:
             top = branch(vdd, frequency, c, rs, q, load).l1_high
-            state = class_e_state(_circuit(vdd, frequency, c, rs, q, top))
-            yield seed(top, state.io * math.sin(state.phi), state.io * math.cos(state.phi))
+            yield seed(class_e_state(_circuit(vdd, frequency, c, rs, q, top)))
         except (ClassEError, np.linalg.LinAlgError):
             pass
         for q_feed in BEST_STARTS:
             l1 = resonant / q_feed ** 2
             stand_in = Circuit(vdd, frequency, l1, nominal, rs, feed_resistance(frequency, l1, q))
             try:
-                yield seed(l1, *_linear_drive(stand_in))
+                sine, cosine = _linear_drive(stand_in)
             except (ClassEError, np.linalg.LinAlgError):
                 continue
+            yield np.array([math.log(l1 / resonant), math.atan2(sine, cosine)]), math.hypot(
+                sine, cosine)
 
-    # (11) exactly, by the drive's size at the search's L1 and phase
-    def polished(x):
-        def excess(scale):
-            return figures([x[0], x[1] * scale, x[2] * scale])[1]
-
-        low, high = 1 - 1e-3, 1 + 1e-3
-        for _ in range(12):
-            if excess(low) * excess(high) < 0:
-                break
-            low, high = 1 - 2 * (1 - low), 1 + 2 * (high - 1)
-        else:
-            return None
-        try:
-            scale = optimize.brentq(excess, low, high, xtol=1e-14,
-                                    rtol=BEST_POWER_TOLERANCE / 10, maxiter=100)
-        except (ValueError, RuntimeError):
-            return None
-        efficiency, surplus, lowest, state = figures([x[0], x[1] * scale, x[2] * scale])
-        if state is None or abs(surplus) > BEST_POWER_TOLERANCE or lowest < -1e-6:
-            return None
-        return periodic_state(state.circuit, state.io, state.phi, state.start)
-
-    # A search that ends short of the power, at a stationary point or at its
-    # iteration limit, has found about the most power that the periodic
-    # states give, so no other start is tried.
-    def search(x0):
-        result = optimize.minimize(
-            lambda x: -figures(x)[0], x0, method="SLSQP", bounds=bounds,
-            constraints=[{"type": "eq", "fun": lambda x: figures(x)[1]},
-                         {"type": "ineq", "fun": lambda x: figures(x)[2]}],
-            options={"maxiter": min(iterations, BEST_ITERATIONS), "ftol": BEST_TOLERANCE,
-                     "eps": BEST_STEP})
-        state = polished(result.x)
-        short = state is None and result.status in (0, 8, 9) and figures(result.x)[1] < -1e-3
-        return state, short
-
-    found, short = [], False
+    found = None
     if start is not None:
-        state, short = search(seed(start.circuit.l1, start.io * math.sin(start.phi),
-                                   start.io * math.cos(start.phi)))
-        if state is not None:
-            found.append(state)
-    if not found and not short:
-        for x0 in cold():
-            state, short = search(x0)
-            if state is not None:
-                found.append(state)
-                break
-            if short:
+        found = search(*seed(start), BEST_NEAR)
+    if found is None:
+        for x0, io in cold():
+            found = search(x0, io, BEST_SIMPLEX)
+            if found is not None:
                 break
 
-    if not found:
-        reached = [value[1] for value in known.values() if value[3] is not None and value[2] >= 0]
-        most = (max(reached) + 1) * power if reached else 0.0
+    if found is None and reached[0] >= power:
+        raise ConvergenceError(f"the best periodic point did not converge for "
+                               f"{power * 1e3:.3g} mW, {_describe(c)} (Rs = {rs:.3g} ohm)")
+    if found is None:
         raise ClassEError(
             f"{_describe(c)} is too small for {power * 1e3:.3g} mW: no periodic point of (8), "
-            f"(9) and (11) reaches it, the search found at most {most * 1e3:.3g} mW with the "
-            f"drain above 0 V (Rs = {rs:.3g} ohm)")
-    return max(found, key=lambda state: port_power(state, load) / state.p_dc)
+            f"(9) and (11) reaches it, the search found at most {reached[0] * 1e3:.3g} mW "
+            f"with the drain above 0 V (Rs = {rs:.3g} ohm)")
+    return found
 
 
 # (10a), (10b) and (11) in L1, Io and phi, from the bracketed solution
@@ -1686,7 +1743,7 @@ def _polish(state, power, q, load, iterations):
     start = np.array([1.0, 1.0, state.phi])
     result = optimize.root(residual, start, method="hybr", options={"maxfev": iterations})
     if not result.success or max(abs(v) for v in result.fun) > 1e-8:
-        raise ClassEError(f"class-E conditions did not converge near L1 = {base.l1 * 1e9:.4g} nH: "
+        raise ConvergenceError(f"class-E conditions did not converge near L1 = {base.l1 * 1e9:.4g} nH: "
                           f"{result.message}")
 
     l1, io, phi = result.x * scale

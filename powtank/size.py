@@ -85,14 +85,15 @@ def design_point(vdd, frequency, pout, c, rs, q=None, point="exact", start=None)
 
 
 def exact_or_best(vdd, frequency, pout, c, rs, q=None, start=None, point="exact"):
-    """The exact point, or where (10a) and (10b) cannot hold at the power,
-    the best periodic point, asked for by name. point="best" asks for the
-    best point at once. Returns the point and the reason that the exact
-    point was refused ('' where it was taken or not asked for)."""
+    """The exact point, or where (10a) and (10b) cannot hold at the power or
+    their solution does not converge, the best periodic point, asked for by
+    name. point="best" asks for the best point at once. Returns the point
+    and the reason that the exact point was refused ('' where it was taken
+    or not asked for)."""
     if point == "exact":
         try:
             return design_point(vdd, frequency, pout, c, rs, q), ""
-        except classe.NoExactPoint as error:
+        except (classe.NoExactPoint, classe.ConvergenceError) as error:
             return design_point(vdd, frequency, pout, c, rs, q, "best", start), str(error)
     return design_point(vdd, frequency, pout, c, rs, q, point, start), ""
 
@@ -162,6 +163,7 @@ class WidthResult:
     packet: tuple = ()                       # drain peaks of a packet at the design rail
     stress: Stress | None = None             # at STRESS_VDD
     stress_reason: str = ""
+    note:   str = ""                         # a drain model other than the cascode's
 
     @property
     def shunt(self):
@@ -204,7 +206,7 @@ def size_width(data, vdd, frequency, pout, q=None, peak=None, share=SHUNT_SHARE,
     cascode = data.has_cascode
     if cascode:
         lv, hv = resistances or data.split()
-    result, asked, exact_reason, last = None, "exact", "", None
+    result, asked, exact_reason, last, note = None, "exact", "", None, ""
     for _ in range(PEAK_PASSES):
         try:
             cds = data.cds(peak)
@@ -216,11 +218,15 @@ def size_width(data, vdd, frequency, pout, q=None, peak=None, share=SHUNT_SHARE,
             result.point = None
             return result
         c = cds / (1 - share)
+        note = ""
         if cascode and law.knees:
             rs = lv + hv
             model = data.cascode_model(peak, c - cds, lv / rs)
         else:
             rs, model = data.rs, law.plus(c - cds)
+            if cascode:
+                note = (f"the charge table has no knee up to {peak:.3f} V, so the drain "
+                        f"follows one linear C and not the cascode model")
         try:
             point, refused = exact_or_best(vdd, frequency, pout, model, rs, q, start, asked)
             if refused:
@@ -231,7 +237,7 @@ def size_width(data, vdd, frequency, pout, q=None, peak=None, share=SHUNT_SHARE,
             reason = _reason(error, vdd, frequency, pout, model, c, rs, q)
             return WidthResult(data, cds, c, peak, reason=reason, law=law, rs=rs)
         result = WidthResult(data, cds, c, peak, point, law=law, rs=rs,
-                             exact_reason=exact_reason)
+                             exact_reason=exact_reason, note=note)
         start = point.state
 
         settled = abs(point.state.peak - peak) < PEAK_TOLERANCE
@@ -554,6 +560,8 @@ def report(result, vdd):
     ]
     if result.exact_reason:
         lines += ["", "No exact point: " + result.exact_reason]
+    if result.note:
+        lines += ["", "Drain model: " + result.note]
     lines += ["", "Loss split"]
     for name, value in losses.items():
         lines.append(_row(name, f"{value * 1e3:.2f}", f"mW  {value / state.p_dc * 100:5.1f} %"))
@@ -750,6 +758,8 @@ def main(argv=None):
             print(f"{where[0]} refused {where[1]}: {result.reason}", file=sys.stderr)
         elif result.stress_reason:
             print(f"{where[0]} {where[1]}: {result.stress_reason}", file=sys.stderr)
+        if result.solved and result.note:
+            print(f"{where[0]} {where[1]}: {result.note}", file=sys.stderr)
 
     chosen = choose(results)
     print(table(results, chosen, q, args.f, args.stress_vdd))

@@ -272,6 +272,11 @@ def test_non_convergence():
         classe.solve(VDD, F0, POUT, 300e-15, 1.0, iterations=2)
 
 
+def test_best_non_convergence():
+    with pytest.raises(ClassEError, match="did not converge"):
+        classe.solve(VDD, F0, 20e-3, 1e-12, 2.0, q=10, point="best", iterations=2)
+
+
 def test_bad_load_impedance():
     circuit = Circuit(VDD, F0, 2e-9, 1e-12, 2.0)
     with pytest.raises(ClassEError, match="positive real part"):

@@ -338,7 +338,8 @@ def test_stress_figures_of_a_switch(two_switches):
 # ------------------------------------------------------------------
 
 GOOD = ["--vdd", "1.2", "--f", "2.44e9", "--pout", "12.6m", "--q", "10",
-        "--wmin", "200u", "--wmax", "900u", "--steps", "8"]
+        "--wmin", "200u", "--wmax", "900u", "--steps", "8", "--ratios", "2.9",
+        "--cascode", "4/5", "--jobs", "1"]
 
 
 def arguments(**changes):
@@ -361,6 +362,10 @@ def arguments(**changes):
     ({"steps": "0"}, "at least 1"),
     ({"steps": "2.5"}, "whole number"),
     ({"wmin": "1m"}, "WMIN"),
+    ({"cascode": "5:6"}, "BELOW/UNITS"),
+    ({"cascode": "6/6"}, "above and below"),
+    ({"ratios": "-1.5"}, "positive"),
+    ({"jobs": "3"}, "at most 2"),
 ])
 def test_command_line_errors(changes, message, capsys):
     with pytest.raises(SystemExit) as stop:
@@ -415,8 +420,36 @@ def test_main_sweep(monkeypatch, capsys):
     assert code == 0
     assert "width 200.0 um refused" in output.err
     assert output.out.count("chosen") == 1
-    for label in ("Loss split", "drain H2", "port H2", "Lt", "Ct", "series"):
+    for label in ("Loss split", "drain H2", "port H2", "Lt", "Ct", "series", "kind of point",
+                  "drain at turn-on", "drain slope at turn-on", "drain peak, first pulse",
+                  "sg13_hv VDS", "sg13_lv VDS", "w Rs C total"):
         assert label in output.out
+    assert "best periodic, (10a) and (10b) open" in output.out
+
+
+def test_main_sweeps_ratio_and_level(monkeypatch, capsys):
+    calls = []
+    fake = fake_simulate(1341.0, 3.0)
+
+    def simulate(*args, **keywords):
+        calls.append((args[2], keywords["ratio"], keywords["divider"]))
+        return fake(*args, **keywords)
+
+    monkeypatch.setattr(size.switch, "simulate", simulate)
+    case = str(CASES / "pa_switch_scaling.spice")
+    code = size.main(arguments(wmin="400u", wmax="500u", steps="2")
+                     + ["--ratios", "1.66", "2.4", "--cascode", "4/5", "5/6", "--jobs", "1",
+                        "--switch-netlist", case, "--bias-netlist", case])
+    output = capsys.readouterr()
+
+    assert code in (0, 1)
+    assert sorted(calls) == sorted((w, r, d) for w in (400e-6, 500e-6) for r in (1.66, 2.4)
+                                   for d in ((4, 5), (5, 6)))
+    table = [line for line in output.out.splitlines() if line.startswith(("  400.0", "  500.0",
+                                                                          " 400.0", " 500.0"))]
+    assert len(table) == 8
+    assert sum("4/5" in line for line in table) == 4
+    assert sum(" 2.40 " in line for line in table) == 4
 
 
 def test_main_only_width_refused(monkeypatch, capsys):
@@ -470,6 +503,18 @@ def test_runner_needs_one_thread(tmp_path):
 #  Switch extraction with ngspice (one run, about 1 s)
 # ------------------------------------------------------------------
 
+# a level of the divider and another ratio, from the same run folder layout
+@pytest.mark.ngspice
+def test_switch_ratio_and_level(tmp_path):
+    netlists = ROOT / "build" / "netlist"
+    data = switch.simulate(netlists / "pa_switch.spice", netlists / "pa_cascode_bias.spice",
+                           300e-6, VDD, tmp_path, ratio=1.66, divider=(5, 6))
+    assert data.width_hv == pytest.approx(498e-6)
+    assert data.ratio == pytest.approx(1.66)
+    assert data.cascode == pytest.approx(2.5 * 5 / 6, abs=0.01)
+    assert "XR6 " in (tmp_path / "pa_cascode_bias.spice").read_text()
+
+
 @pytest.mark.ngspice
 def test_switch_extraction(tmp_path):
     netlists = ROOT / "build" / "netlist"
@@ -487,6 +532,15 @@ def test_switch_extraction(tmp_path):
     # well under the capacitance below the step
     assert average < 0.6 * below
     assert (tmp_path / "switch.log").is_file()
+
+    # mid node on the fast edge: behind the drain below the knee, near it above
+    assert data.edge_drain[0] == pytest.approx(0.0, abs=1e-6)
+    assert data.edge_drain[-1] == pytest.approx(switch.EDGE_TOP * VDD, rel=1e-3)
+    mid = data.mid_peak(3.45 * VDD)
+    assert 1.0 < mid < 1.5
+    assert data.mid_peak(0.5) < 0.5
+    assert data.mid_peak(5.5) > mid
+    assert data.cascode == pytest.approx(2.0, abs=0.01)
 
     # on-state sweep and sg13_hv channel for the cascode model
     lv, hv = data.split()
