@@ -1382,8 +1382,8 @@ def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, point
     try:
         found = branch(vdd, frequency, c, rs, q, load)
     except ClassEError as error:
-        raise ClassEError(f"{error}, so no exact class-E point exists (0 mW with (10a) and "
-                          f"(10b) held)") from None
+        raise NoExactPoint(f"{error}, so no exact class-E point exists (0 mW with (10a) and "
+                           f"(10b) held)", 0.0) from None
 
     if power > found.p_high:
         raise NoExactPoint(
@@ -1406,8 +1406,8 @@ def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, point
         x = optimize.brentq(excess, math.log(found.l1_low), math.log(found.l1_high),
                             xtol=1e-12, maxiter=iterations)
     except (RuntimeError, ValueError) as error:
-        raise ConvergenceError(f"L1 did not converge for {power * 1e3:.3g} mW, {_describe(c)}: "
-                          f"{error}") from None
+        raise ConvergenceError(f"L1 did not converge for {power * 1e3:.3g} mW, "
+                               f"{_describe(c)}: {error}") from None
 
     # brentq already holds (11) to its tolerance, and the law's class-E
     # state is found by Newton steps, so only the linear case is polished
@@ -1526,7 +1526,7 @@ def _nearest(vdd, frequency, power, c, rs, q, load, found=None):
         unknowns, start = _model_drive(circuit, memory.get("drive"), v_turn_on)
     except (ValueError, RuntimeError, ClassEError) as error:
         raise ConvergenceError(f"the nearest class-E point did not converge for "
-                          f"{power * 1e3:.3g} mW, {_describe(c)}: {error}") from None
+                               f"{power * 1e3:.3g} mW, {_describe(c)}: {error}") from None
     sine, cosine = unknowns[:2]
     return _model_state(circuit, math.hypot(sine, cosine), math.atan2(sine, cosine), start)
 
@@ -1538,6 +1538,8 @@ def _nearest(vdd, frequency, power, c, rs, q, load, found=None):
 BEST_STARTS     = (0.7, 1.0, 1.4)   # q of the cold starts
 BEST_SIMPLEX    = (0.15, 0.15)      # first simplex of a cold start, log L1 and phase
 BEST_NEAR       = (0.03, 0.03)      # and of a start from a nearby point
+BEST_SAME       = (0.005, 0.005)    # and from nearly the same circuit
+BEST_SAME_SHIFT = 0.01              # Rs and charge-average C within this of the start's
 BEST_L1_TOLERANCE = 2e-3            # in the log of L1, and the phase in rad
 BEST_TOLERANCE  = 1e-5              # drain efficiency
 BEST_POWER_TOLERANCE = 1e-9
@@ -1704,9 +1706,14 @@ def _best(vdd, frequency, power, c, rs, q, load, start=None, iterations=100):
             yield np.array([math.log(l1 / resonant), math.atan2(sine, cosine)]), math.hypot(
                 sine, cosine)
 
+    # The optimum is flat to 1e-5 in efficiency over about 1 % of L1, so a
+    # wide simplex from nearly the same circuit lands anywhere in it, and
+    # the sizing's passes would never settle on one drain peak.
     found = None
     if start is not None:
-        found = search(*seed(start), BEST_NEAR)
+        shift = max(abs(start.circuit.rs / rs - 1),
+                    abs(_nominal(start.circuit.c, vdd) / nominal - 1))
+        found = search(*seed(start), BEST_SAME if shift < BEST_SAME_SHIFT else BEST_NEAR)
     if found is None:
         for x0, io in cold():
             found = search(x0, io, BEST_SIMPLEX)
@@ -1743,8 +1750,8 @@ def _polish(state, power, q, load, iterations):
     start = np.array([1.0, 1.0, state.phi])
     result = optimize.root(residual, start, method="hybr", options={"maxfev": iterations})
     if not result.success or max(abs(v) for v in result.fun) > 1e-8:
-        raise ConvergenceError(f"class-E conditions did not converge near L1 = {base.l1 * 1e9:.4g} nH: "
-                          f"{result.message}")
+        raise ConvergenceError(f"class-E conditions did not converge near L1 = "
+                               f"{base.l1 * 1e9:.4g} nH: {result.message}")
 
     l1, io, phi = result.x * scale
     circuit = _circuit(base.vdd, base.frequency, base.c, base.rs, q, l1)

@@ -89,11 +89,19 @@ def exact_or_best(vdd, frequency, pout, c, rs, q=None, start=None, point="exact"
     their solution does not converge, the best periodic point, asked for by
     name. point="best" asks for the best point at once. Returns the point
     and the reason that the exact point was refused ('' where it was taken
-    or not asked for)."""
+    or not asked for).
+
+    A charge law whose C is too large for any class-E waveform is refused,
+    as the specification asks for a Cds beyond what any L1 allows. The
+    cascode has no such waveform at most widths, because of the charge
+    behind the sg13_hv channel, and takes the best point there too."""
     if point == "exact":
         try:
             return design_point(vdd, frequency, pout, c, rs, q), ""
         except (classe.NoExactPoint, classe.ConvergenceError) as error:
+            # a charge law without a class-E waveform is refused as too large
+            if getattr(error, "most", None) == 0 and not isinstance(c, classe.Cascode):
+                raise
             return design_point(vdd, frequency, pout, c, rs, q, "best", start), str(error)
     return design_point(vdd, frequency, pout, c, rs, q, point, start), ""
 
