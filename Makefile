@@ -14,13 +14,16 @@ CELLS    := pa_buffer pa_predriver pa_driver_final pa_switch pa_cascode_bias pa_
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/pa_core.spice
 CORE     := pa_driver_final pa_switch pa_cascode_bias
 
-VDD   ?= 1.2
-F     ?= 2.44e9
-POUT  ?= 12.6m
-Q     ?= 10
-WMIN  ?= 200u
-WMAX  ?= 900u
-STEPS ?= 8
+VDD     ?= 1.2
+F       ?= 2.44e9
+POUT    ?= 11.2m
+Q       ?= 10
+WMIN    ?= 300u
+WMAX    ?= 700u
+STEPS   ?= 5
+RATIOS  ?= 1.4 1.66 2 2.4 2.9
+CASCODE ?= 4/5 5/6 6/7
+JOBS    ?= 2
 
 .PHONY: all netlists layout picture size search crossings test signoff pa clean
 
@@ -72,7 +75,8 @@ doc/pa_core_layout.png: build/layout/pa_core.gds layout/picture.py
 
 size: netlists
 	$(PYTHON) -m powtank.size --vdd $(VDD) --f $(F) --pout $(POUT) --q $(Q) \
-	    --wmin $(WMIN) --wmax $(WMAX) --steps $(STEPS)
+	    --wmin $(WMIN) --wmax $(WMAX) --steps $(STEPS) --ratios $(RATIOS) \
+	    --cascode $(CASCODE) --jobs $(JOBS)
 
 # Analyses outside CI and sign-off; both write a small CSV into doc/.
 search: netlists

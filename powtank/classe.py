@@ -25,7 +25,7 @@ import functools
 import itertools
 import math
 from collections import namedtuple
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import optimize
@@ -34,6 +34,19 @@ from scipy.linalg import expm
 
 class ClassEError(ValueError):
     pass
+
+
+class ConvergenceError(ClassEError):
+    pass
+
+
+class NoExactPoint(ClassEError):
+    """(10a) and (10b) cannot hold at the power. most is the highest power
+    that an exact point delivers."""
+
+    def __init__(self, message, most):
+        super().__init__(message)
+        self.most = most
 
 
 # state index, the mid node of the cascode model last
@@ -333,6 +346,8 @@ class SteadyState:
     v2:        complex
     i1:        complex
     peak:      float
+    trough:    float = math.nan   # lowest drain voltage of the off half
+    kind:      str = "periodic"   # exact, best or nearest where solve() made it
 
     @property
     def impedance(self):
@@ -480,10 +495,9 @@ def _off_samples(circuit, start):
     return np.array(samples)
 
 
-def _peak(circuit, start):
+def _peak(circuit, start, samples):
     a_off = _halves(circuit)["a_off"]
     half = circuit.period / 2
-    samples = _off_samples(circuit, start)[:, V_DRAIN]
     index = int(np.argmax(samples))
     if index in (0, OFF_SAMPLES):
         return float(samples[index])
@@ -496,10 +510,12 @@ def _peak(circuit, start):
     return max(float(samples[index]), -float(result.fun))
 
 
-def periodic_state(circuit, io, phi):
-    """Periodic steady state of the drain for a given output current."""
+def periodic_state(circuit, io, phi, guess=None, light=False):
+    """Periodic steady state of the drain for a given output current.
+    guess, a start state, is the first guess of a drain model's Newton
+    solve, and light asks a drain model for a light state (_model_state)."""
     if not circuit.linear:
-        return _model_periodic(circuit, io, phi)
+        return _model_periodic(circuit, io, phi, guess, light)
     start = _periodic_map(circuit) @ _drive(circuit, io, phi)
     return _state(circuit, io, phi, start)
 
@@ -515,14 +531,17 @@ def _state(circuit, io, phi, start):
     on_square = (square_on @ np.outer(turn_on, turn_on).ravel()).reshape(5, 5) / circuit.period
     off_square = (square_off @ np.outer(start, start).ravel()).reshape(5, 5) / circuit.period
     feed_square = on_square[I_FEED, I_FEED] + off_square[I_FEED, I_FEED]
+    samples = _off_samples(circuit, start)[:, V_DRAIN]
 
     return _steady_state(circuit, io, phi, start, turn_on, mean, first, second,
                          p_switch = float(on_square[V_DRAIN, V_DRAIN]) / circuit.rs,
                          p_feed   = circuit.r1 * float(feed_square),
-                         peak     = _peak(circuit, start))
+                         peak     = _peak(circuit, start, samples),
+                         trough   = float(samples.min()))
 
 
-def _steady_state(circuit, io, phi, start, turn_on, mean, first, second, p_switch, p_feed, peak):
+def _steady_state(circuit, io, phi, start, turn_on, mean, first, second, p_switch, p_feed, peak,
+                  trough):
     v1 = complex(first[V_DRAIN])
     i1 = complex(first[SINE])
     return SteadyState(
@@ -540,6 +559,7 @@ def _steady_state(circuit, io, phi, start, turn_on, mean, first, second, p_switc
         v2       = complex(second[V_DRAIN]),
         i1       = i1,
         peak     = peak,
+        trough   = trough,
     )
 
 
@@ -859,12 +879,21 @@ def _model_peak(circuit, segments, samples):
     return max(value, -float(result.fun))
 
 
-def _model_state(circuit, io, phi, start):
+def _model_state(circuit, io, phi, start, light=False):
+    """Steady state from a periodic start. A light state, for searches,
+    holds only the powers at DC and at f0, the trough and the sampled peak,
+    with the losses and the second harmonic left as NaN."""
     off, turn_on, on, _ = _period(circuit, start)
     segments = off + on
+    samples = _model_samples(circuit, off)
 
     mean = _model_harmonic(circuit, segments, 0).real
     first = 2j * _model_harmonic(circuit, segments, 1)
+    if light:
+        return _steady_state(circuit, io, phi, start, turn_on, mean, first,
+                             np.full(len(first), complex(math.nan)), math.nan, math.nan,
+                             peak   = max(sample[0] for sample in samples),
+                             trough = min(sample[0] for sample in samples))
     second = 2j * _model_harmonic(circuit, segments, 2)
 
     feed_square, dissipated = 0.0, 0.0
@@ -876,7 +905,8 @@ def _model_state(circuit, io, phi, start):
     return _steady_state(circuit, io, phi, start, turn_on, mean, first, second,
                          p_switch = float(dissipated) / circuit.period,
                          p_feed   = circuit.r1 * float(feed_square) / circuit.period,
-                         peak     = _model_peak(circuit, off, _model_samples(circuit, off)))
+                         peak     = _model_peak(circuit, off, samples),
+                         trough   = min(sample[0] for sample in samples))
 
 
 # constant-C stand-ins for first guesses, the charge average first
@@ -899,7 +929,7 @@ def _scales(circuit, rows):
     return np.array([current if row in (I_FEED, SINE, COSINE) else circuit.vdd for row in rows])
 
 
-def _model_periodic(circuit, io, phi):
+def _model_periodic(circuit, io, phi, guess=None, light=False):
     model = circuit.c
     drive = _drive(circuit, io, phi)
     free = list(model.free)
@@ -914,14 +944,22 @@ def _model_periodic(circuit, io, phi):
         z = whole(x)
         return (_period(circuit, z)[3][free] - z[free]) / scale
 
-    for stand_in in _stand_ins(circuit):
+    def guesses():
+        if guess is not None:
+            yield np.asarray(guess, dtype=float)[free] / scale
+        for stand_in in _stand_ins(circuit):
+            try:
+                yield model.extend(_periodic_map(stand_in) @ drive)[free] / scale
+            except ClassEError:
+                continue
+
+    for first in guesses():
         try:
-            guess = model.extend(_periodic_map(stand_in) @ drive)[free] / scale
+            result = optimize.root(residual, first, method="hybr")
         except ClassEError:
             continue
-        result = optimize.root(residual, guess, method="hybr")
         if result.success and max(abs(result.fun)) < 1e-10:
-            return _model_state(circuit, io, phi, whole(result.x))
+            return _model_state(circuit, io, phi, whole(result.x), light)
     raise ClassEError(f"no periodic state found for L1 = {circuit.l1 * 1e9:.4g} nH, "
                       f"C {circuit.c}")
 
@@ -971,6 +1009,37 @@ def _model_waveform(state, points):
         segment = segments[max(bisect.bisect_right(starts, t) - 1, 0)]
         values.append(segment.table.advance(t - segment.start, segment.state))
     return times, np.array(values)
+
+
+PACKET_PERIODS = 8
+
+
+def packet_peaks(state, periods=PACKET_PERIODS):
+    """Drain peak of each off half from the start of a packet.
+
+    Before the packet the switch has been off, so the drain rests at VDD
+    with no current in L1 (and a cascode's mid node at VDD or its knee).
+    The first on half starts at t = T/2. The model has no state for the
+    output branch, so the branch carries its steady current from the first
+    period on, and only L1 starts from rest."""
+    circuit = state.circuit
+    z = np.array(state.turn_on[:5], dtype=float)
+    z[I_FEED], z[V_DRAIN] = 0.0, circuit.vdd
+    peaks = []
+    if circuit.linear:
+        halves = _halves(circuit)
+        for _ in range(periods):
+            start = halves["on"] @ z
+            peaks.append(_peak(circuit, start, _off_samples(circuit, start)[:, V_DRAIN]))
+            z = halves["off"] @ start
+        return peaks
+
+    z = circuit.c.extend(z)
+    for _ in range(periods):
+        start = _trace(circuit, z, circuit.period / 2, on=True)[1]
+        off, z = _trace(circuit, start, 0.0, on=False)
+        peaks.append(_model_peak(circuit, off, _model_samples(circuit, off)))
+    return peaks
 
 
 def on_current(state, points=400):
@@ -1264,35 +1333,63 @@ def branch(vdd, frequency, c, rs, q=None, load=None):
     return Branch(l1_low, l1_high, p_low, p_high)
 
 
-def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, nearest=True):
+POINTS = ("exact", "best", "nearest")
+
+
+def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, point="exact",
+          shunt=0.0, start=None):
     """Class-E solution for L1, Io and phi at a given delivered power.
 
     load(r_branch) is the fraction of the branch power that reaches the
-    output, 1 when omitted. The root of (11) is taken on the part of the
-    L1 range where the delivered power rises with L1. Above its maximum
-    the loss of a finite-Q L1 dominates, and that second root is never used.
+    output, 1 when omitted. shunt is a linear capacitance added to the
+    drain, so that the total drain C can exceed the switch's own.
 
-    A drain model (ChargeLaw or Cascode) whose exact point delivers too
-    little, or that has none, falls back to the nearest point (see
-    _nearest) unless nearest is False."""
+    point names the kind of solution, and no other kind is ever returned:
+      exact    (8) to (11), refused where (10a) and (10b) cannot hold at
+               the power
+      best     the periodic solution of (8), (9) and (11) with the highest
+               drain efficiency at the power, (10a) and (10b) left open
+               (see _best; start, a SteadyState, seeds its search)
+      nearest  (10b) and (11) with the least drain voltage at turn-on, for
+               a drain model (see _nearest); where an exact point reaches
+               the power, that is the point, and its kind says exact
+
+    The exact root of (11) is taken on the part of the L1 range where the
+    delivered power rises with L1. Above its maximum the loss of a finite-Q
+    L1 dominates, and that second root is never used."""
+    if point not in POINTS:
+        raise ClassEError(f"point must be one of {', '.join(POINTS)}, got {point!r}")
     _check_inputs(vdd=vdd, frequency=frequency, power=power, c=c, rs=rs, q=q)
-    if isinstance(c, DRAIN_MODELS) and nearest:
+    if not (isinstance(shunt, (int, float)) and math.isfinite(shunt) and shunt >= 0):
+        raise ClassEError(f"shunt must be a capacitance of at least 0, got {shunt!r}")
+    c = with_shunt(c, shunt)
+
+    if point == "best":
+        return replace(_best(vdd, frequency, power, c, rs, q, load, start, iterations),
+                       kind="best")
+    if point == "nearest":
+        if not isinstance(c, DRAIN_MODELS):
+            raise ClassEError("the nearest point needs a drain model (ChargeLaw or Cascode)")
+        found = None
         try:
             found = branch(vdd, frequency, c, rs, q, load)
-        except ClassEError as error:
-            try:
-                return _nearest(vdd, frequency, power, c, rs, q, load)
-            except ClassEError:
-                raise error from None
-        if power > found.p_high:
-            return _nearest(vdd, frequency, power, c, rs, q, load, found)
-    else:
+        except ClassEError:
+            pass
+        if found is None or power > found.p_high:
+            return replace(_nearest(vdd, frequency, power, c, rs, q, load, found),
+                           kind="nearest")
+
+    try:
         found = branch(vdd, frequency, c, rs, q, load)
+    except ClassEError as error:
+        raise NoExactPoint(f"{error}, so no exact class-E point exists (0 mW with (10a) and "
+                           f"(10b) held)", 0.0) from None
 
     if power > found.p_high:
-        raise ClassEError(
-            f"{_describe(c)} is too small for {power * 1e3:.3g} mW: "
-            f"at most {found.p_high * 1e3:.3g} mW at any L1 (Rs = {rs:.3g} ohm)")
+        raise NoExactPoint(
+            f"{_describe(c)} is too small for {power * 1e3:.3g} mW: an exact class-E point, "
+            f"with (10a) and (10b) held, delivers at most {found.p_high * 1e3:.3g} mW at any "
+            f"L1 (Rs = {rs:.3g} ohm)", found.p_high)
     if power < found.p_low:
         raise ClassEError(
             f"{_describe(c)} is too large for {power * 1e3:.3g} mW: "
@@ -1309,15 +1406,27 @@ def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, neare
         x = optimize.brentq(excess, math.log(found.l1_low), math.log(found.l1_high),
                             xtol=1e-12, maxiter=iterations)
     except (RuntimeError, ValueError) as error:
-        raise ClassEError(f"L1 did not converge for {power * 1e3:.3g} mW, {_describe(c)}: "
-                          f"{error}") from None
+        raise ConvergenceError(f"L1 did not converge for {power * 1e3:.3g} mW, "
+                               f"{_describe(c)}: {error}") from None
 
     # brentq already holds (11) to its tolerance, and the law's class-E
     # state is found by Newton steps, so only the linear case is polished
     circuit = _circuit(vdd, frequency, c, rs, q, math.exp(x))
     if not circuit.linear:
-        return _model_class_e(circuit, memory.get("drive"))
-    return _polish(class_e_state(circuit), power, q, load, iterations)
+        return replace(_model_class_e(circuit, memory.get("drive")), kind="exact")
+    return replace(_polish(class_e_state(circuit), power, q, load, iterations), kind="exact")
+
+
+def with_shunt(c, shunt):
+    """Drain C with a linear shunt added: a capacitance, a ChargeLaw with the
+    shunt in every region, or a Cascode with it on the drain node."""
+    if not shunt:
+        return c
+    if isinstance(c, Cascode):
+        return replace(c, drain=c.drain + shunt)
+    if isinstance(c, ChargeLaw):
+        return c.plus(shunt)
+    return c + shunt
 
 
 # ------------------------------------------------------------------
@@ -1416,10 +1525,210 @@ def _nearest(vdd, frequency, power, c, rs, q, load, found=None):
         circuit = _circuit(vdd, frequency, c, rs, q, math.exp(x))
         unknowns, start = _model_drive(circuit, memory.get("drive"), v_turn_on)
     except (ValueError, RuntimeError, ClassEError) as error:
-        raise ClassEError(f"the nearest class-E point did not converge for "
-                          f"{power * 1e3:.3g} mW, {_describe(c)}: {error}") from None
+        raise ConvergenceError(f"the nearest class-E point did not converge for "
+                               f"{power * 1e3:.3g} mW, {_describe(c)}: {error}") from None
     sine, cosine = unknowns[:2]
     return _model_state(circuit, math.hypot(sine, cosine), math.atan2(sine, cosine), start)
+
+
+# ------------------------------------------------------------------
+#  Best periodic point where (10a) and (10b) are left open
+# ------------------------------------------------------------------
+
+BEST_STARTS     = (0.7, 1.0, 1.4)   # q of the cold starts
+BEST_SIMPLEX    = (0.15, 0.15)      # first simplex of a cold start, log L1 and phase
+BEST_NEAR       = (0.03, 0.03)      # and of a start from a nearby point
+BEST_SAME       = (0.005, 0.005)    # and from nearly the same circuit
+BEST_SAME_SHIFT = 0.01              # Rs and charge-average C within this of the start's
+BEST_L1_TOLERANCE = 2e-3            # in the log of L1, and the phase in rad
+BEST_TOLERANCE  = 1e-5              # drain efficiency
+BEST_POWER_TOLERANCE = 1e-9
+ROOT_STEP       = 1.2               # Io step while bracketing the power
+ROOT_SECANT     = 0.01              # first secant step without a nearby slope
+ROOT_TOLERANCE  = 1e-7              # port power inside the search
+ROOT_STEPS      = 30
+
+
+def port_power(state, load=None):
+    """Branch power times the share of it that load passes to the port."""
+    if load is None or not state.r_branch > 0:
+        return state.p_branch
+    return state.p_branch * load(state.r_branch)
+
+
+def _best(vdd, frequency, power, c, rs, q, load, start=None, iterations=100):
+    """Periodic state of (8), (9) and (11) with the highest drain efficiency
+    (port power over DC power) at the given port power.
+
+    At each L1 and phase the output current Io is set for the power, at
+    the lower of its two roots, where the power still rises with Io. The
+    efficiency is then maximised over L1 and the phase by Nelder-Mead,
+    because the banded sg13_hv channel puts kinks into it that defeat a
+    gradient search. A point whose drain falls below 0 V in the off half
+    counts as no solution, because the switch's body diode would clamp it
+    there. A start that gives no point at the power, or a search that
+    fails, is followed by the next start."""
+    omega = 2 * math.pi * frequency
+    nominal = _nominal(c, vdd)
+    resonant = 1 / (omega ** 2 * nominal)
+    memory, reached = {}, [0.0]
+
+    def delivered(circuit, io, phi):
+        try:
+            state = periodic_state(circuit, io, phi, memory.get("start"), light=True)
+            value = port_power(state, load)
+        except (ClassEError, np.linalg.LinAlgError, ValueError):
+            return None
+        if not (math.isfinite(value) and state.p_dc > 0):
+            return None
+        memory["start"] = state.start
+        if state.trough >= -1e-6 * vdd:
+            reached[0] = max(reached[0], value)
+        return value, state
+
+    # Lower root in Io of the port power, and the slope of the power there,
+    # or None. Secant steps first, from the slope of a nearby point, then
+    # a bracket walk from the guess.
+    def at_power(x, guess, slope=None, tolerance=ROOT_TOLERANCE):
+        circuit = _circuit(vdd, frequency, c, rs, q, resonant * math.exp(x[0]))
+        known = {}
+
+        def excess(io):
+            if io not in known:
+                found = delivered(circuit, io, x[1])
+                known[io] = (-power, None) if found is None else (found[0] - power, found[1])
+            return known[io][0]
+
+        def accepted(io, rise):
+            state = known[io][1]
+            if rise > 0 and state is not None and state.trough >= -1e-6 * vdd:
+                return state, rise
+            return None
+
+        a, value_a = guess, excess(guess)
+        b = a - value_a / slope if slope and slope > 0 else a * (1 + ROOT_SECANT)
+        b = b if b > 0 else a * (1 + ROOT_SECANT)
+        value_b = excess(b)
+        for _ in range(ROOT_STEPS):
+            if abs(value_b) <= tolerance * power or value_b == value_a:
+                break
+            step = value_b * (b - a) / (value_b - value_a)
+            if not 0 < b - step:
+                break
+            a, value_a, b = b, value_b, b - step
+            value_b = excess(b)
+        if abs(value_b) <= tolerance * power and a != b:
+            found = accepted(b, (value_b - value_a) / (b - a))
+            if found:
+                return found
+
+        io, value = guess, excess(guess)
+        bracket = None
+        for _ in range(ROOT_STEPS):
+            if value >= 0:
+                lower = io / ROOT_STEP
+                if excess(lower) < 0:
+                    bracket = (lower, io)
+                    break
+                io, value = lower, excess(lower)
+            else:
+                upper = io * ROOT_STEP
+                if excess(upper) >= 0:
+                    bracket = (io, upper)
+                    break
+                if excess(upper) < value:
+                    return None
+                io, value = upper, excess(upper)
+        if bracket is None:
+            return None
+        try:
+            io = optimize.brentq(excess, *bracket, xtol=1e-15, rtol=tolerance / 10, maxiter=100)
+        except (ValueError, RuntimeError):
+            return None
+        if abs(excess(io)) > tolerance * power:
+            return None
+        low, high = bracket
+        return accepted(io, (excess(high) - excess(low)) / (high - low))
+
+    # efficiency at the power, 0 where there is no point
+    points = {}
+
+    def loss(x):
+        key = (float(x[0]), float(x[1]))
+        if key not in points:
+            known = [k for k in points if points[k]]
+            if known:
+                nearest = points[min(known, key=lambda k: abs(k[0] - key[0]) + abs(k[1] - key[1]))]
+                points[key] = at_power(key, nearest[0].io, nearest[1])
+            else:
+                points[key] = at_power(key, memory["io"])
+        found = points[key]
+        return 0.0 if found is None else -port_power(found[0], load) / found[0].p_dc
+
+    def search(x0, io, steps):
+        points.clear()
+        memory["io"] = io
+        simplex = [x0, x0 + [steps[0], 0.0], x0 + [0.0, steps[1]]]
+        if all(loss(x) == 0.0 for x in simplex):
+            return None
+        result = optimize.minimize(
+            loss, x0, method="Nelder-Mead",
+            options={"initial_simplex": simplex, "xatol": BEST_L1_TOLERANCE,
+                     "fatol": BEST_TOLERANCE, "maxiter": iterations,
+                     "maxfev": 3 * iterations})
+        found = points.get((float(result.x[0]), float(result.x[1])))
+        if not result.success or found is None:
+            return None
+        found = at_power(result.x, found[0].io, found[1], BEST_POWER_TOLERANCE)
+        if found is None:
+            return None
+        state = found[0]
+        return periodic_state(state.circuit, state.io, state.phi, state.start)
+
+    def seed(state):
+        return np.array([math.log(state.circuit.l1 / resonant), state.phi]), state.io
+
+    # the exact point of the highest power first, then a drive that meets
+    # (10a) and (10b) with the constant-C stand-in at a few L1
+    def cold():
+        try:
+            top = branch(vdd, frequency, c, rs, q, load).l1_high
+            yield seed(class_e_state(_circuit(vdd, frequency, c, rs, q, top)))
+        except (ClassEError, np.linalg.LinAlgError):
+            pass
+        for q_feed in BEST_STARTS:
+            l1 = resonant / q_feed ** 2
+            stand_in = Circuit(vdd, frequency, l1, nominal, rs, feed_resistance(frequency, l1, q))
+            try:
+                sine, cosine = _linear_drive(stand_in)
+            except (ClassEError, np.linalg.LinAlgError):
+                continue
+            yield np.array([math.log(l1 / resonant), math.atan2(sine, cosine)]), math.hypot(
+                sine, cosine)
+
+    # The optimum is flat to 1e-5 in efficiency over about 1 % of L1, so a
+    # wide simplex from nearly the same circuit lands anywhere in it, and
+    # the sizing's passes would never settle on one drain peak.
+    found = None
+    if start is not None:
+        shift = max(abs(start.circuit.rs / rs - 1),
+                    abs(_nominal(start.circuit.c, vdd) / nominal - 1))
+        found = search(*seed(start), BEST_SAME if shift < BEST_SAME_SHIFT else BEST_NEAR)
+    if found is None:
+        for x0, io in cold():
+            found = search(x0, io, BEST_SIMPLEX)
+            if found is not None:
+                break
+
+    if found is None and reached[0] >= power:
+        raise ConvergenceError(f"the best periodic point did not converge for "
+                               f"{power * 1e3:.3g} mW, {_describe(c)} (Rs = {rs:.3g} ohm)")
+    if found is None:
+        raise ClassEError(
+            f"{_describe(c)} is too small for {power * 1e3:.3g} mW: no periodic point of (8), "
+            f"(9) and (11) reaches it, the search found at most {reached[0] * 1e3:.3g} mW "
+            f"with the drain above 0 V (Rs = {rs:.3g} ohm)")
+    return found
 
 
 # (10a), (10b) and (11) in L1, Io and phi, from the bracketed solution
@@ -1441,8 +1750,8 @@ def _polish(state, power, q, load, iterations):
     start = np.array([1.0, 1.0, state.phi])
     result = optimize.root(residual, start, method="hybr", options={"maxfev": iterations})
     if not result.success or max(abs(v) for v in result.fun) > 1e-8:
-        raise ClassEError(f"class-E conditions did not converge near L1 = {base.l1 * 1e9:.4g} nH: "
-                          f"{result.message}")
+        raise ConvergenceError(f"class-E conditions did not converge near L1 = "
+                               f"{base.l1 * 1e9:.4g} nH: {result.message}")
 
     l1, io, phi = result.x * scale
     circuit = _circuit(base.vdd, base.frequency, base.c, base.rs, q, l1)
