@@ -83,7 +83,10 @@ zero drain voltage and zero slope at turn-on that delivers 12.6 mW at the
 port, and 200 to 400 um cannot deliver the power at all. The sizing takes
 the nearest point, the least drain voltage at turn-on with the slope and
 power conditions held, and says so in its table. At the chosen 500 um the
-drain turns on at 0.41 V.
+drain turns on at 0.41 V. The sizing now refuses that case by default and
+takes, by name, the periodic point with the highest drain efficiency at
+the power. At 500 um (ratio 2.9) this is 26.5 % against 18.2 % for the
+point of least turn-on voltage (``make size``, sizing model).
 
 7. Drain efficiency, DC power and stress far from the budget
 ------------------------------------------------------------
@@ -209,3 +212,63 @@ and 110 mV at ff_cold while switching, against 50 mV. 80 pF gave 56 mV
 at ff_cold, and 100 pF gives 45 mV (pa bench, schematic). The divider
 current was doubled to 300 uA (1.33 kohm Thevenin) to keep its time
 constant near 130 ns, so that the start-up row still holds.
+
+14. The start-up deck outran its time limit on the extracted core
+-----------------------------------------------------------------
+
+Magic extracts every finger of the core as its own device, 594 in all,
+so a carrier cycle of the whole IP costs about half a second of ngspice
+against about 0.02 s on the schematic. The start-up deck with the
+carrier on for 1.8 us had not finished after 10 minutes at tt (signoff
+sim of the startup bench), and 200 ns of it took 252 s. The microsecond
+of the cascode gate and the late vdd25 case now run without the
+carrier, which only moves the buffer while en is low, and the buffer's
+settling is followed with the carrier on over 200 ns after the release.
+
+15. The drawn drain strap replaced most of the shunt
+----------------------------------------------------
+
+The extracted core puts about 370 fF of wiring on the drain (95 fF to
+vss, 98 fF to the cascode gate, 179 fF to the mid node), against the
+110 fF that the schematic carried. With the search's 330 fF shunt kept,
+the drain capacitance would have been about 260 fF over its design. The
+shunt is now 75 fF, and the whole IP with the extracted core gives
+10.91 dBm and 32.2 % at tt (pa bench at tt, extracted core).
+
+16. Drain efficiency at the slow corners
+----------------------------------------
+
+After the re-centring the drain efficiency row holds at tt and misses at
+the slow corners. Three changes of the design were tried on the whole IP
+with the schematic core (pa bench, ``signoff sim`` at tt and ss_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt, %
+     - ss_hot, %
+     - ss_hot output, dBm
+   * - the search point (R_L 28 ohm, cascode gate 2.0 V)
+     - 28.9
+     - 25.0
+     - 8.59
+   * - cascode gate 80 mV lower (1.92 V at tt, 1.84 V at ss_hot)
+     - 29.6
+     - 25.3
+     - 8.57
+   * - R_L of 36 ohm, L2 and the match redesigned for it
+     - 28.9
+     - 26.0
+     - 8.29
+
+The ideal-drive search found at most 25.3 % at ss_hot over 129 points of
+seven variables with 8.4 dBm held there (doc/search.csv), and the sizing
+model's loss split at its own best point puts 35 % of the stage's DC
+power in the switch, 17 % in L1 and 15 % in L2 (``make size``, tt). With
+a loaded Q of 5 and Q = 10, L2 alone takes a third of the branch power,
+so the network passes at most about 0.6 of the drain's power to the
+port, and the switch would have to lose under a fifth of the stage's
+power for 30 %. The extracted core gives 32.2 % at tt, because its
+per-finger sg13_hv devices carry less gate resistance than the
+schematic's 14 instances. The row stays on the pending list.
