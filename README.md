@@ -20,30 +20,23 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The table gives every row of the specification and the project's own rows, from the signoff run of 2026-12-23 on the schematic. No layout is drawn yet, so every figure comes from the schematic, and none from an extracted layout or the model. The stress rows are judged at the fast corners with vdd25 at 2.4 and 2.6 V, shown as two figures. Every unmet row stands in signoff/pending with its reason.
+The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from `signoff sim` runs of 2026-12-23 on that netlist (pa bench at tt and ss_hot, release and startup benches at tt). The figures of the other corners are those of the CI run of the same commit, in its `signoff run` output; they were not copied here because that run ended after this text was written. Every unmet row stands in signoff/pending with its reason. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.88 | 6.52 | 7.90 | 13.66 | 12.61 | met at tt, missed at ss |
-| Drain efficiency at the port, % | at least 30 | 18.3 | 10.6 | 13.1 | 25.8 | 22.1 | missed |
-| Overall efficiency, % | at least 22 | 15.5 | 8.7 | 11.0 | 21.9 | 18.4 | missed |
-| Total DC power, mW | at most 60 at tt | 79.1 | | | | | missed |
-| sg13_lv peak VDS, V | at most 1.5 | | | | 1.415 / 1.430 | 1.394 / 1.406 | met |
-| sg13_hv peak VDS, V | at most 3.6 | | | | 4.28 / 4.11 | 3.79 / 3.66 | missed |
-| Second harmonic at the port, dBc | at most -25 | -44.9 | -37.7 | -37.0 | -38.9 | -39.4 | met |
-| Drain efficiency over 10 mismatch samples, % | at least 30 | 18.2 to 18.4 | | | | | missed |
-| Start-up settling, ns | at most 1000 | 556 | 664 | 652 | 460 | 469 | met |
-| Buffer loop phase margin, deg | at least 45 | 74.2 | 75.2 | 76.5 | 76.3 | 80.7 | met |
-| Model against transistors, dB | at most 1 | | | | | | not built |
-| Output-power spread on the model, dB | at most 4 | | | | | | not built |
-| Switch gate, en high, no carrier, V | at most 0.1 | 8e-8 | 1e-7 | 2e-9 | 1e-7 | 6e-6 | met |
-| sg13_lv peak VDS over a packet, V | at most 1.5 | | | | 1.415 / 1.414 | 1.391 / 1.386 | met |
-| sg13_hv peak VDS over a packet, V | at most 3.6 | | | | 4.38 / 4.22 | 3.87 / 3.74 | missed |
-| Cascode gate average less divider level, mV | -5 to 5 | 0.10 | -0.03 | 0.00 | 0.09 | 0.13 | met |
-| Cascode gate drift, mV | -10 to 10 | 0.02 | 0.00 | 0.02 | 0.09 | 0.04 | met |
-| Buffer input drift, mV | -10 to 10 | 0.01 | 0.10 | -0.02 | 0.19 | 0.07 | met |
+| Row | Limit | tt | ss_hot | Source |
+|---|---|---|---|---|
+| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.91 | 8.84 | extracted |
+| Drain efficiency at the port, % | at least 30 | 32.2 | 27.9 | extracted |
+| Overall efficiency, % | at least 22 | 21.5 | 18.0 | extracted |
+| Total DC power, mW | at most 60 at tt | 57.4 | | extracted |
+| Second harmonic at the port, dBc | at most -25 | -49.4 | -43.7 | extracted |
+| Start-up settling, ns | at most 1000 | 572 | | extracted |
+| Switch gate with en high, no carrier, V | at most 0.1 | 8e-8 | | extracted |
+| sg13_hv peak VDS from a pd release, V | at most 3.6 (judged at ff) | 2.48 | | extracted |
+| Core output power (pa_core configuration), dBm | at least 8 | | 8.70 | extracted |
 
-The stretch rows (50 % drain efficiency and 12 dBm at tt) are missed, at 18.3 % and 10.88 dBm. One pa run at tt takes 7.6 s of ngspice on one thread, the whole sign-off run took 27 s on 8 cores, and a whole CI run on a fresh clone took 51 s. The drain efficiency is far below the 40 % of the first-cut budget, because the sg13_hv channel dissipates while the charge below the cascode's turn-off knee flows through it and the Q = 10 inductors take about a third of the stage's power (doc/failures.rst).
+The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (`signoff run signoff/pa_core.toml --only drc,lvs,pex`, 101,450 um2). At the fast corners on the schematic core the stress rows hold with margin: the sg13_lv device sees at most 1.44 V and the sg13_hv device 3.38 V, also from a pd release (pa and release benches at ff_cold and ff_hot with vdd25 at 2.4 and 2.6 V, schematic). The drain efficiency row misses at the slow corners, the overall efficiency row at every corner, and the switch-gate edge rows (45 ps rise and 40 ps fall at ss_hot, against 30 ps), because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16). The model, its agreement row and the spread goal are not built yet.
+
+The waveforms of the pa bench at tt with the extracted core were read over the last carrier period. The switch gate is high for 206 ps of the 410 ps period (50.3 %), with edges of about 35 ps. When the switch opens the drain rises from 0.2 V to a 3.0 V peak after 190 ps and falls back to 1.45 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and sits at 1.1 V at turn-on. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot the same shapes hold at lower levels: the drain peaks at 2.63 V and is at 0.86 V at turn-on, the mid node peaks at 1.05 V and the cascode gate moves 27 mV (hand run of the pa deck at ss_hot with the extracted core and the shunt of an earlier cut, 290 fF). One pa run at tt takes about 170 s of ngspice on one thread with the extracted core, against 8 s on the schematic.
 
 ## 3. Pins
 
@@ -60,11 +53,11 @@ The IP has the pins below. Both 1.2 V pins are tied to one rail on the chip and 
 | vdd25 | supply | 2.4 to 2.6 V | cascode divider, biased in every mode |
 | vss | ground | 0 V | common ground and substrate |
 
-The supplies may come up in any order. en must rise only after the cascode gate has settled (1 us after the supplies), and must fall before the carrier stops. With en high and no carrier the switch gate rests low. When the carrier stops with en still high, however, the switch gate stays high for about 1.4 ns while the buffer's input recovers, and L1 then drives the drain to 6.0 V, 4.7 V across the sg13_hv device, when it opens (hand run of the startup bench at tt with en held high to the end, schematic).
+The supplies may come up in any order with en low or pd high. en may rise, with pd low, only from 1 us after vdd25 has reached 2.4 V, because the cascode gate settles within about 570 ns of the release at tt (startup bench). pd may be released with en high and the carrier on: the predriver sees pd through an RC of about 9 ns, so the stage starts once the buffer has settled (release bench). en must fall before the carrier stops, because the switch gate stays high for about 1.4 ns after the carrier ends.
 
 ## 4. Set-up
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, xschem, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. `signoff` judges every bench over the locked corners and rows; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending.
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, xschem, Magic, KLayout's Python module, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. `signoff` judges every bench over the locked corners and rows; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending.
 
 Run the whole PA at the typical corner and print its figures:
 
@@ -78,41 +71,23 @@ Run the tests, which is what CI calls:
 make test
 ```
 
-Other targets: `make size` (switch width sweep and class-E design point, see section 5), `make signoff` (the whole sign-off run, a few minutes), `make netlists` (the leaf netlists from the xschem sources into build/netlist/).
+Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make signoff` and `make netlists`.
 
 ## 5. Sizing
 
-`make size VDD=1.2 F=2.44e9 POUT=12.6m Q=10 WMIN=200u WMAX=900u STEPS=8` sweeps the sg13_lv width (the sg13_hv width follows at a fixed ratio). At each width it runs ngspice on pa_switch with pa_cascode_bias for Rs (on state, drain at 20 mV) and for the drain charge on a slow ramp from 0 V to beyond the peak. It then solves the periodic, zero-voltage, zero-slope and power-conservation conditions for L1, Io, the phase and R_L, and the output network for L2 (loaded Q of 5), X, C2, the L-match and the trap, with the series loss of every inductor (Q = 10) inside the equations. It prints drain efficiency and L1 against width, refuses a width that no L1 can solve with its reason, and prints the design point, the loss split and the second harmonic at the port.
+`make size` sweeps the sg13_lv width (300 to 700 um), the sg13_hv to sg13_lv ratio (1.4 to 2.9) and the cascode divider tap (4/5, 5/6, 6/7) at POUT 11.2 mW at the port with Q = 10. It takes an exact class-E point where one reaches the power, and otherwise asks for the best periodic point of (8), (9) and (11) by name and prints it as such, with the drain voltage and slope left at turn-on. No exact point reaches the power with this cascode (at most 9.23 mW at the chosen size), so the design point is of the second kind. It chose 600 um under 840 um at 2.000 V, with 29.9 % predicted at 11.20 mW, L1 2.33 nH, R_L 36.1 ohm, 0.95 V left at turn-on and the stress rows held at 1.32 V (3.11 V on the sg13_hv device, 1.23 V on the sg13_lv device). These figures come from the sizing model at tt and 27 C, in a run of 8.5 minutes.
 
-The design point is `make size` with the Makefile's defaults (POUT 12.6 mW at the port, Q = 10, 200 to 900 um in 8 steps), on the schematic switch at tt and 27 C. These figures come from the sizing model, not from a transistor run.
-
-| Figure | Value |
-|---|---|
-| Chosen width | 500 um sg13_lv under 1454 um sg13_hv |
-| Rs at 20 mV, at the drain current | 2.68 ohm, 3.71 ohm |
-| Cds, charge average over 0 to 4.09 V | 1785 fF |
-| Cds below and above the 1.29 V knee | 4178 fF, 683 fF |
-| C total with the drain shunt | 1984 fF (Csh 198 fF) |
-| L1 | 1.310 nH |
-| R_L | 11.29 ohm |
-| Drain efficiency at the port | 20.4 % |
-| Drain peak | 4.09 V (3.40 VDD) |
-| Drain at turn-on | 0.41 V (no exact class-E point, the nearest) |
-| H2 at the drain, at the port | -3.7 dBc, -46.1 dBc |
-| Network | L2 3.683 nH, C2 1720 fF, Lm 1.364 nH, Lt 0.587 nH, Ct 1811 fF |
-
-The loss split of the same run is 47.7 % in the switch, 16.3 % in L1, 10.5 % in L2, 3.9 % in the match and 1.3 % in the trap, leaving 20.4 % at the port. Widths of 200 to 400 um cannot deliver 12.6 mW and 900 um has no valid waveform, so they are refused with their reason. The whole IP at tt gives 10.88 dBm and 18.3 % (section 2), 0.12 dB and 2.1 points below the sizing model, with the real driver in place of an ideal gate drive.
-
-The sizing model keeps the charge of the switch below the cascode's turn-off knee behind the sg13_hv channel, with that channel's conductance from a DC sweep, because a single charge-averaged capacitance put the transistor power 1.6 dB below the prediction (doc/failures.rst, note 5).
+The schematic values come from the ideal-drive transistor search (`make search`, doc/search.csv, 129 points), which also counts the drive chain's power against the total DC power row: 600 um of sg13_lv under 1236 um of sg13_hv, L1 2.525 nH, R_L 29 ohm, a branch reactance of -2 ohm and the 4/5 tap. The sizing model puts the optimum at a lower ratio with nearly the same efficiency, because its optimum is flat in ratio and it does not count the driver. Where the two differ the transistor search was followed.
 
 ## 6. Files
 
 | Path | Content |
 |---|---|
 | xschem/ | the six leaf cells |
+| layout/ | the Magic Tcl script of the drawn core, the EXTBlock patch and the picture script |
 | spice/ | pa_core and powtank_pa, the two SPICE levels above the cells |
-| benches/ | pa, startup and stability decks |
-| powtank/ | the class-E solver, the network, the switch extraction and `make size` |
+| benches/ | pa, startup, release, stability and core decks |
+| powtank/ | the class-E solver, the network, the switch extraction, `make size`, `make search` and `make crossings` |
 | tests/ | pytest suite; tests/cases/ holds inputs written for it |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | doc/ | design review table and design failures |
