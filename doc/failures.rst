@@ -272,3 +272,13 @@ port, and the switch would have to lose under a fifth of the stage's
 power for 30 %. The extracted core gives 32.2 % at tt, because its
 per-finger sg13_hv devices carry less gate resistance than the
 schematic's 14 instances. The row stays on the pending list.
+
+17. The planted strap cut stopped failing LVS
+---------------------------------------------
+
+With the sg13_lv device drawn in five parts, the middle part straddled
+the cut that the planted layout fault puts in the mid-node strap, and
+its own drain metal joined the two halves again, so LVS still matched
+(CI run of 2026-12-23 on a fresh clone). The sg13_lv device is drawn in
+four parts of 30 fingers, so the cut falls between two of them, and the
+fault fails LVS again (hand run of the patched copy).

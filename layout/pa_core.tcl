@@ -37,7 +37,7 @@ set mim_side     57.68
 #  Floorplan (um)
 # ------------------------------------------------------------------
 
-set lv_parts     5
+set lv_parts     4
 set mim_columns  10
 set gap          1.2
 set clear        0.8
