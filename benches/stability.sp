@@ -25,9 +25,7 @@ xbuf   rf_in  buf  pd  vdd_drv  0             pa_buffer
 xpre   buf    pre  en  pd       vdd_drv  0    pa_predriver
 
 * the core behind the predriver, drain held at the rail
-xdrv   pre    gate  vdd_drv  0                pa_driver_final
-xsw    gate   cas   drain    0                pa_switch
-xbias  vdd25  cas   0                         pa_cascode_bias
+xcore  pre    drain  vdd_drv  vdd25  0         pa_core
 
 .control
 set num_threads=1
