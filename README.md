@@ -34,7 +34,7 @@ The core (final driver, switch pair, divider and decoupling) is drawn and extrac
 | sg13_hv peak VDS from a pd release, V | at most 3.6 (judged at ff) | 2.48 | | extracted |
 | Core output power (pa_core configuration), dBm | at least 8 | | 8.70 | extracted |
 
-The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (`signoff run signoff/pa_core.toml --only drc,lvs,pex`, 101,450 um2). At the fast corners on the schematic core the stress rows hold with margin: the sg13_lv device sees at most 1.44 V and the sg13_hv device 3.38 V, also from a pd release (pa and release benches at ff_cold and ff_hot with vdd25 at 2.4 and 2.6 V, schematic). The drain efficiency row misses at the slow corners, the overall efficiency row at every corner, and the switch-gate edge rows (45 ps rise and 40 ps fall at ss_hot, against 30 ps), because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16). The model, its agreement row and the spread goal are not built yet.
+The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (`signoff run signoff/pa_core.toml --only drc,lvs,pex`, 101,450 um2). At the fast corners on the schematic core the stress rows hold with margin: the sg13_lv device sees at most 1.44 V and the sg13_hv device 3.38 V, also from a pd release (pa and release benches at ff_cold and ff_hot with vdd25 at 2.4 and 2.6 V, schematic). The drain efficiency row misses at the slow corners, the overall efficiency row at every corner, and the switch-gate edge rows (53.7 ps rise and 51.5 ps fall at ss_hot with the extracted core in the CI run of 2026-12-23, against 30 ps), because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16). The model, its agreement row and the spread goal are not built yet.
 
 The waveforms of the pa bench at tt with the extracted core were read over the last carrier period. The switch gate is high for 206 ps of the 410 ps period (50.3 %), with edges of about 35 ps. When the switch opens the drain rises from 0.2 V to a 3.0 V peak after 190 ps and falls back to 1.45 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and sits at 1.1 V at turn-on. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot the same shapes hold at lower levels: the drain peaks at 2.63 V and is at 0.86 V at turn-on, the mid node peaks at 1.05 V and the cascode gate moves 27 mV (hand run of the pa deck at ss_hot with the extracted core). One pa run at tt takes about 170 s of ngspice on one thread with the extracted core, against 8 s on the schematic.
 
