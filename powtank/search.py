@@ -219,9 +219,11 @@ FIGURES = ["pout_dbm", "de_pct", "vds_hv_v", "vds_lv_v"]
 
 
 def deck(point, corner, bias_level):
-    omega = 2 * math.pi * FREQUENCY
     tail = elements(point)
-    loss = lambda inductance: omega * inductance / Q
+
+    def loss(inductance):
+        return network.series_loss(FREQUENCY, inductance, Q)
+
     l1 = point.l1 * 1e-9
     return DECK.format(
         libs=corner.model.lib_lines(), vdd=corner.vdd, vdd25=corner.vdd25 * bias_level,
