@@ -72,7 +72,8 @@ def environment():
 
 
 def run(deck, folder, figures, name="deck.sp"):
-    """Run one deck in batch mode and return the named figures.
+    """Run one deck in batch mode and return the named figures, or every
+    figure that it printed when figures is None.
 
     The deck must print each figure as 'name = value' and must set
     num_threads=1 in its control block."""
@@ -107,6 +108,10 @@ def run(deck, folder, figures, name="deck.sp"):
         if match:
             found[match.group(1)] = float(match.group(2))
 
+    if figures is None:
+        if not found:
+            raise NgspiceError(f"{folder / name}: the deck printed no figure")
+        figures = list(found)
     missing = [figure for figure in figures if figure not in found]
     if missing:
         raise NgspiceError(f"{folder / name}: no value printed for {', '.join(missing)}")

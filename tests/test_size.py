@@ -482,6 +482,17 @@ def test_runner_reads_figures(monkeypatch, tmp_path):
     assert ngspice.run(DECK, tmp_path, ["rs_ohm", "cas_v"]) == {"rs_ohm": 2.5, "cas_v": 2.0}
 
 
+def test_runner_returns_every_figure_when_none_named(monkeypatch, tmp_path):
+    canned(monkeypatch, "note\nrs_ohm = 2.5\ncas_v = nan\n")
+    with pytest.raises(NgspiceError, match="not a number: cas_v"):
+        ngspice.run(DECK, tmp_path, None)
+    canned(monkeypatch, "rs_ohm = 2.5\ncas_v = 2.0\n")
+    assert ngspice.run(DECK, tmp_path, None) == {"rs_ohm": 2.5, "cas_v": 2.0}
+    canned(monkeypatch, "nothing here\n")
+    with pytest.raises(NgspiceError, match="printed no figure"):
+        ngspice.run(DECK, tmp_path, None)
+
+
 @pytest.mark.parametrize("stdout, code, message", [
     (" meas tran top_v max v(doff) failed!\ntop_v = 1.0\n", 0, "failed"),
     ("rs_ohm = 2.5\n", 0, "no value printed for cas_v"),
