@@ -82,16 +82,16 @@ size: netlists
 search: netlists
 	$(PYTHON) -m powtank.search
 
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) -m powtank.crossings
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-pa: netlists
-	signoff sim signoff/powtank.toml pa --corner tt
+pa: netlists layout
+	signoff sim signoff/powtank.toml pa --corner tt --samples 0
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/powtank.toml
 
 clean:

@@ -82,14 +82,18 @@ def rewrite(deck, crossing):
     return "\n".join(lines) + "\n"
 
 
-def tt_deck(bench):
-    folder = ROOT / "build" / "signoff" / f"powtank.sim.{bench}" / "spec" / bench / "tt"
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT, check=True,
+def tt_decks(benches, workers, out):
+    """Each bench's deck at tt, written by one signoff sim run."""
+    subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", "tt", "--samples", "0",
+                    "-j", str(workers), "--out", str(out)], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise CrossingError(f"signoff sim left no deck at {deck}")
-    return folder
+    folders = {}
+    for bench in benches:
+        folder = out / "spec" / bench / "tt"
+        if not (folder / "run.sp").is_file():
+            raise CrossingError(f"signoff sim left no deck at {folder / 'run.sp'}")
+        folders[bench] = folder
+    return folders
 
 
 def run(bench, source, crossing, root):
@@ -110,7 +114,7 @@ def main(argv=None):
     parse.add_argument("--csv", type=Path, default=ROOT / "doc" / "crossings.csv")
     args = parse.parse_args(argv)
 
-    sources = {bench: tt_deck(bench) for bench in args.benches}
+    sources = tt_decks(args.benches, args.workers, args.folder / "tt")
     args.folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         jobs = [pool.submit(run, bench, sources[bench], crossing, args.folder)
