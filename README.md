@@ -20,21 +20,28 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from `signoff sim` runs of 2026-12-23 on that netlist (pa bench at tt and ss_hot, release and startup benches at tt). The figures of the other corners are those of the CI run of the same commit, in its `signoff run` output; they were not copied here because that run ended after this text was written. Every unmet row stands in signoff/pending with its reason. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list.
+The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in a fresh-clone `.ci/run` of commit 9a90e4b (2026-12-23, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic. The pa_core netlist in each of its decks is the Magic extraction. Every unmet row stands in signoff/pending with its reason. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list.
 
-| Row | Limit | tt | ss_hot | Source |
-|---|---|---|---|---|
-| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.91 | 8.84 | extracted |
-| Drain efficiency at the port, % | at least 30 | 32.2 | 27.9 | extracted |
-| Overall efficiency, % | at least 22 | 21.5 | 18.0 | extracted |
-| Total DC power, mW | at most 60 at tt | 57.4 | | extracted |
-| Second harmonic at the port, dBc | at most -25 | -49.4 | -43.7 | extracted |
-| Start-up settling, ns | at most 1000 | 572 | | extracted |
-| Switch gate with en high, no carrier, V | at most 0.1 | 8e-8 | | extracted |
-| sg13_hv peak VDS from a pd release, V | at most 3.6 (judged at ff) | 2.48 | | extracted |
-| Core output power (pa_core configuration), dBm | at least 8 | | 8.70 | extracted |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.91 | 8.84 | 9.48 | 11.78 | 11.36 |
+| Drain efficiency at the port, % | at least 30 | 32.2 | **27.9** | 31.5 | 32.2 | **29.9** |
+| Overall efficiency, % | at least 22 | **21.5** | **18.1** | **20.5** | **21.3** | **19.5** |
+| Total DC power, mW | at most 60 at tt | 57.4 | 42.4 | 43.3 | 70.9 | 70.1 |
+| Second harmonic at the port, dBc | at most -25 | -49.4 | -43.7 | -43.2 | -39.7 | -39.9 |
+| Peak VDS of the sg13_lv device, V | at most 1.5 at ff | | | | 1.48 | 1.45 |
+| Peak VDS of the sg13_hv device, V | at most 3.6 at ff | | | | 3.53 | 3.33 |
+| Peak VDS of sg13_lv from a pd release, V | at most 1.5 at ff | 1.30 | 1.17 | 1.19 | 1.47 | 1.43 |
+| Peak VDS of sg13_hv from a pd release, V | at most 3.6 at ff | 2.77 | 2.09 | 2.24 | 3.53 | 3.31 |
+| Switch gate, rise / fall, ps | at most 30 | **37.2 / 33.4** | **53.6 / 51.5** | **48.5 / 47.6** | 26.3 / 24.0 | 29.6 / 28.0 |
+| Switch-gate duty, % | | 50.2 | 50.4 | 49.9 | 50.1 | 50.3 |
+| Start-up settling, ns | at most 1000 | 572 | 696 | 684 | 455 | 464 |
+| Buffer loop phase margin, deg | at least 45 | 73.9 | 74.6 | 73.1 | 76.1 | 80.6 |
+| Switch gate with en high, no carrier, V | at most 0.1 | 8e-8 | 1.2e-7 | 2e-9 | 1.1e-7 | 5.7e-6 |
 
-The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (`signoff run signoff/pa_core.toml --only drc,lvs,pex`, 101,450 um2). At the fast corners on the schematic core the stress rows hold with margin: the sg13_lv device sees at most 1.44 V and the sg13_hv device 3.38 V, also from a pd release (pa and release benches at ff_cold and ff_hot with vdd25 at 2.4 and 2.6 V, schematic). The drain efficiency row misses at the slow corners, the overall efficiency row at every corner, and the switch-gate edge rows (53.7 ps rise and 51.5 ps fall at ss_hot with the extracted core in the CI run of 2026-12-23, against 30 ps), because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16). The model, its agreement row and the spread goal are not built yet.
+Figures in bold miss their row. Over the ten mismatch samples at tt the drain efficiency lies from 32.21 to 32.34 %. The cascode gate moves at most 49.5 mV peak to peak while switching (ff_cold, against 50 mV), its average stays within 0.06 mV of the divider level and drifts by under 0.01 mV, and the buffer input drifts by at most 0.27 mV. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.70 dBm at ss_hot (extracted, same CI run), and that configuration ended in SIGNOFF PASS.
+
+The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2). Both stress peaks fall in the first pulses of a packet, about 0.5 ns after en rises, and leave little margin at ff_cold: 1.48 V on the sg13_lv device with vdd25 at 2.6 V, and 3.53 V on the sg13_hv device with vdd25 at 2.4 V. The drain efficiency row misses at ss_hot and ff_hot, the overall efficiency row at every corner, and the switch-gate edge rows at tt and at both slow corners, because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16). The model, its agreement row and the spread goal are not built yet.
 
 The waveforms of the pa bench at tt with the extracted core were read over the last carrier period. The switch gate is high for 206 ps of the 410 ps period (50.3 %), with edges of about 35 ps. When the switch opens the drain rises from 0.2 V to a 3.0 V peak after 190 ps and falls back to 1.45 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and sits at 1.1 V at turn-on. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot the same shapes hold at lower levels: the drain peaks at 2.63 V and is at 0.86 V at turn-on, the mid node peaks at 1.05 V and the cascode gate moves 27 mV (hand run of the pa deck at ss_hot with the extracted core). One pa run at tt takes about 170 s of ngspice on one thread with the extracted core, against 8 s on the schematic.
 
