@@ -49,15 +49,14 @@ let t2   = t1 + 10*tper
 save v(rf_out)
 tran 1p $&t2 0 2p
 
-* output power by Fourier integrals over whole cycles
-let wt   = 2*pi*f0*time
-let vout = v(rf_out)
-let c1   = vout*cos(wt)
-let s1   = vout*sin(wt)
-meas tran ic1 integ c1 from=$&t1 to=$&t2
-meas tran is1 integ s1 from=$&t1 to=$&t2
-let v1       = 2*sqrt(ic1^2 + is1^2)/(t2 - t1)
-let pout_dbm = 10*log10(v1^2/(2*50)/1e-3)
+* The Fourier measure is a control script, sourced from $ROOT, which
+* signoff fills in. Set ROOT in the environment to run the deck by hand.
+set fourier_vector    = "v(rf_out)"
+set fourier_load      = 50
+set fourier_frequency = f0
+set fourier_from      = t1
+set fourier_to        = t2
+source $ROOT/benches/measure/fourier.sp
 echo "pout_dbm = $&pout_dbm"
 .endc
 

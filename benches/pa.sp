@@ -48,7 +48,6 @@ let tp0    = ten + 5*tper
 let tprobe = ten + 15*tper
 let t1     = ten + 50*tper
 let t2     = t1 + 10*tper
-let tmid   = t1 + 5*tper
 
 * unloaded divider level, en low
 op
@@ -77,37 +76,28 @@ save v(vdd_pa) v(vdd_drv) v(vdd25) i(vpa) i(vdrv) i(v25)
 save v(xpa.xcore.gate)
 tran 1p $&t2 0 2p
 
-* output power and H2 by Fourier integrals over whole cycles
-let wt     = 2*pi*f0*time
-let vout   = v(rf_out)
-let c1     = vout*cos(wt)
-let s1     = vout*sin(wt)
-let c2     = vout*cos(2*wt)
-let s2     = vout*sin(2*wt)
-meas tran ic1 integ c1 from=$&t1 to=$&t2
-meas tran is1 integ s1 from=$&t1 to=$&t2
-meas tran ic2 integ c2 from=$&t1 to=$&t2
-meas tran is2 integ s2 from=$&t1 to=$&t2
-let span   = t2 - t1
-let v1     = 2*sqrt(ic1^2 + is1^2)/span
-let v2     = 2*sqrt(ic2^2 + is2^2)/span
-let pout   = v1^2/(2*50)
+* The measures are control scripts under benches/measure, sourced from
+* $ROOT, which signoff fills in. Set ROOT in the environment to run the
+* deck by hand.
+
+* output power and H2 at the port, over whole cycles
+set fourier_vector    = "v(rf_out)"
+set fourier_load      = 50
+set fourier_frequency = f0
+set fourier_from      = t1
+set fourier_to        = t2
+source $ROOT/benches/measure/fourier.sp
 
 * DC power from each rail
-let ppa_t  = -v(vdd_pa)*i(vpa)
-let pdrv_t = -v(vdd_drv)*i(vdrv)
-let p25_t  = -v(vdd25)*i(v25)
-meas tran ppa  avg ppa_t  from=$&t1 to=$&t2
-meas tran pdrv avg pdrv_t from=$&t1 to=$&t2
-meas tran p25  avg p25_t  from=$&t1 to=$&t2
-
 * Drain efficiency takes the stage's own rail; overall efficiency also
 * counts the buffer, predriver, driver and divider rails.
-let pout_dbm = 10*log10(pout/1e-3)
-let de_pct   = 100*pout/ppa
-let pdc_mw   = 1e3*(ppa + pdrv + p25)
-let eta_pct  = 100*pout/(ppa + pdrv + p25)
-let h2_dbc   = 20*log10(v2/v1)
+set supply_names    = ( ppa pdrv p25 )
+set supply_voltages = ( "v(vdd_pa)" "v(vdd_drv)" "v(vdd25)" )
+set supply_currents = ( "i(vpa)" "i(vdrv)" "i(v25)" )
+set supply_output   = pout
+set supply_from     = t1
+set supply_to       = t2
+source $ROOT/benches/measure/supply.sp
 echo "pout_dbm = $&pout_dbm"
 echo "de_pct = $&de_pct"
 echo "eta_pct = $&eta_pct"
@@ -116,73 +106,46 @@ echo "h2_dbc = $&h2_dbc"
 
 * device stress from t = 0, so the start of a packet counts
 let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
-meas tran vds_lv_v max v(xpa.xcore.xswitch_mid) from=0 to=$&t2
-meas tran vds_hv_v max vds_hv from=0 to=$&t2
+set peak_kind   = max
+set peak_from   = 0
+set peak_to     = t2
+set peak_name   = vds_lv_v
+set peak_vector = "v(xpa.xcore.xswitch_mid)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = vds_hv_v
+set peak_vector = vds_hv
+source $ROOT/benches/measure/peak.sp
 
 * cascode gate against the divider, and bias drift over the window
-meas tran cas_avg  avg v(xpa.xcore.cas) from=$&t1 to=$&t2
-meas tran cas_pp_v pp  v(xpa.xcore.cas) from=$&t1 to=$&t2
-meas tran cas_a    avg v(xpa.xcore.cas) from=$&t1 to=$&tmid
-meas tran cas_b    avg v(xpa.xcore.cas) from=$&tmid to=$&t2
-meas tran buf_a    avg v(xpa.xbuffer.gate) from=$&t1 to=$&tmid
-meas tran buf_b    avg v(xpa.xbuffer.gate) from=$&tmid to=$&t2
-let cas_offset_mv = 1e3*(cas_avg - $vdiv)
-let cas_drift_mv  = 1e3*(cas_b - cas_a)
-let buf_drift_mv  = 1e3*(buf_b - buf_a)
+set bias_from   = t1
+set bias_to     = t2
+set bias_vector = "v(xpa.xcore.cas)"
+source $ROOT/benches/measure/bias.sp
+let cas_offset_mv = 1e3*(bias_avg - $vdiv)
+let cas_drift_mv  = bias_drift_mv
+set bias_vector = "v(xpa.xbuffer.gate)"
+source $ROOT/benches/measure/bias.sp
+let buf_drift_mv  = bias_drift_mv
 echo "cas_offset_mv = $&cas_offset_mv"
 echo "cas_drift_mv = $&cas_drift_mv"
 echo "buf_drift_mv = $&buf_drift_mv"
 
-* switch-gate edges and duty over the measured cycles
-* Each of the first nine pulses after t1 is followed on from its 10 %
-* crossing, so every pulse lies whole inside the window. A failed meas
-* keeps its old value, so each time is cleared before its meas and must
-* then come after the one before it.
-let vsupply = v(vdd_drv)[0]
-let vlow    = 0.1*vsupply
-let vhalf   = 0.5*vsupply
-let vhigh   = 0.9*vsupply
-let pulses  = 9
-let gate_rise_ps = 0
-let gate_fall_ps = 0
-let high_time    = 0
-let found        = 0
-let k = 1
-while k <= pulses
-  let t_low_rise  = 0
-  let t_half_rise = 0
-  let t_high_rise = 0
-  let t_high_fall = 0
-  let t_half_fall = 0
-  let t_low_fall  = 0
-  meas tran t_low_rise  when v(xpa.xcore.gate)=$&vlow  rise=$&k td=$&t1
-  meas tran t_half_rise when v(xpa.xcore.gate)=$&vhalf rise=1 td=$&t_low_rise
-  meas tran t_high_rise when v(xpa.xcore.gate)=$&vhigh rise=1 td=$&t_half_rise
-  meas tran t_high_fall when v(xpa.xcore.gate)=$&vhigh fall=1 td=$&t_high_rise
-  meas tran t_half_fall when v(xpa.xcore.gate)=$&vhalf fall=1 td=$&t_high_fall
-  meas tran t_low_fall  when v(xpa.xcore.gate)=$&vlow  fall=1 td=$&t_half_fall
-  if t_low_rise > t1 & t_half_rise > t_low_rise & t_high_rise > t_half_rise & t_high_fall > t_high_rise & t_half_fall > t_high_fall & t_low_fall > t_half_fall
-    let found = found + 1
-  end
-  let rise_ps = 1e12*(t_high_rise - t_low_rise)
-  let fall_ps = 1e12*(t_low_fall - t_high_fall)
-  if rise_ps > gate_rise_ps
-    let gate_rise_ps = rise_ps
-  end
-  if fall_ps > gate_fall_ps
-    let gate_fall_ps = fall_ps
-  end
-  let high_time = high_time + t_half_fall - t_half_rise
-  let k = k + 1
-end
-if found < pulses
-  echo "Error: only $&found of $&pulses switch-gate pulses found after t1"
-  quit 1
-end
-let gate_duty_pct = 100*high_time/(pulses*tper)
-echo "gate_rise_ps = $&gate_rise_ps"
-echo "gate_fall_ps = $&gate_fall_ps"
-echo "gate_duty_pct = $&gate_duty_pct"
+set peak_kind   = pp
+set peak_from   = t1
+set peak_name   = cas_pp_v
+set peak_vector = "v(xpa.xcore.cas)"
+source $ROOT/benches/measure/peak.sp
+
+* switch-gate edges, 10 to 90 % of vdd_drv, and duty over nine pulses
+set edges_vector = "v(xpa.xcore.gate)"
+set edges_level  = "v(vdd_drv)[0]"
+set edges_from   = t1
+set edges_period = tper
+set edges_pulses = 9
+source $ROOT/benches/measure/edges.sp
+echo "gate_rise_ps = $&rise_ps"
+echo "gate_fall_ps = $&fall_ps"
+echo "gate_duty_pct = $&duty_pct"
 .endc
 
 .end

@@ -54,13 +54,36 @@ save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.xswitch_mid) v(xpa.xcore.cas)
 * ------------------------------------------------------------------
 tran 1p $&tend 0 2p
 
+* The peak measure is a control script, sourced from $ROOT, which
+* signoff fills in. Set ROOT in the environment to run the deck by hand.
+
 * stress from the pd edge, packet end and restart included
 let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
-meas tran vds_lv_packet_v max v(xpa.xcore.xswitch_mid) from=$&trel to=$&tend
-meas tran vds_hv_packet_v max vds_hv from=$&trel to=$&tend
-meas tran drain_packet_v max v(xpa.drain) from=$&trel to=$&tend
-meas tran gate_pp_v pp v(xpa.xcore.gate) from=$&tgate to=$&tenoff
-meas tran cas_pp_release_v pp v(xpa.xcore.cas) from=$&trel to=$&tend
+set peak_kind   = max
+set peak_from   = trel
+set peak_to     = tend
+set peak_name   = vds_lv_packet_v
+set peak_vector = "v(xpa.xcore.xswitch_mid)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = vds_hv_packet_v
+set peak_vector = vds_hv
+source $ROOT/benches/measure/peak.sp
+set peak_name   = drain_packet_v
+set peak_vector = "v(xpa.drain)"
+source $ROOT/benches/measure/peak.sp
+
+* gate swing before the first en fall, cascode gate swing
+set peak_kind   = pp
+set peak_from   = tgate
+set peak_to     = tenoff
+set peak_name   = gate_pp_v
+set peak_vector = "v(xpa.xcore.gate)"
+source $ROOT/benches/measure/peak.sp
+set peak_from   = trel
+set peak_to     = tend
+set peak_name   = cas_pp_release_v
+set peak_vector = "v(xpa.xcore.cas)"
+source $ROOT/benches/measure/peak.sp
 echo "vds_lv_packet_v = $&vds_lv_packet_v"
 echo "vds_hv_packet_v = $&vds_hv_packet_v"
 echo "drain_packet_v = $&drain_packet_v"
@@ -73,7 +96,12 @@ echo "cas_pp_release_v = $&cas_pp_release_v"
 alterparam arf = 0
 reset
 tran 2p $&tstill 0 5p
-meas tran gate_idle_v max v(xpa.xcore.gate) from=$&tquiet to=$&tstill
+set peak_kind   = max
+set peak_from   = tquiet
+set peak_to     = tstill
+set peak_name   = gate_idle_v
+set peak_vector = "v(xpa.xcore.gate)"
+source $ROOT/benches/measure/peak.sp
 echo "gate_idle_v = $&gate_idle_v"
 .endc
 

@@ -36,13 +36,10 @@ set num_threads=1
 * The Rf loop closes inside pa_buffer, so no series cut can be placed
 * from the deck. The loop gain is taken as the return ratio of the
 * inverter's forward transfer, from the impedance matrix Z of the node
-* pair 1 = xbuf.gate, 2 = buf (Z(i,j) = v(i) per current into j):
-*   Y = inverse of Z
-*   T = -Y12 (Y21 - Y12) / (Y11 Y22 - Y12^2)
-* so that 1 + T = det(Y) / det(Y with Y21 set to Y12), the closed loop
-* over the same circuit without its forward gain. T is positive at DC.
-*   phase margin = 180 deg + phase of T where |T| first falls through 1
-* Both injections carry no DC, so the bias is the closed loop's own.
+* pair 1 = xbuf.gate, 2 = buf, by the margin measure, a control script
+* sourced from $ROOT, which signoff fills in (set ROOT in the
+* environment to run the deck by hand). Both injections carry no DC, so
+* the bias is the closed loop's own.
 
 * injection 1: rf_in reaches the loop only through Cc, so the Norton
 * current into the gate is the Cc current over (1 - v(gate))
@@ -62,33 +59,12 @@ let z22 = v(buf)
 let z11 = {$first_plot}.z11
 let z21 = {$first_plot}.z21
 
-let det_z = z11*z22 - z12*z21
-let y11   = z22/det_z
-let y12   = -z12/det_z
-let y21   = -z21/det_z
-let y22   = z11/det_z
-let loop_gain = -y12*(y21 - y12)/(y11*y22 - y12*y12)
-let loop_mag  = mag(loop_gain)
-let loop_deg  = 180/pi*cph(loop_gain)
-
-* A loop that never reaches unity gain means a broken measurement.
-let gain_low  = loop_mag[0]
-let gain_high = loop_mag[length(loop_mag)-1]
-if gain_low <= 1
-  echo "Error: loop gain at 100 kHz is $&gain_low, never reaching unity"
-  quit 1
-end
-if gain_high >= 1
-  echo "Error: loop gain at 100 GHz is $&gain_high, still above unity"
-  quit 1
-end
-
-* crossing and margin
-meas ac unity_hz when loop_mag=1 fall=1
-meas ac phase_deg find loop_deg at=unity_hz
-let dc_gain_db       = 20*log10(gain_low)
-let unity_mhz        = unity_hz/1e6
-let phase_margin_deg = 180 + phase_deg
+* return ratio and margin
+set margin_z11 = z11
+set margin_z12 = z12
+set margin_z21 = z21
+set margin_z22 = z22
+source $ROOT/benches/measure/margin.sp
 echo "dc_gain_db = $&dc_gain_db"
 echo "unity_mhz = $&unity_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"

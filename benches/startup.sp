@@ -62,21 +62,35 @@ save v(xpa.xcore.cas) v(p2) v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.xswitch_m
 * ------------------------------------------------------------------
 tran $&tslow $&tend 0 $&tslow
 
-* Settling is the last time the bias leaves a band of 1 % around its
-* level at the end of the run, counted from the pd release.
-meas tran cas_end find v(xpa.xcore.cas) at=$&tend
-let cas_dev = abs(v(xpa.xcore.cas) - cas_end)
-let cas_tol = 0.01*cas_end
-meas tran t_cas when cas_dev=$&cas_tol cross=last from=$&trelease to=$&tend
-let settle_cas_ns = 1e9*(t_cas - trelease)
-echo "settle_cas_ns = $&settle_cas_ns"
-set settle_cas = "$&settle_cas_ns"
+* The measures are control scripts under benches/measure, sourced from
+* $ROOT, which signoff fills in. Set ROOT in the environment to run the
+* deck by hand.
+
+* Settling is counted from the pd release into a band of 1 % around the
+* level at the end of the run. The band must then hold for 50 ns, so a
+* bias still moving at the end is an error, not a figure.
+set settle_band = 0.01
+set settle_hold = 50e-9
+set settle_from = trelease
+set settle_to   = tend
+set settle_vector = "v(xpa.xcore.cas)"
+source $ROOT/benches/measure/settle.sp
+echo "settle_cas_ns = $&settle_time_ns"
 
 * the switch gate and the stress with the stage idle
-meas tran gate_ramp_v max v(xpa.xcore.gate) from=0 to=$&tend
 let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
-meas tran vds_lv_ramp_v max v(xpa.xcore.xswitch_mid) from=0 to=$&tend
-meas tran vds_hv_ramp_v max vds_hv from=0 to=$&tend
+set peak_kind   = max
+set peak_from   = 0
+set peak_to     = tend
+set peak_name   = gate_ramp_v
+set peak_vector = "v(xpa.xcore.gate)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = vds_lv_ramp_v
+set peak_vector = "v(xpa.xcore.xswitch_mid)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = vds_hv_ramp_v
+set peak_vector = vds_hv
+source $ROOT/benches/measure/peak.sp
 echo "gate_ramp_v = $&gate_ramp_v"
 echo "vds_lv_ramp_v = $&vds_lv_ramp_v"
 echo "vds_hv_ramp_v = $&vds_hv_ramp_v"
@@ -87,18 +101,16 @@ echo "vds_hv_ramp_v = $&vds_hv_ramp_v"
 alterparam arf = 0.6325
 reset
 tran $&tfast $&tbuf_end 0 $&tfast
-meas tran buf_end find v(p2) at=$&tbuf_end
-let buf_dev = abs(v(p2) - buf_end)
-let buf_tol = 0.01*buf_end
-meas tran t_buf when buf_dev=$&buf_tol cross=last from=$&trelease to=$&tbuf_end
-let settle_buf_ns = 1e9*(t_buf - trelease)
-let settle_ns = $settle_cas
-if settle_buf_ns > settle_ns
-  let settle_ns = settle_buf_ns
-end
-meas tran gate_carrier_v max v(xpa.xcore.gate) from=0 to=$&tbuf_end
-echo "settle_buf_ns = $&settle_buf_ns"
-echo "settle_ns = $&settle_ns"
+set settle_to     = tbuf_end
+set settle_vector = "v(p2)"
+source $ROOT/benches/measure/settle.sp
+echo "settle_buf_ns = $&settle_time_ns"
+echo "settle_ns = $settle_worst"
+
+set peak_to     = tbuf_end
+set peak_name   = gate_carrier_v
+set peak_vector = "v(xpa.xcore.gate)"
+source $ROOT/benches/measure/peak.sp
 echo "gate_carrier_v = $&gate_carrier_v"
 
 * ------------------------------------------------------------------
@@ -108,10 +120,17 @@ alterparam arf = 0
 alterparam tlate = 200n
 reset
 tran $&tslow $&tlate_end 0 $&tslow
-meas tran gate_late_v max v(xpa.xcore.gate) from=0 to=$&tlate_end
 let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
-meas tran vds_lv_late_v max v(xpa.xcore.xswitch_mid) from=0 to=$&tlate_end
-meas tran vds_hv_late_v max vds_hv from=0 to=$&tlate_end
+set peak_to     = tlate_end
+set peak_name   = gate_late_v
+set peak_vector = "v(xpa.xcore.gate)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = vds_lv_late_v
+set peak_vector = "v(xpa.xcore.xswitch_mid)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = vds_hv_late_v
+set peak_vector = vds_hv
+source $ROOT/benches/measure/peak.sp
 echo "gate_late_v = $&gate_late_v"
 echo "vds_lv_late_v = $&vds_lv_late_v"
 echo "vds_hv_late_v = $&vds_hv_late_v"
