@@ -4,6 +4,8 @@
 * ------------------------------------------------------------------
 * ngspice reads a file that starts with *ng_script as a control script,
 * so sourcing it leaves the circuit and the current plot in place.
+* Inputs are read as expressions from the bench's variables. Quote one
+* that holds spaces, because set keeps only its first word.
 
 .control
 
