@@ -37,6 +37,8 @@ class Crossing:
 
 
 CROSSINGS = (
+    Crossing("tt", "typical, rerun beside the crossings",
+             "mos_tt", "res_typ", "cap_typ", 27, 1.2, 2.5),
     Crossing("ss_cold_1v32", "slow and cold at the top of both rails",
              "mos_ss", "res_wcs", "cap_wcs", -20, 1.32, 2.6),
     Crossing("ff_hot_1v08", "fast and hot at the bottom of both rails",
@@ -52,8 +54,13 @@ HEADER = {
     "res": re.compile(r"^(\.lib\s+\S*cornerRES\.lib\s+)\S+", re.IGNORECASE),
     "cap": re.compile(r"^(\.lib\s+\S*cornerCAP\.lib\s+)\S+", re.IGNORECASE),
     "temp": re.compile(r"^(\.temp\s+)\S+", re.IGNORECASE),
-    "vdd": re.compile(r"^(\.param\s+vdd\s*=\s*)\S+", re.IGNORECASE),
-    "vdd25": re.compile(r"^(\.param\s+vdd25\s*=\s*)\S+", re.IGNORECASE),
+}
+
+# the rails, wherever a .param line sets them
+PARAM_LINE = re.compile(r"^\.param\s", re.IGNORECASE)
+RAIL = {
+    "vdd": re.compile(r"(?<![\w.])(vdd\s*=\s*)[^\s]+", re.IGNORECASE),
+    "vdd25": re.compile(r"(?<![\w.])(vdd25\s*=\s*)[^\s]+", re.IGNORECASE),
 }
 
 
@@ -62,8 +69,8 @@ class CrossingError(RuntimeError):
 
 
 def rewrite(deck, crossing):
-    """The tt deck with the header lines of a crossing; every one of them
-    must be found, so that no line keeps its tt value unseen."""
+    """The tt deck with the corner lines and rails of a crossing; every one
+    must be found, so that no setting keeps its tt value unseen."""
     values = {"mos": crossing.mos, "res": crossing.res, "cap": crossing.cap,
               "temp": f"{crossing.temp:g}", "vdd": f"{crossing.vdd:g}",
               "vdd25": f"{crossing.vdd25:g}"}
@@ -75,6 +82,10 @@ def rewrite(deck, crossing):
                 line = pattern.sub(lambda m: m.group(1) + values[key], line)
                 found[key] += 1
                 break
+        if PARAM_LINE.match(line):
+            for key, pattern in RAIL.items():
+                line, count = pattern.subn(lambda m: m.group(1) + values[key], line)
+                found[key] += count
         lines.append(line)
     missing = [key for key, count in found.items() if count == 0]
     if missing:
@@ -82,11 +93,14 @@ def rewrite(deck, crossing):
     return "\n".join(lines) + "\n"
 
 
-def tt_decks(benches, workers, out):
-    """Each bench's deck at tt, written by one signoff sim run."""
-    subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", "tt", "--samples", "0",
-                    "-j", str(workers), "--out", str(out)], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
+def tt_decks(benches, workers, out, reuse=False):
+    """Each bench's deck at tt, written by one signoff sim run. Its exit
+    status is not read, because a row missed at tt also gives 1. Every
+    deck is rerun below, where any ngspice failure stops the run."""
+    if not reuse:
+        subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", "tt", "--samples", "0",
+                        "-j", str(workers), "--out", str(out)], cwd=ROOT,
+                       stdout=subprocess.DEVNULL)
     folders = {}
     for bench in benches:
         folder = out / "spec" / bench / "tt"
@@ -112,9 +126,11 @@ def main(argv=None):
     parse.add_argument("--workers", type=int, default=4)
     parse.add_argument("--folder", type=Path, default=ROOT / "build" / "crossings")
     parse.add_argument("--csv", type=Path, default=ROOT / "doc" / "crossings.csv")
+    parse.add_argument("--reuse", action="store_true",
+                       help="take the tt decks that the last run left in the folder")
     args = parse.parse_args(argv)
 
-    sources = tt_decks(args.benches, args.workers, args.folder / "tt")
+    sources = tt_decks(args.benches, args.workers, args.folder / "tt", args.reuse)
     args.folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         jobs = [pool.submit(run, bench, sources[bench], crossing, args.folder)

@@ -72,6 +72,8 @@ Run the whole PA at the typical corner and print its figures:
 make pa
 ```
 
+The measures of the decks (Fourier power, supply powers, edges, settling, phase margin, peaks and bias drift) are ngspice control scripts under benches/measure/, sourced from `$ROOT`. signoff fills in `$ROOT`, so a deck run by hand with ngspice needs `ROOT` set to the project's root in the environment. Each measure has a known-answer test deck under tests/cases/, run by the tests below, and each refuses a missing vector, a window outside the run or another garbled input with an `Error:` line and a non-zero exit.
+
 Run the tests, which is what CI calls:
 
 ```
@@ -93,7 +95,7 @@ The schematic values come from the ideal-drive transistor search (`make search`,
 | xschem/ | the six leaf cells |
 | layout/ | the Magic Tcl script of the drawn core, the EXTBlock patch and the picture script |
 | spice/ | pa_core and powtank_pa, the two SPICE levels above the cells |
-| benches/ | pa, startup, release, stability and core decks |
+| benches/ | pa, startup, release, stability and core decks; benches/measure/ holds the measures that they share |
 | powtank/ | the class-E solver, the network, the switch extraction, `make size`, `make search` and `make crossings` |
 | tests/ | pytest suite; tests/cases/ holds inputs written for it |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
