@@ -20,7 +20,9 @@ PDK = "ihp-sg13g2"
 # value, so every figure must also be printed by the deck itself.
 FAILURE = re.compile(r"error|failed|timestep too small|singular matrix|"
                      r"no convergence|could not find|unknown subckt", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+# 'name = value' from echo or print, and from meas with its at= or from= to=
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)"
+                    r"(?:\s+(?:at|from|to)=\s*[-+0-9.eE]+)*\s*$")
 
 
 @dataclass(frozen=True)
@@ -71,6 +73,16 @@ def environment():
     return env
 
 
+def figures_of(text):
+    """Every 'name = value' line of an ngspice log; a later line wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
 def run(deck, folder, figures, name="deck.sp"):
     """Run one deck in batch mode and return the named figures, or every
     figure that it printed when figures is None.
@@ -102,12 +114,7 @@ def run(deck, folder, figures, name="deck.sp"):
         detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
         raise NgspiceError(f"ngspice failed in {folder / name}: {detail}")
 
-    found = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-
+    found = figures_of(result.stdout)
     if figures is None:
         if not found:
             raise NgspiceError(f"{folder / name}: the deck printed no figure")

@@ -482,6 +482,14 @@ def test_runner_reads_figures(monkeypatch, tmp_path):
     assert ngspice.run(DECK, tmp_path, ["rs_ohm", "cas_v"]) == {"rs_ohm": 2.5, "cas_v": 2.0}
 
 
+def test_figures_of_reads_echo_and_meas_lines():
+    log = ("pout_dbm = 10.9\n"
+           "vds_lv_v            =  1.483782e+00 at=  1.524926e-09\n"
+           "ppa                 =  3.823633e-02 from=  2.149180e-08 to=  2.559020e-08\n"
+           "Note: vds = 3 V seen\n")
+    assert ngspice.figures_of(log) == {"pout_dbm": 10.9, "vds_lv_v": 1.483782, "ppa": 0.03823633}
+
+
 def test_runner_returns_every_figure_when_none_named(monkeypatch, tmp_path):
     canned(monkeypatch, "note\nrs_ohm = 2.5\ncas_v = nan\n")
     with pytest.raises(NgspiceError, match="not a number: cas_v"):
