@@ -43,14 +43,14 @@ Figures in bold miss their row. Over the ten mismatch samples at tt the drain ef
 
 The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2). Both stress peaks fall in the first pulses of a packet, about 0.5 ns after en rises, and leave little margin at ff_cold: 1.48 V on the sg13_lv device with vdd25 at 2.6 V, and 3.53 V on the sg13_hv device with vdd25 at 2.4 V. The drain efficiency row misses at ss_hot and ff_hot, the overall efficiency row at every corner, and the switch-gate edge rows at tt and at both slow corners, because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16). The model, its agreement row and the spread goal are not built yet.
 
-The benches were also run at four crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-23, extracted core, written to doc/crossings.csv with every figure). Each takes the tt deck that signoff writes and changes only its model corners, temperature and rails. The table below gives the main figures.
+The benches were also run at four crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-23, extracted core, written to doc/crossings.csv with every figure). Each takes the tt deck that signoff writes and changes only its model corners, temperature and rails. The table below gives the main figures, with those that miss their row in bold.
 
 | Crossing | Process, passives, temperature, rails | Output power, dBm | Drain eff., % | Overall eff., % | Peak VDS lv / hv, V | Gate rise / fall, ps | Settling, ns | Phase margin, deg |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_1v32 | ss, wcs, -20 C, 1.32 V and 2.6 V | 12.02 | 33.7 | 22.8 | 1.44 / 3.28 | 35.3 / 31.7 | 683 | 71.1 |
-| ff_hot_1v08 | ff, bcs, 85 C, 1.08 V and 2.4 V | 9.15 | **27.3** | **17.8** | 1.27 / 2.30 | 37.8 / 36.5 | 466 | 76.4 |
+| ss_cold_1v32 | ss, wcs, -20 C, 1.32 V and 2.6 V | 12.02 | 33.7 | 22.8 | 1.44 / 3.28 | **35.3 / 31.7** | 683 | 71.1 |
+| ff_hot_1v08 | ff, bcs, 85 C, 1.08 V and 2.4 V | 9.15 | **27.3** | **17.8** | 1.27 / 2.30 | **37.8 / 36.5** | 466 | 76.4 |
 | ff_wcs_cold | ff, wcs, -20 C, 1.32 V and 2.6 V | 12.18 | 33.0 | 22.4 | 1.47 / 3.33 | 26.7 / 24.3 | 685 | 79.0 |
-| ss_bcs_hot | ss, bcs, 85 C, 1.08 V and 2.4 V | 8.61 | **29.5** | **18.3** | 1.17 / 2.09 | 53.4 / 50.4 | 464 | 73.9 |
+| ss_bcs_hot | ss, bcs, 85 C, 1.08 V and 2.4 V | 8.61 | **29.5** | **18.3** | 1.17 / 2.09 | **53.4 / 50.4** | 464 | 73.9 |
 
 Every block keeps working at the crossings. The only rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges), and their pending reasons give these figures too. The stress peaks, including those from a pd release, stay under 1.5 V and 3.6 V at every crossing (at most 1.47 V and 3.33 V, at ff_wcs_cold).
 
