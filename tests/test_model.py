@@ -1,0 +1,426 @@
+# ------------------------------------------------------------------
+#  test_model.py   class-E model of the fixed stage
+# ------------------------------------------------------------------
+
+import math
+from dataclasses import replace
+
+# powtank first, so that its BLAS thread setting precedes numpy
+import powtank
+
+import numpy as np
+import pytest
+
+from powtank import classe, model, network, ngspice, size
+from powtank.classe import Cascode, ClassEError
+from powtank.model import ModelError
+
+VDD   = 1.2
+F0    = 2.44e9
+OMEGA = 2 * math.pi * F0
+AREA  = 1.5e-3     # F/m2, the test's own cap_cmim law
+
+
+def area_capacitance(w, l):
+    return AREA * w * l
+
+
+def side(capacitance):
+    return math.sqrt(capacitance / AREA)
+
+
+def network_netlist(l1, shunt, tail, q=None):
+    """A pa_network netlist in the form that xschem writes, with each
+    capacitor a square cap_cmim of the test's law. With q unset the
+    inductors carry no series R."""
+    trap_node = "rf_out" if tail.trap_at_port else "n2"
+    inductors = [("1", "vdd_pa", "drain", "l_feed"), ("2", "drain", "series", "l_series"),
+                 ("M", "n2", "rf_out", "l_match"), ("T", trap_node, "trap", "l_trap")]
+    lines = [".subckt pa_network drain vdd_pa rf_out vss",
+             "*.PININFO drain:B vdd_pa:B rf_out:O vss:B"]
+    for name, first, second, parameter in inductors:
+        if q is None:
+            lines.append(f"L{name} {first} {second} {{{parameter}}} m=1")
+        else:
+            lines.append(f"L{name} {first} inner{name} {{{parameter}}} m=1")
+            lines.append(f"RL{name} inner{name} {second} {{omega_design*{parameter}/q_inductor}} m=1")
+    for name, first, second, value in (("CSH", "drain", "vss", shunt), ("C2", "series", "n2", tail.c2),
+                                       ("CT", "trap", "vss", tail.ct)):
+        lines.append(f"X{name} {first} {second} cap_cmim w={side(value):.12g} l={side(value):.12g} m=1")
+    lines += [
+        f".param l_feed       = {l1:.12g}",
+        f".param l_series     = {tail.l2:.12g}",
+        f".param l_match      = {tail.lm:.12g}",
+        f".param l_trap       = {tail.lt:.12g}",
+        f".param q_inductor   = {q or 1}",
+        ".param omega_design = '2*3.14159265358979*2.44e9'",
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def values_of(text):
+    return model.network_values(model.read_elements(text), area_capacitance)
+
+
+# ------------------------------------------------------------------
+#  SPICE values
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, expected", [
+    ("2.525n", 2.525e-9),
+    ("7.02e-6", 7.02e-6),
+    ("{l_feed}", 2.5e-9),
+    ("{omega*l_feed/q}", 2 * math.pi * F0 * 2.5e-9 / 10),
+    ("'2*3.14159265*2.44e9'", 2 * 3.14159265 * 2.44e9),
+    ("{2.5n*2 - 1n}", 4e-9),
+    ("{-(1meg)/4}", -2.5e5),
+])
+def test_spice_value(text, expected):
+    parameters = {"l_feed": 2.5e-9, "omega": 2 * math.pi * F0, "q": 10.0}
+    assert model.spice_value(text, parameters) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("2.5x", "not a value"),
+    ("{2*}", "not a value"),
+    ("{l_other*2}", "unknown parameter"),
+    ("{1/0}", "not a value"),
+    ("{__import__('os')}", "not plain arithmetic|unknown parameter"),
+])
+def test_bad_spice_value(text, message):
+    with pytest.raises(ModelError, match=message):
+        model.spice_value(text, {"l_feed": 2.5e-9})
+
+
+# ------------------------------------------------------------------
+#  Network netlist
+# ------------------------------------------------------------------
+
+# the drawn network, trap at rf_out, R_L 29 ohm and X -2 ohm
+@pytest.fixture(scope="module")
+def drawn():
+    tail = network.design(45.84, -1.99, F0, 10)
+    return tail, network_netlist(2.525e-9, 75e-15, tail, q=10)
+
+
+def test_read_network(drawn):
+    tail, text = drawn
+    values = values_of(text)
+    assert values.l1 == pytest.approx(2.525e-9, rel=1e-12)
+    assert values.r1 == pytest.approx(OMEGA * 2.525e-9 / 10, rel=1e-9)
+    assert values.shunt == pytest.approx(75e-15, rel=1e-9)
+    assert values.q == pytest.approx(10, rel=1e-9)
+    assert values.network.trap_at_port is tail.trap_at_port is True
+    for name in ("l2", "c2", "lm", "lt", "ct"):
+        assert getattr(values.network, name) == pytest.approx(getattr(tail, name), rel=1e-9)
+    assert values.network.r_load == pytest.approx(tail.r_load, rel=1e-9)
+    assert model.output_condition(values) == pytest.approx(45.84 - 1.99j, rel=1e-8)
+
+
+def test_read_network_with_trap_at_n2():
+    tail = network.design(90.0, 20.0, F0, 10)
+    assert not tail.trap_at_port
+    values = values_of(network_netlist(5e-9, 0.1e-12, tail, q=10))
+    assert not values.network.trap_at_port
+    assert model.output_condition(values) == pytest.approx(90 + 20j, rel=1e-8)
+
+
+def test_read_lossless_network():
+    tail = network.design(83.0, 95.7, F0)
+    values = values_of(network_netlist(1e-6, 0.15e-12, tail))
+    assert values.q is None and values.r1 == 0.0
+    assert model.output_condition(values) == pytest.approx(83.0 + 95.7j, rel=1e-8)
+
+
+def test_unit_sizes(drawn):
+    _, text = drawn
+    units = model.cap_cmim_units(model.read_elements(text))
+    assert len(units) == 3
+    assert all(w == l for w, l in units)
+
+
+def test_no_drain_shunt(drawn):
+    _, text = drawn
+    lines = [line for line in text.splitlines() if not line.startswith("XCSH")]
+    assert values_of("\n".join(lines)).shunt == 0.0
+
+
+def edited(text, old, new):
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XCT trap vss", "* XCT trap vss"), "fit no part|lacks"),
+    (("LT rf_out", "* LT rf_out"), "lacks its trap|fit no part"),
+    (("L2 drain inner2 {l_series}", "L2 drain inner2 {l_series*}"), "not a value"),
+    (("L2 drain inner2 {l_series}", "L2 drain inner2 {l_serial}"), "unknown parameter"),
+    (("L2 drain inner2 {l_series}", "L2 drain inner2 -1n"), "positive values"),
+    (("L2 drain inner2 {l_series} m=1", "L2 drain inner2 {l_series} m=1 x"), "garbled"),
+    (("XCSH drain vss cap_cmim w=", "XCSH drain vss cap_cmim v="), "without w and l"),
+    (("XCSH drain vss cap_cmim", "XCSH drain vss cap_mystery"), "not an inductor"),
+    (("{omega_design*l_match/q_inductor}", "{omega_design*l_match/q_inductor/2}"), "Q differ"),
+    ((".subckt pa_network drain vdd_pa rf_out vss", ".subckt pa_network drain vdd_pa out vss"),
+     "must have the ports"),
+    ((".subckt pa_network", ".subckt pa_other"), "no .subckt pa_network"),
+    ((".ends", ""), "has no .ends"),
+    ((".param l_trap ", ".param l_trap = \n* "), "garbled .param|not a value"),
+])
+def test_bad_network(drawn, change, message):
+    _, text = drawn
+    with pytest.raises(ModelError, match=message):
+        values_of(edited(text, *change))
+
+
+def test_missing_series_resistor(drawn):
+    _, text = drawn
+    lines = [line for line in text.splitlines() if not line.startswith("RL2 ")]
+    text = "\n".join(lines).replace("L2 drain inner2", "L2 drain series")
+    with pytest.raises(ModelError, match="some inductors carry a series R"):
+        values_of(text)
+
+
+def test_capacitance_must_be_positive(drawn):
+    _, text = drawn
+    with pytest.raises(ModelError, match="no positive capacitance"):
+        model.network_values(model.read_elements(text), lambda w, l: float("nan"))
+
+
+# ------------------------------------------------------------------
+#  Known answers: the design point and the ideal class-E relations
+# ------------------------------------------------------------------
+
+# The sizing's exact point with a linear C, fed back with 25 % of its C
+# as the drain shunt: the model must return the sizing's own figures.
+def test_design_point_linear():
+    point = size.design_point(VDD, F0, 12.6e-3, 1.337e-12, 4.47, q=10)
+    values = values_of(network_netlist(point.state.circuit.l1, 0.25 * 1.337e-12, point.network,
+                                       q=10))
+    found = model.fixed_stage(values, 0.75 * 1.337e-12, 4.47, VDD)
+
+    assert found.pout == pytest.approx(12.6e-3, rel=1e-6)
+    assert found.efficiency == pytest.approx(point.efficiency, rel=1e-6)
+    assert found.state.p_dc == pytest.approx(point.state.p_dc, rel=1e-6)
+    assert found.h2_dbc == pytest.approx(point.port_h2, abs=1e-4)
+    assert abs(found.state.v_turn_on) < 1e-6 * VDD
+    assert found.losses["port"] == pytest.approx(found.pout)
+    assert sum(found.losses.values()) == pytest.approx(found.state.p_dc, rel=1e-6)
+
+
+# cascode of about 300 um at an exact point, R_L above 50 ohm so the trap sits at n2
+def cascode(drain=0.57e-12):
+    return Cascode(drain=drain, mid=2.1e-12, knee=1.29, bands=(0.64, 0.97, 1.16),
+                   channel=(1 / 3.2, 1 / 7.0, 1 / 30.0, 1 / 340.0), lv_share=0.47)
+
+
+def test_design_point_cascode():
+    point = size.design_point(VDD, F0, 5e-3, cascode(), 6.1, q=10)
+    assert point.kind == "exact" and not point.network.trap_at_port
+    values = values_of(network_netlist(point.state.circuit.l1, 0.2e-12, point.network, q=10))
+    found = model.fixed_stage(values, cascode(0.37e-12), 6.1, VDD)
+
+    assert found.pout == pytest.approx(5e-3, rel=1e-6)
+    assert found.efficiency == pytest.approx(point.efficiency, rel=1e-6)
+    assert found.state.peak == pytest.approx(point.state.peak, rel=1e-6)
+    assert abs(found.state.v_turn_on) < 1e-5 * VDD
+    assert len(found.packet) == classe.PACKET_PERIODS
+
+
+# a switch whose on-state R rises with current, so that Rs is iterated too
+def table_switch():
+    voltages = np.linspace(0.0, 5.4, 541)
+    low, high = 3e-15 * 300, 0.5e-15 * 300
+    charges = np.where(voltages < 1.26, low * voltages, low * 1.26 + high * (voltages - 1.26))
+    drain = np.linspace(0.005, 1.2, 240)
+    current = drain / 5.0 * (1 - 0.15 * drain)
+    mid = 2.0 / 5.0 * drain
+    source = np.linspace(0, 1.5, 151)
+    edge = np.linspace(0.0, 6.0, 601)
+    return size.switch.SwitchData(
+        width_lv=300e-6, width_hv=873e-6, rs=5.0, voltages=tuple(voltages),
+        charges=tuple(charges), on_drain=tuple(drain), on_current=tuple(current),
+        on_mid=tuple(mid), channel_source=tuple(source),
+        channel_conductance=tuple(0.3 * np.exp(-4 * source)), edge_drain=tuple(edge),
+        edge_mid=tuple(np.where(edge < 1.3, edge, 1.3 + 0.05 * (edge - 1.3))))
+
+
+@pytest.fixture(scope="module")
+def sized():
+    data = table_switch()
+    result = size.size_width(data, VDD, F0, 3e-3, q=10)
+    assert result.solved and result.point.kind == "exact", result.reason
+    values = values_of(network_netlist(result.point.state.circuit.l1, result.shunt,
+                                       result.point.network, q=10))
+    return data, result, values
+
+
+# The sizing's point of one switch, its law and Rs taken at its own peak
+# and current: the model's passes must settle on the same point.
+def test_design_point_of_the_sizing(sized):
+    data, result, values = sized
+    found = model.corner_stage(data, values, VDD)
+    point = result.point
+
+    assert found.pout == pytest.approx(3e-3, rel=2e-3)
+    assert found.efficiency == pytest.approx(point.efficiency, rel=2e-3)
+    assert found.state.peak == pytest.approx(point.state.peak, abs=5e-3)
+    assert found.state.circuit.rs == pytest.approx(point.state.circuit.rs, rel=5e-3)
+    assert abs(found.state.v_turn_on) < 0.01 * VDD
+    assert found.mid == pytest.approx(data.mid_peak(found.drain_peak), rel=1e-12)
+    assert found.vds_hv == pytest.approx(found.drain_peak - found.mid)
+    assert 1 < found.passes <= model.PASSES
+
+
+# Rs near zero, L1 near infinite, Q unset and C1 = P / (pi w VDD^2): the
+# load R = 0.577 VDD^2 / P with X = 1.1525 R must deliver P at 100 %.
+IDEAL_POWER = 10e-3
+
+
+@pytest.fixture(scope="module")
+def ideal():
+    c1 = IDEAL_POWER / (math.pi * OMEGA * VDD ** 2)
+    r = 0.5768 * VDD ** 2 / IDEAL_POWER
+    tail = network.design(r, 1.1525 * r, F0)
+    values = values_of(network_netlist(20e-6, 0.4 * c1, tail))
+    return c1, r, values
+
+
+def test_ideal_class_e(ideal):
+    c1, r, values = ideal
+    assert c1 == pytest.approx(144.3e-15, rel=1e-3)
+    assert r == pytest.approx(83.06, rel=1e-3)
+    found = model.fixed_stage(values, 0.6 * c1, 1e-3, VDD)
+
+    assert found.pout == pytest.approx(IDEAL_POWER, rel=2e-3)
+    assert found.efficiency > 0.9995
+    assert abs(found.state.v_turn_on) < 0.005 * VDD
+    assert found.state.peak == pytest.approx(3.562 * VDD, rel=5e-3)
+
+
+# the same circuit with Q = 10 inductors must not keep the ideal figures
+def test_ideal_with_q_differs(ideal):
+    c1, r, values = ideal
+    tail = replace(values.network, q=10)
+    lossy = replace(values, r1=network.series_loss(F0, values.l1, 10), network=tail)
+    found = model.fixed_stage(lossy, 0.6 * c1, 1e-3, VDD)
+    assert found.pout < 0.9 * IDEAL_POWER
+    assert found.efficiency < 0.9
+
+
+# A harder switch-on (a heavier branch R) leaves the drain high at turn-on,
+# and its loss must sit inside the balance, not beside it.
+def test_turn_on_loss_inside_the_balance(ideal):
+    c1, r, values = ideal
+    tail = network.design(1.5 * r, 1.1525 * r, F0)
+    heavier = replace(values, network=tail)
+    found = model.fixed_stage(heavier, 0.6 * c1, 0.5, VDD)
+    assert found.state.v_turn_on > 0.1 * VDD
+    assert abs(found.state.balance_error) < 1e-8
+    assert found.losses["switch"] > 0.5 * c1 * found.state.v_turn_on ** 2 * F0
+
+
+# ------------------------------------------------------------------
+#  Non-convergence and failed inputs
+# ------------------------------------------------------------------
+
+def test_passes_that_do_not_settle(sized, monkeypatch):
+    data, _, values = sized
+    monkeypatch.setattr(model, "PASSES", 1)
+    with pytest.raises(classe.ConvergenceError, match="still moved after 1 passes"):
+        model.corner_stage(data, values, VDD)
+
+
+def test_bad_switch_tables(sized):
+    data, _, values = sized
+    broken = replace(data, on_current=())
+    with pytest.raises(size.switch.SwitchError, match="on-state sweep"):
+        model.corner_stage(broken, values, VDD)
+
+
+def test_main_needs_its_inputs(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_VDD25"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit) as stop:
+        model.main([])
+    assert stop.value.code != 0
+    assert "--header is not given" in capsys.readouterr().err
+
+
+def test_main_fails_with_the_simulation(tmp_path, monkeypatch, capsys, drawn):
+    _, text = drawn
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(text)
+
+    def failed(*arguments, **keywords):
+        raise ngspice.NgspiceError("ngspice failed in core_on.sp: timestep too small")
+
+    monkeypatch.setattr(model, "core_data", failed)
+    code = model.main(["--header", str(header), "--netlist", str(netlist), "--folder",
+                       str(tmp_path), "--vdd", "1.2", "--vdd25", "2.5"])
+    assert code == 1
+    output = capsys.readouterr()
+    assert "timestep too small" in output.err
+    assert "pout_dbm" not in output.out
+
+
+# ------------------------------------------------------------------
+#  Drawn core and the whole-IP deck
+# ------------------------------------------------------------------
+
+CORE = """* pa_core, extracted
+.subckt pa_core in drain vdd_drv vdd25 vss
+X0 drain cas xswitch_mid vss sg13_hv_nmos ad=1p pd=5u as=2p ps=10u w=4.91u l=0.45u
+X1 xswitch_mid cas drain vss sg13_hv_nmos ad=1p pd=5u as=2p ps=10u w=4.91u l=0.45u
+X2 xswitch_mid gate vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
+X3 vss gate xswitch_mid vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
+X4 gate in vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=2u l=0.13u
+X5 cas vss cap_cmim l=57.68u w=57.68u
+Cw0 cas drain 9.7e-14
+.ends
+"""
+
+
+def test_hv_channel_turns_devices_round():
+    channel, count = model.hv_channel(CORE)
+    assert count == 2
+    lines = channel.splitlines()
+    assert lines[0] == ".subckt hv_channel d g s b"
+    assert lines[1] == "X0 d g s b sg13_hv_nmos ad=1p pd=5u as=2p ps=10u w=4.91u l=0.45u"
+    assert lines[2] == "X1 d g s b sg13_hv_nmos as=1p ps=5u ad=2p pd=10u w=4.91u l=0.45u"
+    assert model.core_widths(CORE) == pytest.approx((10e-6, 9.82e-6))
+
+
+def test_hv_channel_needs_devices():
+    with pytest.raises(ModelError, match="no sg13_hv_nmos"):
+        model.hv_channel(CORE.replace("sg13_hv_nmos", "sg13_lv_nmos"))
+    with pytest.raises(ModelError, match="one gate and bulk"):
+        model.hv_channel(CORE.replace("X1 xswitch_mid cas", "X1 xswitch_mid gate"))
+
+
+def test_transistor_deck():
+    deck = model.transistor_deck("/runs/header.spice", "/runs/cells.spice", 1.08, 2.4)
+    assert ".include ../spice/powtank_pa.spice" not in deck
+    assert ".include pa_core.spice" not in deck
+    assert ".include /runs/header.spice\n.include /runs/cells.spice\n" in deck
+    assert ".subckt powtank_pa" in deck and "num_threads=1" in deck
+    assert deck.rstrip().endswith(".param vdd=1.08 vdd25=2.4\n.end")
+    assert deck.index(".param vdd=1.2 vdd25=2.5") < deck.index(".param vdd=1.08 vdd25=2.4")
+
+
+LOG = """
+vds_lv_v            =  1.296440e+00 at=  1.266159e-09
+vds_hv_v            =  2.771524e+00 at=  1.592546e-09
+pout_dbm = 10.909
+"""
+
+
+def test_measured():
+    assert model.measured(LOG, "vds_lv_v") == 1.29644
+    assert model.measured(LOG, "vds_hv_v") == 2.771524
+    with pytest.raises(ModelError, match="0 values"):
+        model.measured(LOG, "vds_v")
+    with pytest.raises(ModelError, match="2 values"):
+        model.measured(LOG + LOG, "vds_hv_v")
