@@ -24,8 +24,9 @@ STEPS   ?= 5
 RATIOS  ?= 1.4 1.66 2 2.4 2.9
 CASCODE ?= 4/5 5/6 6/7
 JOBS    ?= 2
+CORNER  ?= tt
 
-.PHONY: all netlists layout picture size search crossings test signoff pa clean
+.PHONY: all netlists layout picture size search crossings test signoff pa model clean
 
 all: netlists
 
@@ -90,6 +91,10 @@ test: netlists
 
 pa: netlists
 	signoff sim signoff/powtank.toml pa --corner tt
+
+# the model against the whole-IP transient at one corner, about 4 minutes
+model: netlists layout
+	signoff sim signoff/powtank.toml model --corner $(CORNER)
 
 signoff: netlists
 	signoff run signoff/powtank.toml

@@ -2,23 +2,19 @@
 #  model.py   class-E model of the fixed stage at one corner
 # ------------------------------------------------------------------
 #
-# The drawn stage and its network are held fixed and solved at the
-# corner's own switch data by the state equations (1) to (7), the
-# periodic and boundary conditions (8) and (9) and the output condition
-# (15) with (16) of "Improved Design Technique of a Microwave Class-E
-# Power Amplifier with Finite Switching-on Resistance", section II.
-# The class-E conditions (10a) and (10b) are left out, because they hold
-# only at a design point, and power conservation (11) then holds by
-# itself (SteadyState.balance_error).
+# The drawn stage and its network are held fixed and solved at one corner
+# by (1) to (9) and (15) of "Improved Design Technique of a Microwave
+# Class-E Power Amplifier with Finite Switching-on Resistance", section
+# II, without the class-E conditions (10a) and (10b), which hold only at
+# a design point. Power conservation (11) then holds by itself. The series
+# loss of L1 sits in (3), those of L2, the match and the trap in the
+# branch impedance of (15), and the charge left on the drain at turn-on
+# discharges through the on-state channels inside the solution, because
+# classe keeps the drain capacitance in the on state.
 #
-# Where each loss sits in the solution:
-#   L1 series loss       R1 in the feed equation (3), Circuit.r1
-#   switch channels      the on-state and sg13_hv channel conductances
-#   drain left at turn-on  the drain C discharges through the on-state
-#                        channels inside the on half, since classe keeps
-#                        C in the on state
-#   L2, match, trap      the real part of the branch impedance in (15),
-#                        Network.impedance at f0
+# The branch current is a pure sine at f0, so the drain's second harmonic
+# reaches the port through the network's transfer at 2 f0 without loading
+# the drain.
 
 import argparse
 import ast
@@ -460,23 +456,26 @@ def corner_stage(data, values, vdd, frequency=F0):
     solution until they settle. A pass count reached before they settle
     is an error."""
     peak = PEAK_START * vdd
-    lv, hv = data.split()
+    cascode = data.has_cascode
+    lv, hv = data.split() if cascode else (math.nan, math.nan)
     note = ""
     for passes in range(1, PASSES + 1):
         law = data.law(peak)
-        if law.knees:
+        tables = cascode and bool(law.knees)
+        if tables:
             drain = data.cascode_model(peak, 0.0, lv / (lv + hv))
             rs = lv + hv
         else:
             drain, rs = law, data.rs
-            note = (f"the charge table has no knee up to {peak:.3f} V, so the drain follows "
-                    f"one linear C ({law}) and Rs at 20 mV, not the cascode model")
+            note = ("the switch data hold no on-state sweep or sg13_hv channel table"
+                    if not cascode else f"the charge table has no knee up to {peak:.3f} V")
+            note += f", so the drain follows the law {law} with Rs at 20 mV, not the cascode model"
         prediction = fixed_stage(values, drain, rs, vdd, frequency)
         state = prediction.state
 
         settled = abs(state.peak - peak) < PEAK_TOLERANCE
         peak = state.peak
-        if law.knees:
+        if tables:
             new_lv, new_hv = data.on_resistances(classe.on_current(state))
             settled = settled and max(abs(new_lv / lv - 1), abs(new_hv / hv - 1)) < RS_TOLERANCE
             lv, hv = _next_resistance(lv, new_lv), _next_resistance(hv, new_hv)
@@ -639,7 +638,57 @@ def _table(path, columns, what):
     return data
 
 
-def core_data(header, netlist, folder, vdd, vdd25, units=(), frequency=F0, corner=""):
+CAP_DECK = """cap_cmim units at one corner
+
+* ------------------------------------------------------------------
+*  cap_cmim.sp   capacitance of each unit at f0
+* ------------------------------------------------------------------
+
+{libraries}
+
+{capacitors}
+
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+{measures}
+.endc
+.end
+"""
+
+
+def _capacitor_lines(units, frequency):
+    """One AC source and cap_cmim per (w, l) unit, and the measure that
+    prints its capacitance as cap_N."""
+    capacitors = "\n".join(f"vc{n}  c{n}  0  dc 0 ac 1\nxc{n}  c{n}  0  cap_cmim  w={w:.6g} "
+                           f"l={l:.6g}" for n, (w, l) in enumerate(units))
+    measures = "\n".join(f"let cap_{n} = imag(-i(vc{n})) / (2*pi*{frequency:g})\n"
+                         f"echo \"cap_{n} = $&cap_{n}\"" for n in range(len(units)))
+    return capacitors, measures, [f"cap_{n}" for n in range(len(units))]
+
+
+def _capacitances(units, figures, where):
+    found = {}
+    for n, unit in enumerate(units):
+        value = figures[f"cap_{n}"]
+        if not value > 0:
+            raise ModelError(f"{where}: cap_cmim {unit} gave {value} F")
+        found[unit] = value
+    return found
+
+
+def cap_cmim_values(units, libraries, folder, frequency=F0):
+    """Capacitance of each (w, l) cap_cmim unit from an AC point, with the
+    model lines of one corner."""
+    units = list(units)
+    capacitors, measures, names = _capacitor_lines(units, frequency)
+    deck = CAP_DECK.format(libraries=libraries, capacitors=capacitors, frequency=frequency,
+                           measures=measures)
+    figures = ngspice.run(deck, folder, names, name="cap_cmim.sp")
+    return _capacitances(units, figures, folder)
+
+
+def core_data(header, netlist, folder, vdd, vdd25, units=(), frequency=F0):
     """Switch data of pa_core at one corner, from its operating points,
     sweeps and ramps with the input held high or low, and the
     capacitance of each (w, l) in units, one cap_cmim unit each."""
@@ -651,16 +700,14 @@ def core_data(header, netlist, folder, vdd, vdd25, units=(), frequency=F0, corne
     width_lv, width_hv = core_widths(text)
 
     common = HEADER.format(header=header, netlist=netlist, vdd="{vdd}", vdd25="{vdd25}")
-    capacitors = "\n".join(f"vc{n}  c{n}  0  dc 0 ac 1\nxc{n}  c{n}  0  cap_cmim  w={w:.6g} "
-                           f"l={l:.6g}" for n, (w, l) in enumerate(units))
-    measures = "\n".join(f"let cap_{n} = imag(-i(vc{n})) / (2*pi*{frequency:g})\n"
-                         f"echo \"cap_{n} = $&cap_{n}\"" for n in range(len(units)))
+    units = list(units)
+    capacitors, measures, cap_names = _capacitor_lines(units, frequency)
     on = ON_DECK.format(common=common, vdd="{vdd}", rs_drain=switch.RS_DRAIN,
                         channel_vds=switch.CHANNEL_VDS, capacitors=capacitors,
                         on_step=switch.ON_STEP, on_top=switch.ON_TOP,
                         channel_top=vdd25 - 1.0, channel_step=switch.CHANNEL_STEP,
                         frequency=frequency, measures=measures)
-    names = ["rs_ohm", "cas_v"] + [f"cap_{n}" for n in range(len(units))]
+    names = ["rs_ohm", "cas_v"] + cap_names
     figures = ngspice.run(on, folder, names, name="core_on.sp")
 
     vtop = switch.RAMP_TOP * vdd
@@ -689,11 +736,7 @@ def core_data(header, netlist, folder, vdd, vdd25, units=(), frequency=F0, corne
     edge_drain, edge_mid = switch.rising_edge(edge_table[:, 0], edge_table[:, 1],
                                               edge_table[:, 3])
 
-    capacitances = {}
-    for n, unit in enumerate(units):
-        if not figures[f"cap_{n}"] > 0:
-            raise ModelError(f"{folder}: cap_cmim {unit} gave {figures[f'cap_{n}']} F")
-        capacitances[unit] = figures[f"cap_{n}"]
+    capacitances = _capacitances(units, figures, folder)
 
     data = switch.SwitchData(width_lv=width_lv, width_hv=width_hv, rs=figures["rs_ohm"],
                              voltages=tuple(voltages), charges=tuple(charges),
@@ -843,7 +886,7 @@ def main(argv=None):
         elements = read_elements(args.netlist.read_text())
         data, capacitances = core_data(args.header.resolve(), args.netlist.resolve(),
                                        args.folder / "core", args.vdd, args.vdd25,
-                                       cap_cmim_units(elements), args.frequency, corner)
+                                       cap_cmim_units(elements), args.frequency)
         values = network_values(elements, lambda w, l: capacitances[(w, l)], args.frequency)
         prediction = corner_stage(data, values, args.vdd, args.frequency)
     except (ModelError, classe.ClassEError, switch.SwitchError, ngspice.NgspiceError,

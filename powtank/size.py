@@ -6,13 +6,14 @@ import argparse
 import math
 import sys
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from powtank import classe, network, ngspice, switch
+from powtank import classe, model, network, ngspice, switch
 from powtank.ngspice import parse_value
 
 SHUNT_SHARE  = 0.10    # least share of the linear cap_cmim in the drain C
@@ -31,6 +32,8 @@ VDS_HV_MOST  = 3.6     # V, sg13_hv
 KINDS = {"exact": "exact", "best": "best periodic, (10a) and (10b) open"}
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "powtank.limits.toml"
+CAP_AREA = 1.5e-3      # F/m2 of cap_cmim at typical, for the side of a square unit
 
 
 @dataclass(frozen=True)
@@ -414,6 +417,112 @@ def _timed(series, settings):
 
 
 # ------------------------------------------------------------------
+#  Model of the chosen point at the locked corners
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LockedCorner:
+    name:   str
+    corner: ngspice.Corner
+    vdd:    float
+    vdd25:  float
+
+
+def locked_corners(path=LIMITS):
+    """The corners of the locked limits, with their drain and cascode rails."""
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: the locked corners could not be read: {error}") from None
+    if not entries:
+        raise ValueError(f"{path} lists no corner")
+    corners = []
+    for entry in entries:
+        try:
+            corner = ngspice.Corner(mos=f"mos_{entry['process']}",
+                                    res=f"res_{entry.get('res', 'typ')}",
+                                    cap=f"cap_{entry.get('cap', 'typ')}",
+                                    temperature=float(entry["temp"]))
+            corners.append(LockedCorner(entry["name"], corner, float(entry["vdd"]),
+                                        float(entry["params"]["vdd25"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{path}: corner {entry.get('name', '?')} lacks or garbles "
+                             f"{error}") from None
+    return corners
+
+
+def corner_network(result, factors):
+    """The chosen point's network with each cap_cmim moved by its corner
+    factor (shunt, C2 and Ct in that order)."""
+    point = result.point
+    shunt, c2, ct = factors
+    tail = replace(point.network, c2=point.network.c2 * c2, ct=point.network.ct * ct)
+    circuit = point.state.circuit
+    return model.NetworkValues(circuit.l1, circuit.r1, result.shunt * shunt, tail)
+
+
+def _square(capacitance):
+    side = math.sqrt(capacitance / CAP_AREA)
+    return side, side
+
+
+def corner_stages(result, settings, corners):
+    """The model of the chosen point at each corner: the switch simulated
+    at the corner's process, rails and temperature, and each cap_cmim of
+    the network (a square unit) scaled by its value at the corner over
+    its value at typical. Returns (name, prediction or error text) pairs."""
+    parts = (result.shunt, result.point.network.c2, result.point.network.ct)
+    units = [_square(c) for c in parts if c > 0]
+    typical = model.cap_cmim_values(units, ngspice.TYPICAL.lib_lines(),
+                                    settings.runs / "corners" / "typical")
+
+    def factors(moved):
+        return [moved[_square(c)] / typical[_square(c)] if c > 0 else 1.0 for c in parts]
+
+    found = []
+    for locked in corners:
+        folder = settings.runs / "corners" / locked.name
+        try:
+            data = switch.simulate(settings.switch_netlist, settings.bias_netlist,
+                                   result.data.width_lv, locked.vdd, folder, locked.corner,
+                                   locked.vdd25, frequency=settings.frequency,
+                                   ratio=result.data.ratio, divider=result.level)
+            moved = model.cap_cmim_values(units, locked.corner.lib_lines(), folder)
+            values = corner_network(result, factors(moved))
+            found.append((locked, model.corner_stage(data, values, locked.vdd,
+                                                     settings.frequency)))
+        except (classe.ClassEError, switch.SwitchError, model.ModelError) as error:
+            found.append((locked, str(error)))
+    return found
+
+
+def corner_table(found):
+    lines = [f"{'corner':<8} {'VDD':>5} {'vdd25':>5} {'temp':>5} {'Rs':>6} {'v on':>5} "
+             f"{'peak':>5} {'eff':>5} {'Pout':>6}",
+             f"{'':<8} {'V':>5} {'V':>5} {'C':>5} {'ohm':>6} {'V':>5} {'V':>5} {'%':>5} "
+             f"{'dBm':>6}"]
+    for locked, outcome in found:
+        head = (f"{locked.name:<8} {locked.vdd:5.2f} {locked.vdd25:5.2f} "
+                f"{locked.corner.temperature:5.0f}")
+        if isinstance(outcome, str):
+            lines.append(f"{head}  failed: {outcome}")
+            continue
+        state = outcome.state
+        lines.append(f"{head} {state.circuit.rs:6.3f} {state.v_turn_on:5.2f} "
+                     f"{state.peak:5.2f} {outcome.efficiency * 100:5.1f} {outcome.pout_dbm:6.2f}")
+        if outcome.note:
+            lines.append(f"{'':<8}  note: {outcome.note}")
+    powers = [outcome.pout_dbm for _, outcome in found if not isinstance(outcome, str)]
+    if len(powers) == len(found):
+        lines.append(f"output-power spread on the model: {max(powers) - min(powers):.2f} dB "
+                     f"(greatest less least)")
+    else:
+        lines.append("output-power spread on the model: not known, a corner failed")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------
 #  Report
 # ------------------------------------------------------------------
 
@@ -794,6 +903,21 @@ def main(argv=None):
               "periodic point was taken, with (10a) and (10b) open.")
     print()
     print(report(chosen, args.vdd))
+    print()
+
+    # model of the chosen point at the locked corners
+    try:
+        corners = locked_corners()
+        found = corner_stages(chosen, settings, corners)
+    except (ValueError, ngspice.NgspiceError, switch.SwitchError) as error:
+        print(f"error: the model at the locked corners did not run: {error}", file=sys.stderr)
+        return 1
+    print("Model of the design point at the locked corners (port power, switch from ngspice "
+          "runs of the schematic switch at each corner, network caps at the corner)")
+    print(corner_table(found))
+    if any(isinstance(outcome, str) for _, outcome in found):
+        print("error: the model failed at a corner", file=sys.stderr)
+        return 1
     return 0
 
 

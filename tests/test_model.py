@@ -229,14 +229,14 @@ def test_design_point_cascode():
 
 # a switch whose on-state R rises with current, so that Rs is iterated too
 def table_switch():
-    voltages = np.linspace(0.0, 5.4, 541)
+    voltages = np.linspace(0.0, 7.5, 751)
     low, high = 3e-15 * 300, 0.5e-15 * 300
     charges = np.where(voltages < 1.26, low * voltages, low * 1.26 + high * (voltages - 1.26))
     drain = np.linspace(0.005, 1.2, 240)
     current = drain / 5.0 * (1 - 0.15 * drain)
     mid = 2.0 / 5.0 * drain
     source = np.linspace(0, 1.5, 151)
-    edge = np.linspace(0.0, 6.0, 601)
+    edge = np.linspace(0.0, 8.0, 801)
     return size.switch.SwitchData(
         width_lv=300e-6, width_hv=873e-6, rs=5.0, voltages=tuple(voltages),
         charges=tuple(charges), on_drain=tuple(drain), on_current=tuple(current),
@@ -338,6 +338,17 @@ def test_bad_switch_tables(sized):
         model.corner_stage(broken, values, VDD)
 
 
+# charge table only: the stage follows the law with Rs at 20 mV, and says so
+def test_switch_without_cascode_tables(sized):
+    data, _, values = sized
+    bare = replace(data, on_drain=(), on_current=(), on_mid=(), channel_source=(),
+                   channel_conductance=())
+    found = model.corner_stage(bare, values, VDD)
+    assert "no on-state sweep or sg13_hv channel table" in found.note
+    assert found.state.circuit.rs == 5.0
+    assert isinstance(found.state.circuit.c, classe.ChargeLaw)
+
+
 def test_main_needs_its_inputs(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
                  "SIGNOFF_VDD25"):
@@ -424,3 +435,74 @@ def test_measured():
         model.measured(LOG, "vds_v")
     with pytest.raises(ModelError, match="2 values"):
         model.measured(LOG + LOG, "vds_hv_v")
+
+
+# ------------------------------------------------------------------
+#  Model of the sizing's point at the locked corners
+# ------------------------------------------------------------------
+
+def test_locked_corners():
+    corners = {locked.name: locked for locked in size.locked_corners()}
+    assert set(corners) == {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"}
+    slow = corners["ss_hot"]
+    assert slow.corner == ngspice.Corner("mos_ss", "res_wcs", "cap_wcs", 85.0)
+    assert (slow.vdd, slow.vdd25) == (1.08, 2.4)
+    assert corners["tt"].corner == ngspice.TYPICAL
+
+
+def test_locked_corners_need_their_rails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(ValueError, match="corner tt lacks"):
+        size.locked_corners(path)
+    path.write_text('kind = "models"\n')
+    with pytest.raises(ValueError, match="lists no corner"):
+        size.locked_corners(path)
+    with pytest.raises(ValueError, match="could not be read"):
+        size.locked_corners(tmp_path / "none.toml")
+
+
+def test_corner_stages(sized, tmp_path, monkeypatch):
+    data, result, _ = sized
+    simulated = []
+
+    def simulate(switch_netlist, bias_netlist, width, vdd, folder, corner, vdd25, **keywords):
+        simulated.append((width, vdd, vdd25, corner.mos, keywords["ratio"]))
+        return data
+
+    # cap_cmim 10 % up at wcs and down at bcs, exactly
+    def capacitances(units, libraries, folder, frequency=F0):
+        factor = 1.1 if "cap_wcs" in libraries else 0.9 if "cap_bcs" in libraries else 1.0
+        return {unit: factor * AREA * unit[0] * unit[1] for unit in units}
+
+    monkeypatch.setattr(size.switch, "simulate", simulate)
+    monkeypatch.setattr(model, "cap_cmim_values", capacitances)
+    settings = size.Settings(VDD, F0, 3e-3, 10, 0.1, 2.5, ngspice.TYPICAL, tmp_path, tmp_path,
+                             tmp_path)
+    corners = size.locked_corners()
+    found = size.corner_stages(result, settings, corners)
+
+    assert [locked.name for locked, _ in found] == [locked.name for locked in corners]
+    assert not [outcome for _, outcome in found if isinstance(outcome, str)]
+    assert simulated[1] == (300e-6, 1.08, 2.4, "mos_ss", pytest.approx(873 / 300))
+    typical = dict(found)[corners[0]]
+    assert typical.pout == pytest.approx(3e-3, rel=2e-3)
+    slow = dict(found)[corners[1]]
+    assert slow.values.network.c2 == pytest.approx(1.1 * result.point.network.c2, rel=1e-9)
+    assert slow.values.shunt == pytest.approx(1.1 * result.shunt, rel=1e-9)
+    assert slow.state.circuit.vdd == 1.08
+
+    text = size.corner_table(found)
+    powers = [outcome.pout_dbm for _, outcome in found]
+    assert f"spread on the model: {max(powers) - min(powers):.2f} dB" in text
+    assert max(powers) - min(powers) > 1.0
+
+
+def test_corner_table_with_a_failure(sized):
+    _, result, values = sized
+    locked = size.locked_corners()
+    found = [(locked[0], model.corner_stage(sized[0], values, VDD)),
+             (locked[1], "the drain peak or Rs still moved after 20 passes")]
+    text = size.corner_table(found)
+    assert "failed: the drain peak" in text
+    assert "spread on the model: not known" in text
