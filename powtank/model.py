@@ -182,6 +182,8 @@ def read_elements(text, cell="pa_network"):
             nodes = (plain.group(2).lower(), plain.group(3).lower())
             value = spice_value(plain.group(4), parameters)
             copies = _keywords(plain.group(5), parameters, line).get("m", 1.0)
+            if not copies > 0:
+                raise ModelError(f"{cell}: element {line.split()[0]} needs a positive m")
             value = value / copies
         elif cap:
             kind = "C"
@@ -695,7 +697,7 @@ def core_data(header, netlist, folder, vdd, vdd25, units=(), frequency=F0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
-    channel, count = hv_channel(text)
+    channel, _ = hv_channel(text)
     (folder / "hv_channel.spice").write_text(channel)
     width_lv, width_hv = core_widths(text)
 
