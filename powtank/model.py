@@ -761,7 +761,8 @@ TRANSISTOR_MEASURES = ("vds_hv_v", "vds_lv_v")
 
 def transistor_deck(header, netlist, vdd, vdd25, root=ROOT):
     """The pa bench's deck with the corner's models and cells in place of
-    its include of the IP. The IP's own level is copied in without its
+    its include of the IP, and the project's root in place of $ROOT, as
+    signoff writes it. The IP's own level is copied in without its
     include of pa_core, which the cells bring, and the corner's supplies
     are set last so that they win over the deck's defaults."""
     bench = (root / "benches" / "pa.sp").read_text()
@@ -772,30 +773,19 @@ def transistor_deck(header, netlist, vdd, vdd25, root=ROOT):
     own = "\n".join(line for line in level.splitlines()
                     if not line.strip().lower().startswith(".include"))
     deck = bench.replace(include, f".include {header}\n.include {netlist}\n{own}")
+    deck = deck.replace("$ROOT", str(root))
     end = deck.rstrip().rfind("\n.end")
     if end < 0 or deck.rstrip()[end:].strip() != ".end":
         raise ModelError("benches/pa.sp does not end with .end")
     return deck[:end] + f"\n.param vdd={vdd:g} vdd25={vdd25:g}\n.end\n"
 
 
-def measured(log, name):
-    """The value of a meas line of an ngspice log ('name = value at= time'),
-    which must appear exactly once."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)(?:\s|$)",
-                       log, re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1:
-        raise ModelError(f"the log holds {len(found)} values of {name}, not one")
-    return float(found[0])
-
-
 def transistors(header, netlist, folder, vdd, vdd25):
     """Figures of the whole-IP transient. The stress maxima are meas lines
     of the deck, the rest its echoed figures."""
     deck = transistor_deck(header, netlist, vdd, vdd25)
-    figures = ngspice.run(deck, folder, list(TRANSISTOR_FIGURES), name="pa.sp")
-    log = (Path(folder) / "pa.log").read_text()
-    figures.update({name: measured(log, name) for name in TRANSISTOR_MEASURES})
-    return figures
+    return ngspice.run(deck, folder, list(TRANSISTOR_FIGURES + TRANSISTOR_MEASURES),
+                       name="pa.sp")
 
 
 # ------------------------------------------------------------------

@@ -428,13 +428,18 @@ pout_dbm = 10.909
 """
 
 
-def test_measured():
-    assert model.measured(LOG, "vds_lv_v") == 1.29644
-    assert model.measured(LOG, "vds_hv_v") == 2.771524
-    with pytest.raises(ModelError, match="0 values"):
-        model.measured(LOG, "vds_v")
-    with pytest.raises(ModelError, match="2 values"):
-        model.measured(LOG + LOG, "vds_hv_v")
+def test_stress_maxima_are_read_from_meas_lines():
+    found = ngspice.figures_of(LOG)
+    assert found["vds_lv_v"] == 1.29644
+    assert found["vds_hv_v"] == 2.771524
+    assert "vds_v" not in found
+
+
+def test_transistor_deck_fills_in_the_root(tmp_path):
+    deck = model.transistor_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.08, 2.4)
+    assert "$ROOT" not in deck
+    assert f"source {model.ROOT}/benches/measure/fourier.sp" in deck
+    assert deck.rstrip().endswith(".param vdd=1.08 vdd25=2.4\n.end")
 
 
 # ------------------------------------------------------------------
