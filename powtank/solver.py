@@ -100,6 +100,33 @@ def solve(vdd, frequency, power, c, rs, q=None, load=None, iterations=100, point
     return replace(_polish_exact(class_e_state(circuit), power, q, load, iterations), kind="exact")
 
 
+# (10a), (10b) and (11) in L1, Io and phi, from the bracketed solution
+def _polish_exact(state, power, q, load, iterations):
+    base = state.circuit
+    scale = np.array([base.l1, state.io, 1.0])
+
+    def residual(x):
+        l1, io, phi = x * scale
+        if l1 <= 0:
+            return [1e3, 1e3, 1e3]
+        circuit = circuit_at(base.vdd, base.frequency, base.c, base.rs, q, l1)
+        trial = periodic_state(circuit, io, phi)
+        fraction = 1.0 if load is None else load(trial.r_branch)
+        return [trial.v_turn_on / base.vdd,
+                trial.slope_turn_on * base.period / base.vdd,
+                (trial.p_dc - trial.p_switch - trial.p_feed) * fraction / power - 1]
+
+    start = np.array([1.0, 1.0, state.phi])
+    result = optimize.root(residual, start, method="hybr", options={"maxfev": iterations})
+    if not result.success or max(abs(v) for v in result.fun) > 1e-8:
+        raise ConvergenceError(f"class-E conditions did not converge near L1 = "
+                               f"{base.l1 * 1e9:.4g} nH: {result.message}")
+
+    l1, io, phi = result.x * scale
+    circuit = circuit_at(base.vdd, base.frequency, base.c, base.rs, q, l1)
+    return periodic_state(circuit, io, phi)
+
+
 # ------------------------------------------------------------------
 #  Nearest point where (10a) cannot hold
 # ------------------------------------------------------------------
@@ -413,32 +440,9 @@ def _best_point(vdd, frequency, power, c, rs, q, load, start=None, iterations=10
     return found
 
 
-# (10a), (10b) and (11) in L1, Io and phi, from the bracketed solution
-def _polish_exact(state, power, q, load, iterations):
-    base = state.circuit
-    scale = np.array([base.l1, state.io, 1.0])
-
-    def residual(x):
-        l1, io, phi = x * scale
-        if l1 <= 0:
-            return [1e3, 1e3, 1e3]
-        circuit = circuit_at(base.vdd, base.frequency, base.c, base.rs, q, l1)
-        trial = periodic_state(circuit, io, phi)
-        fraction = 1.0 if load is None else load(trial.r_branch)
-        return [trial.v_turn_on / base.vdd,
-                trial.slope_turn_on * base.period / base.vdd,
-                (trial.p_dc - trial.p_switch - trial.p_feed) * fraction / power - 1]
-
-    start = np.array([1.0, 1.0, state.phi])
-    result = optimize.root(residual, start, method="hybr", options={"maxfev": iterations})
-    if not result.success or max(abs(v) for v in result.fun) > 1e-8:
-        raise ConvergenceError(f"class-E conditions did not converge near L1 = "
-                               f"{base.l1 * 1e9:.4g} nH: {result.message}")
-
-    l1, io, phi = result.x * scale
-    circuit = circuit_at(base.vdd, base.frequency, base.c, base.rs, q, l1)
-    return periodic_state(circuit, io, phi)
-
+# ------------------------------------------------------------------
+#  Largest drain capacitance
+# ------------------------------------------------------------------
 
 def largest_c(vdd, frequency, power, rs, q=None, load=None, steps=40):
     """Largest drain capacitance for which the solver still finds an L1."""
