@@ -39,9 +39,11 @@ def _pyplot():
 # ------------------------------------------------------------------
 
 def pa_deck(corner, out):
-    """The pa deck that signoff writes at one corner, with the extracted core."""
+    """The pa deck that signoff writes at one corner, with the extracted core.
+    Its exit status is not read, because a row missed at that corner also
+    gives 1. The deck is rerun below, where any ngspice failure stops."""
     subprocess.run(["signoff", "sim", CONFIG, "pa", "--corner", corner, "--samples", "0",
-                    "--out", str(out)], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+                    "--out", str(out)], cwd=ROOT, stdout=subprocess.DEVNULL)
     folder = out / "spec" / "pa" / corner
     if not (folder / "run.sp").is_file():
         raise PlotError(f"signoff sim left no deck at {folder / 'run.sp'}")
