@@ -26,7 +26,7 @@ CASCODE ?= 4/5 5/6 6/7
 JOBS    ?= 2
 CORNER  ?= tt
 
-.PHONY: all netlists layout picture size search crossings test signoff pa model clean
+.PHONY: all netlists layout picture size search crossings plots test signoff pa model clean
 
 all: netlists
 
@@ -85,6 +85,11 @@ search: netlists
 
 crossings: netlists layout
 	$(PYTHON) -m powtank.crossings
+
+# datasheet plots: reruns the pa bench at tt and the model bench over the
+# corners, supply and temperature, about 20 minutes
+plots: netlists layout
+	$(PYTHON) -m powtank.plots waves model
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -282,3 +282,38 @@ its own drain metal joined the two halves again, so LVS still matched
 (CI run of 2026-12-23 on a fresh clone). The sg13_lv device is drawn in
 four parts of 30 fingers, so the cut falls between two of them, and the
 fault fails LVS again (hand run of the patched copy).
+
+18. Bench measures that passed on bad input
+-------------------------------------------
+
+The known-answer tests of the decks' measures found five cases that gave
+a figure where they should have failed. A measure window that ran past
+the end of the run was cut short, and one wholly past it read 0 V. A
+Fourier window of a fractional number of cycles was accepted. A rail
+current of the wrong sign lowered the DC power and raised the overall
+efficiency. A node still moving at the end of the start-up window gave
+a settling time of about the window's length, which would have passed
+the 1000 ns row. Each measure now checks its window against the run,
+the Fourier window against whole cycles, the sign of each rail power and
+the end level of the settling band, and stops with an error line. The
+figures of every bench at tt were unchanged (``signoff sim`` at tt
+before and after).
+
+19. The model reads drain efficiency low
+----------------------------------------
+
+The model's output power agrees with the transistors within 0.25 dB at
+every corner, but its drain efficiency reads 5 to 6 points low (26.0 %
+against 32.2 % at tt, model bench). It draws 38.1 mA from the drain rail
+where the transistors draw 31.9 mA, and leaves 1.90 V on the drain at
+turn-on against 1.36 V (hand run of the pa deck at tt, extracted core).
+In the transistor circuit the mid node is pulled down from 1.20 to
+1.11 V late in the off half, which is consistent with coupling through
+the 0.18 pF of drawn drain-to-mid wiring, so the sg13_hv channel conducts
+again before turn-on, and the drain discharges over the 35 to 40 ps gate
+edge. The cascode drain law has neither a drain-to-mid capacitance nor a
+finite edge. Neither is added, because the output power, the row that
+the model is held to, already agrees. The model's packet-start stress
+also reads about 1 V low, because it holds the output branch at its
+steady current from the first period, so the stress rows are judged on
+the transistors only.

@@ -23,6 +23,8 @@ PEAK_TOLERANCE = 1e-3  # V
 RS_TOLERANCE = 2e-3
 L1_LEAST     = 0.5e-9
 JOBS_MOST    = 2       # ngspice runs at once
+SPREAD_MOST  = 3.5     # output-power spread over the locked corners, dB
+SPREAD_TRIES = 5       # points tried in order of drain efficiency
 
 # stress rows of the specification
 STRESS_VDD   = 1.32    # V, top of the drain rail
@@ -908,17 +910,41 @@ def main(argv=None):
     # model of the chosen point at the locked corners
     try:
         corners = locked_corners()
-        found = corner_stages(chosen, settings, corners)
-    except (ValueError, ngspice.NgspiceError, switch.SwitchError) as error:
-        print(f"error: the model at the locked corners did not run: {error}", file=sys.stderr)
+    except ValueError as error:
+        print(f"error: the locked corners could not be read: {error}", file=sys.stderr)
         return 1
-    print("Model of the design point at the locked corners (port power, switch from ngspice "
-          "runs of the schematic switch at each corner, network caps at the corner)")
-    print(corner_table(found))
-    if any(isinstance(outcome, str) for _, outcome in found):
-        print("error: the model failed at a corner", file=sys.stderr)
-        return 1
-    return 0
+    ranked = sorted((r for r in results if r.eligible), key=lambda r: -r.point.efficiency)
+    for rank, candidate in enumerate(ranked[:SPREAD_TRIES]):
+        try:
+            found = corner_stages(candidate, settings, corners)
+        except (ngspice.NgspiceError, switch.SwitchError) as error:
+            print(f"error: the model at the locked corners did not run: {error}",
+                  file=sys.stderr)
+            return 1
+        if candidate is not chosen:
+            print(f"Next point by drain efficiency: {candidate.data.width_lv * 1e6:.0f} um "
+                  f"under {candidate.data.width_hv * 1e6:.0f} um")
+            print(report(candidate, args.vdd))
+            print()
+        print("Model of the design point at the locked corners (port power, switch from ngspice "
+              "runs of the schematic switch at each corner, network caps at the corner)")
+        print(corner_table(found))
+        if any(isinstance(outcome, str) for _, outcome in found):
+            print("error: the model failed at a corner", file=sys.stderr)
+            return 1
+        powers = [outcome.pout_dbm for _, outcome in found]
+        spread = max(powers) - min(powers)
+        if spread <= SPREAD_MOST:
+            print(f"Design point: {candidate.data.width_lv * 1e6:.0f} um under "
+                  f"{candidate.data.width_hv * 1e6:.0f} um, spread {spread:.2f} dB, within "
+                  f"{SPREAD_MOST:g} dB" + ("" if rank == 0 else
+                                            f", the point ranked {rank + 1} by efficiency"))
+            return 0
+        print(f"spread {spread:.2f} dB is over {SPREAD_MOST:g} dB, so the next point is tried")
+        print()
+    print(f"error: none of the {min(len(ranked), SPREAD_TRIES)} most efficient points keeps the "
+          f"output-power spread within {SPREAD_MOST:g} dB", file=sys.stderr)
+    return 1
 
 
 def _progress(series, found, seconds):

@@ -41,7 +41,25 @@ The core (final driver, switch pair, divider and decoupling) is drawn and extrac
 
 Figures in bold miss their row. Over the ten mismatch samples at tt the drain efficiency lies from 32.21 to 32.34 %. The cascode gate moves at most 49.5 mV peak to peak while switching (ff_cold, against 50 mV), its average stays within 0.06 mV of the divider level and drifts by under 0.01 mV, and the buffer input drifts by at most 0.27 mV. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.70 dBm at ss_hot (extracted, same CI run), and that configuration ended in SIGNOFF PASS.
 
-The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2). Both stress peaks fall in the first pulses of a packet, about 0.5 ns after en rises, and leave little margin at ff_cold: 1.48 V on the sg13_lv device with vdd25 at 2.6 V, and 3.53 V on the sg13_hv device with vdd25 at 2.4 V. The drain efficiency row misses at ss_hot and ff_hot, the overall efficiency row at every corner, and the switch-gate edge rows at tt and at both slow corners, because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16). The model, its agreement row and the spread goal are not built yet.
+The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2). Both stress peaks fall in the first pulses of a packet, about 0.5 ns after en rises, and leave little margin at ff_cold: 1.48 V on the sg13_lv device with vdd25 at 2.6 V, and 3.53 V on the sg13_hv device with vdd25 at 2.4 V. The drain efficiency row misses at ss_hot and ff_hot, the overall efficiency row at every corner, and the switch-gate edge rows at tt and at both slow corners, because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16).
+
+The model (`powtank.model`, section 5) is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own. Its figures below come from `make plots` (2026-12-23, record doc/model_sweep.csv). The model meets its 1 dB agreement row at every corner, and its spread of output power over the corners, supply and temperature is under the 4 dB goal.
+
+| Corner | Model output power, dBm | Transistor output power, dBm | Error, dB | Model drain eff., % | Transistor drain eff., % |
+|---|---|---|---|---|---|
+| tt | 10.76 | 10.91 | 0.15 | 26.0 | 32.2 |
+| ss_hot | 8.98 | 8.84 | 0.14 | 23.4 | 27.9 |
+| ss_cold | 9.68 | 9.48 | 0.21 | 26.4 | 31.5 |
+| ff_cold | 11.54 | 11.78 | 0.24 | 25.8 | 32.2 |
+| ff_hot | 11.12 | 11.36 | 0.25 | 24.0 | 29.9 |
+
+The spread of the model's output power is 2.57 dB over the five corners, the figure that the goal judges, and 2.79 dB over all 13 runs of the record, which add the supply from 1.08 to 1.32 V and the temperature from -20 to 85 C at tt.
+
+The model reads drain efficiency 5 to 6 points low, because its cascode drain law leaves out the coupling of the drawn drain-to-mid wiring and the finite gate edge (doc/failures.rst, note 19). Its packet-start stress also reads low, so the stress rows are judged on the transistors only.
+
+Two circuit faults and one layout fault are planted in copies of the project by `signoff run` and must each be caught. C2 drawn at the drain shunt's size (tests/faults/c2_shunt_size.patch) drops the output power at tt to -11.2 dBm on the transistors and -11.1 dBm on the model (model bench at tt on the patched copy), and must fail the typical output power row. The pd resistor drawn with its width and length swapped (tests/faults/pd_rc_swapped.patch) lets pd reach the gating stage at once, and puts 7.35 V across the sg13_hv device at ff_cold (release bench on the patched copy), so it must fail the packet stress row. The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core.
+
+The datasheet (doc/datasheet.rst) gives the pins and modes, every row with its least, typical and greatest figure, the design point and network, the loss split, stress, start-up, the waveforms and the layout. powtank has no logic (en and pd are plain transistor gates), so it has no logic testbench, Icarus reset test or OpenROAD flow.
 
 The benches were also run at four crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-23, extracted core, written to doc/crossings.csv with every figure). Each takes the tt deck that signoff writes and changes only its model corners, temperature and rails. The table below gives the main figures, with those that miss their row in bold.
 
@@ -91,13 +109,15 @@ Run the tests, which is what CI calls:
 make test
 ```
 
-Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make signoff` and `make netlists`.
+Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make model CORNER=tt` (the model bench at one corner), `make plots` (the datasheet's plots and doc/model_sweep.csv, about 20 minutes), `make signoff` and `make netlists`.
 
 ## 5. Sizing
 
 `make size` sweeps the sg13_lv width (300 to 700 um), the sg13_hv to sg13_lv ratio (1.4 to 2.9) and the cascode divider tap (4/5, 5/6, 6/7) at POUT 11.2 mW at the port with Q = 10. It takes an exact class-E point where one reaches the power, and otherwise asks for the best periodic point of (8), (9) and (11) by name and prints it as such, with the drain voltage and slope left at turn-on. No exact point reaches the power with this cascode (at most 9.23 mW at the chosen size), so the design point is of the second kind. It chose 600 um under 840 um at 2.000 V, with 29.9 % predicted at 11.20 mW, L1 2.33 nH, R_L 36.1 ohm, 0.95 V left at turn-on and the stress rows held at 1.32 V (3.11 V on the sg13_hv device, 1.23 V on the sg13_lv device). These figures come from the sizing model at tt and 27 C, in a run of 8.5 minutes.
 
 The schematic values come from the ideal-drive transistor search (`make search`, doc/search.csv, 129 points), which also counts the drive chain's power against the total DC power row: 600 um of sg13_lv under 1236 um of sg13_hv, L1 2.525 nH, R_L 29 ohm, a branch reactance of -2 ohm and the 4/5 tap. The sizing model puts the optimum at a lower ratio with nearly the same efficiency, because its optimum is flat in ratio and it does not count the driver. Where the two differ the transistor search was followed.
+
+The model (`powtank.model`) holds the stage and network fixed and solves their periodic steady state at any corner, with conditions (8), (9) and (15) of the finite-resistance reference, section II, and without the class-E conditions (10), which hold only at a design point. L1's series loss sits in the feed equation, the losses of L2, the match and the trap in the branch impedance, and the drain voltage left at turn-on discharges through the on-state channels inside the same solution. The switch is the two-region cascode drain law that `make size` uses, with Rs and the drain charge taken from ngspice runs of the drawn pa_core at the corner, and the network values are read from the pa_network netlist. After the chosen point `make size` prints the model at the five locked corners: 10.49, 8.45, 9.30, 11.58 and 10.98 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot, a spread of 3.14 dB against the 3.5 dB aim (sizing model on the schematic switch and the designed network, one run of 22 minutes).
 
 ## 6. Files
 
@@ -107,7 +127,7 @@ The schematic values come from the ideal-drive transistor search (`make search`,
 | layout/ | the Magic Tcl script of the drawn core, the EXTBlock patch and the picture script |
 | spice/ | pa_core and powtank_pa, the two SPICE levels above the cells |
 | benches/ | pa, startup, release, stability and core decks; benches/measure/ holds the measures that they share |
-| powtank/ | the class-E solver, the network, the switch extraction, `make size`, `make search` and `make crossings` |
+| powtank/ | the class-E equations (circuit, drain, piecewise, conditions, solver, gathered in classe), the network, the switch extraction, the model, `make size`, `make search`, `make crossings` and `make plots` |
 | tests/ | pytest suite; tests/cases/ holds inputs written for it |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | design review table and design failures |
+| doc/ | datasheet and its plots, design review table, design failures, and the records of `make search`, `make crossings` and `make plots` |
