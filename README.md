@@ -8,7 +8,7 @@ powtank is a 2.44 GHz class-E power amplifier IP on IHP SG13G2 for the radio of 
 
 ## 1. Block diagram
 
-The drawn core will hold the part inside the dashed box.
+The drawn core, pa_core, holds the part inside the dashed box.
 
 ```
 rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
