@@ -93,17 +93,17 @@ def rewrite(deck, crossing):
     return "\n".join(lines) + "\n"
 
 
-def tt_decks(benches, workers, out, reuse=False):
-    """Each bench's deck at tt, written by one signoff sim run. Its exit
-    status is not read, because a row missed at tt also gives 1. Every
-    deck is rerun below, where any ngspice failure stops the run."""
+def sim_decks(benches, out, corner="tt", workers=4, reuse=False):
+    """Each bench's deck at one corner, written by one signoff sim run. Its
+    exit status is not read, because a row missed there also gives 1.
+    Every deck is rerun by the caller, where any ngspice failure stops."""
     if not reuse:
-        subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", "tt", "--samples", "0",
-                        "-j", str(workers), "--out", str(out)], cwd=ROOT,
+        subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples",
+                        "0", "-j", str(workers), "--out", str(out)], cwd=ROOT,
                        stdout=subprocess.DEVNULL)
     folders = {}
     for bench in benches:
-        folder = out / "spec" / bench / "tt"
+        folder = out / "spec" / bench / corner
         if not (folder / "run.sp").is_file():
             raise CrossingError(f"signoff sim left no deck at {folder / 'run.sp'}")
         folders[bench] = folder
@@ -146,7 +146,8 @@ def main(argv=None):
         results = [logged(bench, crossing, args.folder)
                    for bench in args.benches for crossing in CROSSINGS]
     else:
-        sources = tt_decks(args.benches, args.workers, args.folder / "tt", args.reuse)
+        sources = sim_decks(args.benches, args.folder / "tt", workers=args.workers,
+                            reuse=args.reuse)
         args.folder.mkdir(parents=True, exist_ok=True)
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
             jobs = [pool.submit(run, bench, sources[bench], crossing, args.folder)

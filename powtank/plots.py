@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from powtank import ngspice
+from powtank import crossings, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/powtank.toml"
@@ -39,18 +39,6 @@ def _pyplot():
 #  Waveforms of the pa bench
 # ------------------------------------------------------------------
 
-def pa_deck(corner, out):
-    """The pa deck that signoff writes at one corner, with the extracted core.
-    Its exit status is not read, because a row missed at that corner also
-    gives 1. The deck is rerun below, where any ngspice failure stops."""
-    subprocess.run(["signoff", "sim", CONFIG, "pa", "--corner", corner, "--samples", "0",
-                    "--out", str(out)], cwd=ROOT, stdout=subprocess.DEVNULL)
-    folder = out / "spec" / "pa" / corner
-    if not (folder / "run.sp").is_file():
-        raise PlotError(f"signoff sim left no deck at {folder / 'run.sp'}")
-    return folder
-
-
 def with_waves(deck, name):
     """The deck with the waveforms written after its measured pass. The
     last .endc is the one of the control block."""
@@ -69,7 +57,7 @@ def read_waves(path):
 
 
 def waves(corner, build, target):
-    source = pa_deck(corner, build / corner)
+    source = crossings.sim_decks(["pa"], build / corner, corner, workers=3)["pa"]
     folder = build / f"waves_{corner}"
     if folder.exists():
         shutil.rmtree(folder)
