@@ -71,7 +71,7 @@ alterparam vcas0 = $vstart
 reset
 
 * measured pass
-save v(rf_out) v(xpa.drain) v(xpa.xcore.xswitch_mid) v(xpa.xcore.cas) v(xpa.xbuffer.gate)
+save v(rf_out) v(xpa.drain) v(xpa.xcore.mid) v(xpa.xcore.cas) v(xpa.xbuffer.gate)
 save v(vdd_pa) v(vdd_drv) v(vdd25) i(vpa) i(vdrv) i(v25)
 save v(xpa.xcore.gate)
 tran 1p $&t2 0 2p
@@ -105,12 +105,12 @@ echo "pdc_mw = $&pdc_mw"
 echo "h2_dbc = $&h2_dbc"
 
 * device stress from t = 0, so the start of a packet counts
-let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
+let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
 set peak_kind   = max
 set peak_from   = 0
 set peak_to     = t2
 set peak_name   = vds_lv_v
-set peak_vector = "v(xpa.xcore.xswitch_mid)"
+set peak_vector = "v(xpa.xcore.mid)"
 source $ROOT/benches/measure/peak.sp
 set peak_name   = vds_hv_v
 set peak_vector = vds_hv

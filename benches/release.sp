@@ -47,7 +47,7 @@ let tgate  = tenoff - 10*tper
 let tquiet = trel + 2e-9
 let tstill = trel + 10e-9
 
-save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.xswitch_mid) v(xpa.xcore.cas)
+save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.mid) v(xpa.xcore.cas)
 
 * ------------------------------------------------------------------
 *  pd released with en high and the carrier on
@@ -58,12 +58,12 @@ tran 1p $&tend 0 2p
 * signoff fills in. Set ROOT in the environment to run the deck by hand.
 
 * stress from the pd edge, packet end and restart included
-let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
+let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
 set peak_kind   = max
 set peak_from   = trel
 set peak_to     = tend
 set peak_name   = vds_lv_packet_v
-set peak_vector = "v(xpa.xcore.xswitch_mid)"
+set peak_vector = "v(xpa.xcore.mid)"
 source $ROOT/benches/measure/peak.sp
 set peak_name   = vds_hv_packet_v
 set peak_vector = vds_hv

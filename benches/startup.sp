@@ -55,7 +55,7 @@ let tlate_end = tlate + tramp + 300e-9
 let tslow     = 1e-9
 let tfast     = tper/10
 
-save v(xpa.xcore.cas) v(p2) v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.xswitch_mid)
+save v(xpa.xcore.cas) v(p2) v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.mid)
 
 * ------------------------------------------------------------------
 *  Rails together, pd released at the end of the ramp, no carrier
@@ -78,7 +78,7 @@ source $ROOT/benches/measure/settle.sp
 echo "settle_cas_ns = $&settle_time_ns"
 
 * the switch gate and the stress with the stage idle
-let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
+let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
 set peak_kind   = max
 set peak_from   = 0
 set peak_to     = tend
@@ -86,7 +86,7 @@ set peak_name   = gate_ramp_v
 set peak_vector = "v(xpa.xcore.gate)"
 source $ROOT/benches/measure/peak.sp
 set peak_name   = vds_lv_ramp_v
-set peak_vector = "v(xpa.xcore.xswitch_mid)"
+set peak_vector = "v(xpa.xcore.mid)"
 source $ROOT/benches/measure/peak.sp
 set peak_name   = vds_hv_ramp_v
 set peak_vector = vds_hv
@@ -120,13 +120,13 @@ alterparam arf = 0
 alterparam tlate = 200n
 reset
 tran $&tslow $&tlate_end 0 $&tslow
-let vds_hv = v(xpa.drain) - v(xpa.xcore.xswitch_mid)
+let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
 set peak_to     = tlate_end
 set peak_name   = gate_late_v
 set peak_vector = "v(xpa.xcore.gate)"
 source $ROOT/benches/measure/peak.sp
 set peak_name   = vds_lv_late_v
-set peak_vector = "v(xpa.xcore.xswitch_mid)"
+set peak_vector = "v(xpa.xcore.mid)"
 source $ROOT/benches/measure/peak.sp
 set peak_name   = vds_hv_late_v
 set peak_vector = vds_hv

@@ -495,10 +495,10 @@ tag vdd_drv  m3 [expr {($x_drv0 + $x_drv1) / 2.0}] [expr {$vdd_h / 2.0}] 3
 tag vdd25    m2 [node_x 0] [node_y 0] 4
 tag vss      m3 [expr {$xs1 / 2.0}] [expr {($y_vss + $y_vss1) / 2.0}] 5
 
-# inner nets that the testbenches probe, named as extraction names them
+# inner nets that the testbenches probe, named as in the schematic core
 tag gate        m4 [expr {$xs1 / 2.0}] [expr {($gate_band1 + $gate_band2) / 2.0}]
 tag cas         m4 [expr {($xh0 + $xh1) / 2.0}] [expr {($cas_band1 + $cas_band2) / 2.0}]
-tag xswitch_mid m3 [expr {$xh0 + 1.0}] [expr {($y_mid + $y_mid1) / 2.0}]
+tag mid         m3 [expr {$xh0 + 1.0}] [expr {($y_mid + $y_mid1) / 2.0}]
 
 # ------------------------------------------------------------------
 #  Output

@@ -131,6 +131,55 @@ def subcircuit(text, name):
     raise ModelError(f".subckt {name} has no .ends")
 
 
+def flat_body(text, name):
+    """Body lines of one .subckt with every instance of a .subckt defined
+    in the same text expanded in place, as the schematic pa_core holds its
+    switch, driver and bias. Inner nets and element names take the
+    instance name as a suffix, so that they stay apart."""
+    defined = {}
+    for line in _joined(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            defined[words[1].lower()] = None
+    return _expanded(text, name.lower(), defined, ())
+
+
+def _expanded(text, name, defined, above):
+    if name in above:
+        raise ModelError(f".subckt {name} instantiates itself")
+    ports, body = subcircuit(text, name)
+    lines = []
+    for line in body:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or not nodes or nodes[-1].lower() not in defined:
+            lines.append(line)
+            continue
+        cell = nodes[-1].lower()
+        if len(nodes) - 1 != len(words) - 2:
+            raise ModelError(f"an instance of {cell} with parameters cannot be expanded: {line!r}")
+        inner_ports, _ = subcircuit(text, cell)
+        if len(inner_ports) != len(nodes) - 1:
+            raise ModelError(f"{words[0]} gives {len(nodes) - 1} nodes to {cell}, "
+                             f"which has {len(inner_ports)} ports")
+        mapping = dict(zip(inner_ports, (node.lower() for node in nodes[:-1])))
+        suffix = words[0].lower()
+        for inner in _expanded(text, cell, defined, above + (name,)):
+            parts = inner.split()
+            if parts[0].startswith("."):
+                raise ModelError(f"{cell} holds a control line that cannot be expanded: {inner!r}")
+            last = max(index for index, word in enumerate(parts) if "=" not in word)
+            renamed = [f"{parts[0]}_{suffix}"]
+            for index, word in enumerate(parts[1:], start=1):
+                net = word.lower()
+                if "=" in word or index == last or net in ("0", "gnd"):
+                    renamed.append(word)
+                else:
+                    renamed.append(mapping.get(net, f"{net}_{suffix}"))
+            lines.append(" ".join(renamed))
+    return lines
+
+
 def _parameters(lines):
     parameters = {}
     for line in lines:
@@ -498,11 +547,11 @@ MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_[lh]v_nmos)\s
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
-def hv_channel(text, drain="drain", mid="xswitch_mid"):
+def hv_channel(text, drain="drain", mid="mid"):
     """The sg13_hv devices of pa_core between drain and mid, alone, as the
     subcircuit hv_channel with ports drain, gate, source and bulk. A
     device drawn from mid to drain is turned round with its junctions."""
-    _, body = subcircuit(text, "pa_core")
+    body = flat_body(text, "pa_core")
     lines, gate, bulk = [], None, None
     for line in body:
         match = MOS.match(line)
@@ -525,11 +574,11 @@ def hv_channel(text, drain="drain", mid="xswitch_mid"):
 
 def core_widths(text):
     """Total sg13_lv and sg13_hv nMOS width of the switch in pa_core."""
-    _, body = subcircuit(text, "pa_core")
+    body = flat_body(text, "pa_core")
     widths = {"sg13_lv_nmos": 0.0, "sg13_hv_nmos": 0.0}
     for line in body:
         match = MOS.match(line)
-        if match and "xswitch_mid" in (match.group(2).lower(), match.group(4).lower()):
+        if match and "mid" in (match.group(2).lower(), match.group(4).lower()):
             found = re.search(r"\bw=(\S+)", match.group(7), re.IGNORECASE)
             if not found:
                 raise ModelError(f"a switch device has no width: {line!r}")
@@ -577,7 +626,7 @@ echo "cas_v = $&cas_v"
 alter vgch dc = $&cas_v
 dc vdon {on_step} {on_top} {on_step}
 let on_i = -i(vdon)
-wrdata on.txt on_i v(xon.xswitch_mid)
+wrdata on.txt on_i v(xon.mid)
 dc vsch 0 {channel_top} {channel_step}
 let channel_g = -i(vdch) / {channel_vds}
 wrdata channel.txt channel_g
@@ -620,9 +669,9 @@ xedge  in_off  dedge  vdd_drv  vdd25  0  pa_core
 
 .control
 set num_threads=1
-save v(dedge) v(xedge.xswitch_mid)
+save v(dedge) v(xedge.mid)
 tran {step} {tstop} 0 {step}
-wrdata edge.txt v(dedge) v(xedge.xswitch_mid)
+wrdata edge.txt v(dedge) v(xedge.mid)
 meas tran edge_v max v(dedge)
 echo "edge_v = $&edge_v"
 .endc

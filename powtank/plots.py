@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/powtank.toml"
 DOC = ROOT / "doc"
 
-WAVES = ("v(xpa.drain)", "v(xpa.xcore.xswitch_mid)", "v(xpa.xcore.gate)", "v(xpa.xcore.cas)")
+WAVES = ("v(xpa.drain)", "v(xpa.xcore.mid)", "v(xpa.xcore.gate)", "v(xpa.xcore.cas)")
 WAVE_LABELS = ("drain", "mid node", "switch gate", "cascode gate")
 WAVE_PERIODS = 3
 FREQUENCY = 2.44e9

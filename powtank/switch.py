@@ -31,6 +31,7 @@ EDGE_STEP    = 0.5e-12
 MOS_LINE = re.compile(r"^(x\S+)(\s.*?)\s(sg13_lv_nmos|sg13_hv_nmos)\s(.*)$", re.IGNORECASE)
 CAP_LINE = re.compile(r"^(x\S+)(\s.*?)\scparasitic\s(.*)$", re.IGNORECASE)
 RPPD_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(.*)$", re.IGNORECASE)
+SWITCH_PORTS = ("gate", "cas", "drain", "vss", "mid")
 
 
 class SwitchError(RuntimeError):
@@ -430,17 +431,17 @@ vcas25  vdd25  0  {{vdd25}}
 * on state, drain held low
 vgon    gon    0  {{vdd}}
 vdon    don    0  {rs_drain}
-xswon   gon    cason   don   0  pa_switch
+xswon   gon    cason   don   0  mon    pa_switch
 xbion   vdd25  cason   0        pa_cascode_bias
 
 * off state, slow drain ramp up and back down
 vdoff   doff   0  pwl(0 0 {{tramp}} {{vtop}} {{2*tramp}} 0)
-xswoff  0      casoff  doff  0  pa_switch
+xswoff  0      casoff  doff  0  moff   pa_switch
 xbioff  vdd25  casoff  0        pa_cascode_bias
 
 * off state, fast drain edge for the mid node
 vdedge  dedge  0  pwl(0 0 {edge_hold} 0 {edge_end} {{vedge}} {edge_stop} {{vedge}})
-xswedge 0      casedge dedge 0  pa_switch
+xswedge 0      casedge dedge 0  medge  pa_switch
 xbiedge vdd25  casedge 0        pa_cascode_bias
 
 * sg13_hv channel alone, source swept with a small drop across it
@@ -453,7 +454,7 @@ xbich   vdd25  casch  0         pa_cascode_bias
 
 .control
 set num_threads=1
-save v(doff) i(vdoff) i(vdon) v(cason) v(xswon.{mid}) i(vdch) v(dedge) v(xswedge.{mid})
+save v(doff) i(vdoff) i(vdon) v(cason) v(mon) i(vdch) v(dedge) v(medge)
 op
 let rs_ohm = {rs_drain} / (-i(vdon))
 let cas_v = v(cason)
@@ -461,7 +462,7 @@ echo "rs_ohm = $&rs_ohm"
 echo "cas_v = $&cas_v"
 dc vdon {on_step} {on_top} {on_step}
 let on_i = -i(vdon)
-wrdata on.txt on_i v(xswon.{mid})
+wrdata on.txt on_i v(mon)
 dc vsch 0 {channel_top} {channel_step}
 let channel_g = -i(vdch) / {channel_vds}
 wrdata channel.txt channel_g
@@ -470,7 +471,7 @@ wrdata ramp.txt v(doff) i(vdoff)
 meas tran top_v max v(doff)
 echo "top_v = $&top_v"
 tran {edge_step} {edge_stop} 0 {edge_step}
-wrdata edge.txt v(dedge) v(xswedge.{mid})
+wrdata edge.txt v(dedge) v(medge)
 meas tran edge_v max v(dedge)
 echo "edge_v = $&edge_v"
 .endc
@@ -481,7 +482,7 @@ echo "edge_v = $&edge_v"
 def channel_netlist(text):
     """The sg13_hv devices of the pa_switch netlist alone, as the subcircuit
     hv_channel with ports drain, gate, source and bulk, and the name of
-    their source net (the mid node)."""
+    their source net, which must be the mid port."""
     nets, lines = None, []
     for line in _joined(text):
         match = MOS_LINE.match(line.strip())
@@ -493,8 +494,23 @@ def channel_netlist(text):
             lines.append(line.strip())
     if nets is None:
         raise SwitchError("the pa_switch netlist needs an sg13_hv_nmos")
+    ports = _ports(text)
+    if ports != SWITCH_PORTS:
+        raise SwitchError(f".subckt pa_switch must have the ports {' '.join(SWITCH_PORTS)}, "
+                          f"got {' '.join(ports)}")
+    if nets[2].lower() != "mid":
+        raise SwitchError(f"the sg13_hv sources of pa_switch are on {nets[2]}, not on its mid port")
     body = "\n".join(lines)
-    return f".subckt hv_channel {' '.join(nets)}\n{body}\n.ends\n", nets[2]
+    return f".subckt hv_channel {' '.join(nets)}\n{body}\n.ends\n"
+
+
+def _ports(text):
+    for line in _joined(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 \
+                and words[1].lower() == "pa_switch":
+            return tuple(word.lower() for word in words[2:] if "=" not in word)
+    raise SwitchError("the netlist has no .subckt pa_switch")
 
 
 def simulate(switch_netlist, bias_netlist, width_lv, vdd, folder,
@@ -511,7 +527,7 @@ def simulate(switch_netlist, bias_netlist, width_lv, vdd, folder,
     if divider is not None:
         bias_text = divider_netlist(bias_text, *divider)
     scaled, width_hv = scale_netlist(switch_text, width_lv, ratio)
-    channel, mid = channel_netlist(scaled)
+    channel = channel_netlist(scaled)
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -524,7 +540,7 @@ def simulate(switch_netlist, bias_netlist, width_lv, vdd, folder,
     edge_end = EDGE_HOLD + EDGE_TOP / (EDGE_RATE * frequency)
     deck = DECK.format(libs=corner.lib_lines(), vdd=vdd, vdd25=vdd25, vtop=vtop,
                        tramp=RAMP_TIME, rs_drain=RS_DRAIN, step=RAMP_STEP,
-                       stop=2 * RAMP_TIME, mid=mid, on_step=ON_STEP, on_top=ON_TOP,
+                       stop=2 * RAMP_TIME, on_step=ON_STEP, on_top=ON_TOP,
                        channel_vds=CHANNEL_VDS, channel_top=vdd25 - 1.0,
                        channel_step=CHANNEL_STEP, vedge=vedge, edge_hold=EDGE_HOLD,
                        edge_end=edge_end, edge_stop=edge_end + EDGE_HOLD,

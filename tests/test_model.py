@@ -383,10 +383,10 @@ def test_main_fails_with_the_simulation(tmp_path, monkeypatch, capsys, drawn):
 
 CORE = """* pa_core, extracted
 .subckt pa_core in drain vdd_drv vdd25 vss
-X0 drain cas xswitch_mid vss sg13_hv_nmos ad=1p pd=5u as=2p ps=10u w=4.91u l=0.45u
-X1 xswitch_mid cas drain vss sg13_hv_nmos ad=1p pd=5u as=2p ps=10u w=4.91u l=0.45u
-X2 xswitch_mid gate vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
-X3 vss gate xswitch_mid vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
+X0 drain cas mid vss sg13_hv_nmos ad=1p pd=5u as=2p ps=10u w=4.91u l=0.45u
+X1 mid cas drain vss sg13_hv_nmos ad=1p pd=5u as=2p ps=10u w=4.91u l=0.45u
+X2 mid gate vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
+X3 vss gate mid vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
 X4 gate in vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=2u l=0.13u
 X5 cas vss cap_cmim l=57.68u w=57.68u
 Cw0 cas drain 9.7e-14
@@ -408,7 +408,56 @@ def test_hv_channel_needs_devices():
     with pytest.raises(ModelError, match="no sg13_hv_nmos"):
         model.hv_channel(CORE.replace("sg13_hv_nmos", "sg13_lv_nmos"))
     with pytest.raises(ModelError, match="one gate and bulk"):
-        model.hv_channel(CORE.replace("X1 xswitch_mid cas", "X1 xswitch_mid gate"))
+        model.hv_channel(CORE.replace("X1 mid cas", "X1 mid gate"))
+
+
+SCHEMATIC_CORE = """* pa_core, schematic
+.subckt pa_core in drain vdd_drv vdd25 vss
+xdriver in gate vdd_drv vss pa_driver_final
+xswitch gate cas drain vss mid pa_switch
+.ends pa_core
+.subckt pa_driver_final in out vdd_drv vss
+XM1 inner in vss vss sg13_lv_nmos w=2u l=0.13u
+XM2 out inner vss vss sg13_lv_nmos w=3u l=0.13u
+.ends pa_driver_final
+.subckt pa_switch gate cas drain vss mid
+XM01 drain cas mid vss sg13_hv_nmos w=9.82u l=0.45u ng=2 m=1
+XM02 mid gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+.ends pa_switch
+"""
+
+
+def test_flat_body_expands_the_schematic_core():
+    body = model.flat_body(SCHEMATIC_CORE, "pa_core")
+    assert body == [
+        "XM1_xdriver inner_xdriver in vss vss sg13_lv_nmos w=2u l=0.13u",
+        "XM2_xdriver gate inner_xdriver vss vss sg13_lv_nmos w=3u l=0.13u",
+        "XM01_xswitch drain cas mid vss sg13_hv_nmos w=9.82u l=0.45u ng=2 m=1",
+        "XM02_xswitch mid gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1",
+    ]
+    channel, count = model.hv_channel(SCHEMATIC_CORE)
+    assert count == 1
+    assert "XM01_xswitch d g s b sg13_hv_nmos" in channel
+    assert model.core_widths(SCHEMATIC_CORE) == pytest.approx((10e-6, 9.82e-6))
+
+
+def test_flat_body_keeps_the_extracted_core():
+    assert model.flat_body(CORE, "pa_core") == model.subcircuit(CORE, "pa_core")[1]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xswitch gate cas drain vss mid pa_switch", "xswitch gate cas drain vss pa_switch"),
+     "gives 4 nodes to pa_switch, which has 5 ports"),
+    (("xswitch gate cas drain vss mid pa_switch", "xswitch gate cas drain vss mid pa_switch m=2"),
+     "with parameters cannot be expanded"),
+    (("XM02 mid gate", "xloop gate cas drain vss mid pa_switch\nXM02 mid gate"),
+     "instantiates itself"),
+    ((".subckt pa_switch gate cas drain vss mid\n", ".subckt pa_switch gate cas drain vss mid\n.param k=1\n"),
+     "control line"),
+])
+def test_flat_body_bad_hierarchy(change, message):
+    with pytest.raises(ModelError, match=message):
+        model.flat_body(SCHEMATIC_CORE.replace(*change), "pa_core")
 
 
 def test_transistor_deck():

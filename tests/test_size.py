@@ -137,6 +137,24 @@ def test_scale_refuses_bad_ratio():
         switch.scale_netlist(text, 500e-6, ratio=-1.0)
 
 
+def test_channel_netlist():
+    text = (CASES / "pa_switch_repeated.spice").read_text()
+    channel = switch.channel_netlist(text)
+    assert channel.startswith(".subckt hv_channel drain cas mid vss\n")
+    assert channel.count("sg13_hv_nmos") == 4 and "sg13_lv_nmos" not in channel
+
+
+@pytest.mark.parametrize("change, message", [
+    (("gate cas drain vss mid\n", "gate cas drain vss\n"), "must have the ports"),
+    (("drain cas mid vss sg13_hv", "drain cas inner vss sg13_hv"), "not on its mid port"),
+    ((".subckt pa_switch", ".subckt pa_cascode"), "no .subckt pa_switch"),
+])
+def test_channel_netlist_needs_the_mid_port(change, message):
+    text = (CASES / "pa_switch_repeated.spice").read_text().replace(*change)
+    with pytest.raises(SwitchError, match=message):
+        switch.channel_netlist(text)
+
+
 # ------------------------------------------------------------------
 #  Cascode divider
 # ------------------------------------------------------------------

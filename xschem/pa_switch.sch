@@ -15,6 +15,7 @@ C {ipin.sym} 40 20 0 0 {name=p1 lab=gate}
 C {ipin.sym} 40 60 0 0 {name=p2 lab=cas}
 C {iopin.sym} 140 20 0 0 {name=p3 lab=drain}
 C {iopin.sym} 140 60 0 0 {name=p4 lab=vss}
+C {iopin.sym} 140 100 0 0 {name=p5 lab=mid}
 T {sg13_hv 1236 um: 14 instances of 18 fingers x 4.9 um.
 The kit model adds a fixed 35 ohm gate resistance per instance,
 so the cascode stays split (2.5 ohm in all); as one instance the

@@ -1,6 +1,6 @@
 * pa_switch netlist with repeated instances and no m=, for the width scaling test
-.subckt pa_switch gate cas drain vss
-*.PININFO gate:I cas:I drain:B vss:B
+.subckt pa_switch gate cas drain vss mid
+*.PININFO gate:I cas:I drain:B vss:B mid:B
 XM2 drain cas mid vss sg13_hv_nmos w=90.9u l=0.45u ng=18
 XM3 drain cas mid vss sg13_hv_nmos w=90.9u l=0.45u ng=18
 XM4 drain cas mid vss sg13_hv_nmos w=90.9u l=0.45u ng=18
