@@ -317,3 +317,17 @@ the model is held to, already agrees. The model's packet-start stress
 also reads about 1 V low, because it holds the output branch at its
 steady current from the first period, so the stress rows are judged on
 the transistors only.
+
+20. The benches could not run on the schematic core
+---------------------------------------------------
+
+The pa, release and startup decks probed the mid node by the label of the
+drawn core (xswitch_mid). In the schematic core that node sat inside
+pa_switch as xswitch.mid, so ``signoff sim --schematic`` stopped on those
+decks with "no such vector", and the model bench stopped because it read
+the sg13_hv devices from the flat core only. pa_switch now has a mid
+port, which pa_core and the layout label both call mid, and the model
+expands the schematic core's instances before it reads the devices.
+Every bench runs on the schematic core (``signoff sim --schematic`` at
+tt), and the extracted figures did not change (pa bench at tt, 10.909 dBm
+and 32.24 % before and after).
