@@ -86,10 +86,11 @@ search: netlists
 crossings: netlists layout
 	$(PYTHON) -m powtank.crossings
 
-# datasheet plots: reruns the pa bench at tt and the model bench over the
-# corners, supply and temperature, about 20 minutes
+# datasheet plots: reruns the pa bench at tt and ss_hot and the model bench
+# over the corners, supply and temperature, about 25 minutes
 plots: netlists layout
 	$(PYTHON) -m powtank.plots waves model
+	$(PYTHON) -m powtank.plots waves --corner ss_hot
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

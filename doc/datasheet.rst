@@ -547,6 +547,23 @@ ground just before each rising edge.
 
    pa bench at tt, extracted core (`make plots`).
 
+At ss_hot (1.08 V, 85 C, vdd25 at 2.4 V), the corner with the least
+output power and drain efficiency, the same shapes hold at lower levels
+(extracted core, `make plots`, 2026-12-23, 8.84 dBm and 27.9 %). The drain
+peaks at 2.64 V about 107 ps after the gate falls, and it is at 0.85 V
+and falling at 3.4 V/ns when the gate turns on again. The mid node rises
+to 1.05 V while the switch is off and is still at 1.01 V at turn-on,
+above the drain, so the sg13_hv device conducts from the mid node back
+into the drain just before the sg13_lv device turns on. The gate is high
+for 50.4 % of the period and reaches 1.14 V before its fall and -70 mV
+before its rise, and its edges take 54 and 51 ps. The cascode gate moves
+27 mV peak to peak around 1.92 V.
+
+.. figure:: waves_ss_hot.png
+   :width: 80%
+
+   pa bench at ss_hot, extracted core (`make plots`).
+
 9. Layout
 ---------
 

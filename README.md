@@ -72,7 +72,7 @@ The benches were also run at four crossings of the specification's ranges, outsi
 
 Every block keeps working at the crossings. The only rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges), and their pending reasons give these figures too. The stress peaks, including those from a pd release, stay under 1.5 V and 3.6 V at every crossing (at most 1.47 V and 3.33 V, at ff_wcs_cold).
 
-The waveforms of the pa bench at tt with the extracted core were read over the last carrier period. The switch gate is high for 206 ps of the 410 ps period (50.3 %), with edges of about 35 ps. When the switch opens the drain rises from 0.2 V to a 3.0 V peak after 190 ps and falls back to 1.45 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and sits at 1.1 V at turn-on. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot the same shapes hold at lower levels: the drain peaks at 2.63 V and is at 0.86 V at turn-on, the mid node peaks at 1.05 V and the cascode gate moves 27 mV (hand run of the pa deck at ss_hot with the extracted core). One pa run at tt takes about 170 s of ngspice on one thread with the extracted core. pa_switch brings its mid node out as a port, so the benches probe the same net (mid) in the schematic core and in the extracted one, and every bench also runs with `signoff sim --schematic`. At tt the schematic core gives 10.85 dBm, 29.4 % drain efficiency, 20.8 % overall efficiency and switch-gate edges of 31.2 and 25.8 ps, against 10.91 dBm, 32.2 %, 21.5 %, 37.2 and 33.4 ps with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-23). The drawn gate wiring adds capacitance that slows the edges by 6 to 8 ps, and the drawn sg13_hv devices carry less gate resistance than the schematic's 14 instances (doc/failures.rst, note 16). The model bench on the schematic core agrees with its transistors within 0.22 dB at tt (same day).
+The waveforms of the pa bench at tt with the extracted core were read over the last carrier period. The switch gate is high for 206 ps of the 410 ps period (50.3 %), with edges of about 35 ps. When the switch opens the drain rises from 0.2 V to a 3.0 V peak after 190 ps and falls back to 1.45 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and sits at 1.1 V at turn-on. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot, the worst corner, the same shapes hold at lower levels (`make plots`, 2026-12-23, extracted core, doc/waves_ss_hot.png). The drain peaks at 2.64 V about 107 ps after the gate falls and is at 0.85 V, still falling at 3.4 V/ns, when the gate turns on. The mid node peaks at 1.05 V and is at 1.01 V at turn-on, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 50.4 % of the period, with 54 and 51 ps edges, and reaches 1.14 V before its fall and -70 mV before its rise. The cascode gate moves 27 mV around 1.92 V. One pa run at tt takes about 170 s of ngspice on one thread with the extracted core. pa_switch brings its mid node out as a port, so the benches probe the same net (mid) in the schematic core and in the extracted one, and every bench also runs with `signoff sim --schematic`. At tt the schematic core gives 10.85 dBm, 29.4 % drain efficiency, 20.8 % overall efficiency and switch-gate edges of 31.2 and 25.8 ps, against 10.91 dBm, 32.2 %, 21.5 %, 37.2 and 33.4 ps with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-23). The drawn gate wiring adds capacitance that slows the edges by 6 to 8 ps, and the drawn sg13_hv devices carry less gate resistance than the schematic's 14 instances (doc/failures.rst, note 16). The model bench on the schematic core agrees with its transistors within 0.22 dB at tt (same day).
 
 ## 3. Pins
 
@@ -109,7 +109,7 @@ Run the tests, which is what CI calls:
 make test
 ```
 
-Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make model CORNER=tt` (the model bench at one corner), `make plots` (the datasheet's plots and doc/model_sweep.csv, about 20 minutes), `make signoff` and `make netlists`.
+Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make model CORNER=tt` (the model bench at one corner), `make plots` (the datasheet's plots and doc/model_sweep.csv, about 25 minutes), `make signoff` and `make netlists`.
 
 ## 5. Sizing
 
