@@ -25,10 +25,10 @@ and network, unless a figure says otherwise.
 powtank has no logic. en and pd are plain transistor gates, so there is
 no logic testbench, no Icarus reset test and no OpenROAD flow.
 
-The IP is not released. Four rows of the specification miss at some
-corners (drain efficiency, overall efficiency, and the switch-gate rise
-and fall), and the one `signoff run --release`, on commit ad0e62d
-(2026-12-23), ended in SIGNOFF FAIL on exactly those four rows.
+The IP is not released. Two rows of the specification (drain efficiency
+and overall efficiency) and the project's own rows on the switch-gate rise
+and fall miss at some corners. The one `signoff run --release`, on commit
+ad0e62d (2026-12-23), ended in SIGNOFF FAIL on exactly those four rows.
 
 .. figure:: pa_core_layout.png
    :width: 60%
