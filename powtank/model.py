@@ -136,18 +136,18 @@ def flat_body(text, name):
     in the same text expanded in place, as the schematic pa_core holds its
     switch, driver and bias. Inner nets and element names take the
     instance name as a suffix, so that they stay apart."""
-    defined = {}
+    defined = set()
     for line in _joined(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1:
-            defined[words[1].lower()] = None
+            defined.add(words[1].lower())
     return _expanded(text, name.lower(), defined, ())
 
 
 def _expanded(text, name, defined, above):
     if name in above:
         raise ModelError(f".subckt {name} instantiates itself")
-    ports, body = subcircuit(text, name)
+    _, body = subcircuit(text, name)
     lines = []
     for line in body:
         words = line.split()

@@ -481,8 +481,8 @@ echo "edge_v = $&edge_v"
 
 def channel_netlist(text):
     """The sg13_hv devices of the pa_switch netlist alone, as the subcircuit
-    hv_channel with ports drain, gate, source and bulk, and the name of
-    their source net, which must be the mid port."""
+    hv_channel with ports drain, gate, source and bulk. Their sources must
+    be on the mid port."""
     nets, lines = None, []
     for line in _joined(text):
         match = MOS_LINE.match(line.strip())
