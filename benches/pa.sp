@@ -40,13 +40,13 @@ rload  rf_out   0  50
 set num_threads=1
 set noaskquit
 
-* carrier period and windows: 50 cycles to settle, 10 measured
+* carrier period and windows: 30 cycles to settle, 10 measured
 let f0     = 2.44e9
 let tper   = 1/f0
 let ten    = 1e-9
 let tp0    = ten + 5*tper
 let tprobe = ten + 15*tper
-let t1     = ten + 50*tper
+let t1     = ten + 30*tper
 let t2     = t1 + 10*tper
 
 * unloaded divider level, en low
