@@ -20,7 +20,7 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in a fresh-clone `.ci/run` of commit 9a90e4b (2026-12-23, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic. The pa_core netlist in each of its decks is the Magic extraction. A second fresh-clone `.ci/run` of commit 1e8abbd (2026-12-23), after the model, the measure tests and the circuit faults were added, gave the same transistor figures. In it the model agreement row was met at every corner, the spread goal was met at 2.57 dB, both planted circuit faults were caught, and the run again ended in SIGNOFF OPEN with every failure on the pending list. That run took 30 min 24 s on 8 cores, so CI now runs the tests and the two configurations side by side. A fresh-clone run of commit f3b871e with that change took 29 min 27 s and ended the same way (pa_core SIGNOFF PASS, powtank SIGNOFF OPEN, exit 0). `signoff run signoff/powtank.toml --release` was run once, on commit ad0e62d (2026-12-23, extracted core, 28 min on 8 cores), and ended in SIGNOFF FAIL with exit status 1. Its spec check passed 18 of 22 rows and failed drain_eff (27.9 % at ss_hot), overall_eff (18.1 % at ss_hot), gate_rise (53.6 ps at ss_hot) and gate_fall (51.5 ps at ss_hot), the four rows of the pending list, with the same figures as the CI run above. Its goals (model spread 2.57 dB) and both planted faults passed. A release takes no pending row, and none of the four is granted out of reach in the locked file, so the IP is not released. Every unmet row stands in signoff/pending with its reason. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list.
+The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in a fresh-clone `.ci/run` of commit 9a90e4b (2026-12-23, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic. The pa_core netlist in each of its decks is the Magic extraction. A second fresh-clone `.ci/run` of commit 1e8abbd (2026-12-23), after the model, the measure tests and the circuit faults were added, gave the same transistor figures. In it the model agreement row was met at every corner, the spread goal was met at 2.57 dB, both planted circuit faults were caught, and the run again ended in SIGNOFF OPEN with every failure on the pending list. That run took 30 min 24 s on 8 cores, so CI now runs the tests and the two configurations side by side. A fresh-clone run of commit f3b871e with that change took 29 min 27 s and ended the same way (pa_core SIGNOFF PASS, powtank SIGNOFF OPEN, exit 0). A fresh-clone run of commit e837f83 ended the same way but took 30 min 50 s, of which the powtank configuration alone took 30 min 39 s. The pa bench therefore lets the stage settle for 30 carrier cycles after en rises rather than 50, which cuts one run at tt from 211 to 172 s (two runs side by side on one thread each). At all five corners and both vdd25 ends the 30-cycle runs gave the same output power, efficiencies, DC power, stress peaks, edges, cascode swing and drifts as the CI run of e837f83 to the printed digits, the second harmonic within 0.05 dB and the cascode offset within 0.04 mV (`signoff sim` of the pa bench at each corner, 2026-12-23, extracted core). CI also runs the tests and the pa_core configuration at a lower priority, so that they fill the cores that the powtank run leaves idle. `signoff run signoff/powtank.toml --release` was run once, on commit ad0e62d (2026-12-23, extracted core, 28 min on 8 cores), and ended in SIGNOFF FAIL with exit status 1. Its spec check passed 18 of 22 rows and failed drain_eff (27.9 % at ss_hot), overall_eff (18.1 % at ss_hot), gate_rise (53.6 ps at ss_hot) and gate_fall (51.5 ps at ss_hot), the four rows of the pending list, with the same figures as the CI run above. Its goals (model spread 2.57 dB) and both planted faults passed. A release takes no pending row, and none of the four is granted out of reach in the locked file, so the IP is not released. Every unmet row stands in signoff/pending with its reason. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The benches were also run at four crossings of the specification's ranges, outsi
 
 Every block keeps working at the crossings. The only rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges), and their pending reasons give these figures too. The stress peaks, including those from a pd release, stay under 1.5 V and 3.6 V at every crossing (at most 1.47 V and 3.33 V, at ff_wcs_cold).
 
-The waveforms of the pa bench at tt with the extracted core were read over the last carrier period. The switch gate is high for 206 ps of the 410 ps period (50.3 %), with edges of about 35 ps. When the switch opens the drain rises from 0.2 V to a 3.0 V peak after 190 ps and falls back to 1.45 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and sits at 1.1 V at turn-on. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot, the worst corner, the same shapes hold at lower levels (`make plots`, 2026-12-23, extracted core, doc/waves_ss_hot.png). The drain peaks at 2.64 V about 107 ps after the gate falls and is at 0.85 V, still falling at 3.4 V/ns, when the gate turns on. The mid node peaks at 1.05 V and is at 1.01 V at turn-on, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 50.4 % of the period, with 54 and 51 ps edges, and reaches 1.14 V before its fall and -70 mV before its rise. The cascode gate moves 27 mV around 1.92 V. One pa run at tt takes about 170 s of ngspice on one thread with the extracted core. pa_switch brings its mid node out as a port, so the benches probe the same net (mid) in the schematic core and in the extracted one, and every bench also runs with `signoff sim --schematic`. At tt the schematic core gives 10.85 dBm, 29.4 % drain efficiency, 20.8 % overall efficiency and switch-gate edges of 31.2 and 25.8 ps, against 10.91 dBm, 32.2 %, 21.5 %, 37.2 and 33.4 ps with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-23). The drawn gate wiring adds capacitance that slows the edges by 6 to 8 ps, and the drawn sg13_hv devices carry less gate resistance than the schematic's 14 instances (doc/failures.rst, note 16). The model bench on the schematic core agrees with its transistors within 0.22 dB at tt (same day).
+The waveforms of the pa bench at tt with the extracted core were read over the last carrier period. The switch gate is high for 206 ps of the 410 ps period (50.3 %), with edges of about 35 ps. When the switch opens the drain rises from 0.2 V to a 3.0 V peak after 190 ps and falls back to 1.45 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and sits at 1.1 V at turn-on. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot, the worst corner, the same shapes hold at lower levels (`make plots`, 2026-12-23, extracted core, doc/waves_ss_hot.png). The drain peaks at 2.64 V about 107 ps after the gate falls and is at 0.85 V, still falling at 3.4 V/ns, when the gate turns on. The mid node peaks at 1.05 V and is at 1.01 V at turn-on, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 50.4 % of the period, with 54 and 51 ps edges, and reaches 1.14 V before its fall and -70 mV before its rise. The cascode gate moves 27 mV around 1.92 V. One pa run at tt takes about 172 s of ngspice on one thread with the extracted core. pa_switch brings its mid node out as a port, so the benches probe the same net (mid) in the schematic core and in the extracted one, and every bench also runs with `signoff sim --schematic`. At tt the schematic core gives 10.85 dBm, 29.4 % drain efficiency, 20.8 % overall efficiency and switch-gate edges of 31.2 and 25.8 ps, against 10.91 dBm, 32.2 %, 21.5 %, 37.2 and 33.4 ps with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-23). The drawn gate wiring adds capacitance that slows the edges by 6 to 8 ps, and the drawn sg13_hv devices carry less gate resistance than the schematic's 14 instances (doc/failures.rst, note 16). The model bench on the schematic core agrees with its transistors within 0.22 dB at tt (same day).
 
 ## 3. Pins
 
