@@ -324,8 +324,9 @@ the transistors only.
 The pa, release and startup decks probed the mid node by the label of the
 drawn core (xswitch_mid). In the schematic core that node sat inside
 pa_switch as xswitch.mid, so ``signoff sim --schematic`` stopped on those
-decks with "no such vector", and the model bench stopped because it read
-the sg13_hv devices from the flat core only. pa_switch now has a mid
+decks with "no such vector". The model read the sg13_hv devices from the
+flat core only, so it would have found none in the schematic core (read
+from the code, not run before the fix). pa_switch now has a mid
 port, which pa_core and the layout label both call mid, and the model
 expands the schematic core's instances before it reads the devices.
 Every bench runs on the schematic core (``signoff sim --schematic`` at
