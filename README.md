@@ -20,7 +20,7 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in a fresh-clone `.ci/run` of commit 9a90e4b (2026-12-23, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic. The pa_core netlist in each of its decks is the Magic extraction. A second fresh-clone `.ci/run` of commit 1e8abbd (2026-12-23), after the model, the measure tests and the circuit faults were added, gave the same transistor figures. In it the model agreement row was met at every corner, the spread goal was met at 2.57 dB, both planted circuit faults were caught, and the run again ended in SIGNOFF OPEN with every failure on the pending list. That run took 30 min 24 s on 8 cores, so CI now runs the tests and the two configurations side by side. A fresh-clone run of commit f3b871e with that change took 29 min 27 s and ended the same way (pa_core SIGNOFF PASS, powtank SIGNOFF OPEN, exit 0). A fresh-clone run of commit e837f83 ended the same way but took 30 min 50 s, of which the powtank configuration alone took 30 min 39 s. The pa bench therefore lets the stage settle for 30 carrier cycles after en rises rather than 50, which cuts one run at tt from 211 to 172 s (two runs side by side on one thread each). At all five corners and both vdd25 ends the 30-cycle runs gave the same output power, efficiencies, DC power, stress peaks, edges and cascode drift as the CI run of e837f83 to the printed digits, the second harmonic within 0.05 dB and the cascode offset within 0.04 mV, and the same worst cascode swing (49.5 mV) and buffer drift (0.27 mV) (`signoff sim` of the pa bench at each corner, 2026-12-23, extracted core). Running the tests and the pa_core configuration at a lower priority (nice 10) was tried in a fresh-clone run of 76d111a and dropped, because signoff times a bench by the clock: the core bench of pa_core, starved of cores, passed its 10-minute limit at tt and that configuration failed. `signoff run signoff/powtank.toml --release` was run once, on commit ad0e62d (2026-12-23, extracted core, 28 min on 8 cores), and ended in SIGNOFF FAIL with exit status 1. Its spec check passed 18 of 22 rows and failed drain_eff (27.9 % at ss_hot), overall_eff (18.1 % at ss_hot), gate_rise (53.6 ps at ss_hot) and gate_fall (51.5 ps at ss_hot), the four rows of the pending list, with the same figures as the CI run above. Its goals (model spread 2.57 dB) and both planted faults passed. A release takes no pending row, and none of the four is granted out of reach in the locked file, so the IP is not released. Every unmet row stands in signoff/pending with its reason. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list.
+The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in a fresh-clone `.ci/run` of commit 9a90e4b (2026-12-23, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic. The pa_core netlist in each of its decks is the Magic extraction. `signoff run signoff/powtank.toml --release` was run once, on commit ad0e62d (2026-12-23, extracted core, 28 min on 8 cores), and ended in SIGNOFF FAIL with exit status 1. Its spec check passed 18 of 22 rows and failed drain_eff (27.9 % at ss_hot), overall_eff (18.1 % at ss_hot), gate_rise (53.6 ps at ss_hot) and gate_fall (51.5 ps at ss_hot), the four rows of the pending list, with the same figures as the CI run above. Its goals (model spread 2.57 dB) and both planted faults passed. A release takes no pending row, and none of the four is granted out of reach in the locked file, so the IP is not released. Every unmet row stands in signoff/pending with its reason. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -108,6 +108,8 @@ Run the tests, which is what CI calls:
 ```
 make test
 ```
+
+CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. A fresh-clone run of commit 1e8abbd (2026-12-23), after the model, the measure tests and the circuit faults were added, gave the same transistor figures as the run of 9a90e4b in section 2. In it the model agreement row was met at every corner, the spread goal was met at 2.57 dB, both planted circuit faults were caught, and the run again ended in SIGNOFF OPEN with every failure on the pending list. That run took 30 min 24 s with the three one after another, so they were put side by side. A fresh-clone run of commit f3b871e with that change took 29 min 27 s and ended the same way (pa_core SIGNOFF PASS, powtank SIGNOFF OPEN, exit 0). A fresh-clone run of commit e837f83 ended the same way but took 30 min 50 s, of which the powtank configuration alone took 30 min 39 s. The pa bench now lets the stage settle for 30 carrier cycles after en rises rather than 50, which cuts one run at tt from 211 to 172 s (two runs side by side on one thread each). At all five corners and both vdd25 ends the 30-cycle runs gave the same output power, efficiencies, DC power, stress peaks, edges and cascode drift as the CI run of e837f83 to the printed digits, the second harmonic within 0.05 dB and the cascode offset within 0.04 mV, and the same worst cascode swing (49.5 mV) and buffer drift (0.27 mV) (`signoff sim` of the pa bench at each corner, 2026-12-23, extracted core). Running the tests and the pa_core configuration at a lower priority (nice 10) was tried in a fresh-clone run of 76d111a and dropped, because signoff times a bench by the clock: the core bench of pa_core, starved of cores, passed its 10-minute limit at tt and that configuration failed.
 
 Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make model CORNER=tt` (the model bench at one corner), `make plots` (the datasheet's plots and doc/model_sweep.csv, about 25 minutes), `make signoff` and `make netlists`.
 
