@@ -544,7 +544,7 @@ opens, the drain rises to a 3.0 V peak and falls back to about 1.4 V when
 the gate turns on again, so the stage switches hard rather than at zero
 voltage. The mid node rises to 1.2 V while the switch is off. The cascode
 gate moves 37 mV peak to peak around 2.0 V. The switch gate shows a bump of
-about 60 mV just before each falling edge and a dip of about 50 mV below
+about 60 mV just before each falling edge and a dip of about 60 mV below
 ground just before each rising edge.
 
 .. figure:: waves_tt.png

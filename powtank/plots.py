@@ -77,7 +77,10 @@ def waves(corner, build, target):
     axis.set_title(f"pa bench at {corner}, extracted core: {figures['pout_dbm']:.2f} dBm, "
                    f"{figures['de_pct']:.1f} % drain efficiency", fontsize=9)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8, loc="upper right")
+
+    # legend in a band above the drain peaks, clear of the traces
+    axis.set_ylim(top=1.3 * float(values[keep].max()))
+    axis.legend(fontsize=8, loc="upper center", ncol=len(WAVE_LABELS))
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)

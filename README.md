@@ -72,7 +72,7 @@ The benches were also run at four crossings of the specification's ranges, outsi
 
 Every block keeps working at the crossings. The only rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges), and their pending reasons give these figures too. The stress peaks, including those from a pd release, stay under 1.5 V and 3.6 V at every crossing (at most 1.47 V and 3.33 V, at ff_wcs_cold).
 
-The waveforms of the pa bench at tt with the extracted core were read over the last carrier period. The switch gate is high for 206 ps of the 410 ps period (50.3 %), with edges of about 35 ps. When the switch opens the drain rises from 0.2 V to a 3.0 V peak after 190 ps and falls back to 1.45 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and sits at 1.1 V at turn-on. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot, the worst corner, the same shapes hold at lower levels (`make plots`, 2026-12-23, extracted core, doc/waves_ss_hot.png). The drain peaks at 2.64 V about 107 ps after the gate falls and is at 0.85 V, still falling at 3.4 V/ns, when the gate turns on. The mid node peaks at 1.05 V and is at 1.01 V at turn-on, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 50.4 % of the period, with 54 and 51 ps edges, and reaches 1.14 V before its fall and -70 mV before its rise. The cascode gate moves 27 mV around 1.92 V. One pa run at tt takes about 172 s of ngspice on one thread with the extracted core. pa_switch brings its mid node out as a port, so the benches probe the same net (mid) in the schematic core and in the extracted one, and every bench also runs with `signoff sim --schematic`. At tt the schematic core gives 10.85 dBm, 29.4 % drain efficiency, 20.8 % overall efficiency and switch-gate edges of 31.2 and 25.8 ps, against 10.91 dBm, 32.2 %, 21.5 %, 37.2 and 33.4 ps with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-23). The drawn gate wiring adds capacitance that slows the edges by 6 to 8 ps, and the drawn sg13_hv devices carry less gate resistance than the schematic's 14 instances (doc/failures.rst, note 16). The model bench on the schematic core agrees with its transistors within 0.22 dB at tt (same day).
+The waveforms of the pa bench at tt with the extracted core were read over the last ten carrier periods (`make plots`, 2026-12-23, doc/waves_tt.png). The switch gate is high for 50.2 % of the period, with edges of 37 and 33 ps. When the switch opens the drain rises to a 3.01 V peak about 127 ps after the gate falls, and it is at 1.40 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and is at 1.15 V at turn-on. The switch gate reaches 1.26 V, 60 mV over its rail, before its fall and -63 mV before its rise. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot, the worst corner, the same shapes hold at lower levels (`make plots`, 2026-12-23, extracted core, doc/waves_ss_hot.png). The drain peaks at 2.64 V about 107 ps after the gate falls and is at 0.85 V, still falling at 3.4 V/ns, when the gate turns on. The mid node peaks at 1.05 V and is at 1.01 V at turn-on, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 50.4 % of the period, with 54 and 51 ps edges, and reaches 1.14 V before its fall and -70 mV before its rise. The cascode gate moves 27 mV around 1.92 V. One pa run at tt takes about 172 s of ngspice on one thread with the extracted core. pa_switch brings its mid node out as a port, so the benches probe the same net (mid) in the schematic core and in the extracted one, and every bench also runs with `signoff sim --schematic`. At tt the schematic core gives 10.85 dBm, 29.4 % drain efficiency, 20.8 % overall efficiency and switch-gate edges of 31.2 and 25.8 ps, against 10.91 dBm, 32.2 %, 21.5 %, 37.2 and 33.4 ps with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-23). The drawn gate wiring adds capacitance that slows the edges by 6 to 8 ps, and the drawn sg13_hv devices carry less gate resistance than the schematic's 14 instances (doc/failures.rst, note 16). The model bench on the schematic core agrees with its transistors within 0.22 dB at tt (same day).
 
 ## 3. Pins
 
