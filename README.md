@@ -109,7 +109,7 @@ Run the tests, which is what CI calls:
 make test
 ```
 
-CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. A fresh-clone run of commit 1e8abbd (2026-12-23), after the model, the measure tests and the circuit faults were added, gave the same transistor figures as the run of 9a90e4b in section 2. In it the model agreement row was met at every corner, the spread goal was met at 2.57 dB, both planted circuit faults were caught, and the run again ended in SIGNOFF OPEN with every failure on the pending list. That run took 30 min 24 s with the three one after another, so they were put side by side. A fresh-clone run of commit f3b871e with that change took 29 min 27 s and ended the same way (pa_core SIGNOFF PASS, powtank SIGNOFF OPEN, exit 0). A fresh-clone run of commit e837f83 ended the same way but took 30 min 50 s, of which the powtank configuration alone took 30 min 39 s. The pa bench now lets the stage settle for 30 carrier cycles after en rises rather than 50, which cuts one run at tt from 211 to 172 s (two runs side by side on one thread each). At all five corners and both vdd25 ends the 30-cycle runs gave the same output power, efficiencies, DC power, stress peaks, edges and cascode drift as the CI run of e837f83 to the printed digits, the second harmonic within 0.05 dB and the cascode offset within 0.04 mV, and the same worst cascode swing (49.5 mV) and buffer drift (0.27 mV) (`signoff sim` of the pa bench at each corner, 2026-12-23, extracted core). Running the tests and the pa_core configuration at a lower priority (nice 10) was tried in a fresh-clone run of 76d111a and dropped, because signoff times a bench by the clock: the core bench of pa_core, starved of cores, passed its 10-minute limit at tt and that configuration failed. A fresh-clone run of commit 398832f, with the 30-cycle pa bench and every part at normal priority, took 26 min 14 s on 8 cores and ended with exit status 0. Its tests gave 246 passed and 1 expected failure, pa_core ended in SIGNOFF PASS, and powtank ended in SIGNOFF OPEN. For powtank, 18 of 22 spec rows passed, with every failure on the pending list, the goals passed (spread 2.57 dB) and the faults passed 2 of 2. Its pa figures were those of the results table.
+CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. A fresh-clone run of commit 1e8abbd (2026-12-23), after the model, the measure tests and the circuit faults were added, gave the same transistor figures as the run of 9a90e4b in section 2. In it the model agreement row was met at every corner, the spread goal was met at 2.57 dB, both planted circuit faults were caught, and the run again ended in SIGNOFF OPEN with every failure on the pending list. That run took 30 min 24 s with the three one after another, so they were put side by side. A fresh-clone run of commit f3b871e with that change took 29 min 27 s and ended the same way (pa_core SIGNOFF PASS, powtank SIGNOFF OPEN, exit 0). A fresh-clone run of commit e837f83 ended the same way but took 30 min 50 s, of which the powtank configuration alone took 30 min 39 s. The pa bench now lets the stage settle for 30 carrier cycles after en rises rather than 50, which cuts one run at tt from 211 to 172 s (two runs side by side on one thread each). At all five corners and both vdd25 ends the 30-cycle runs gave the same output power, efficiencies, DC power, stress peaks, edges and cascode drift as the CI run of e837f83 to the printed digits, the second harmonic within 0.05 dB and the cascode offset within 0.04 mV, and the same worst cascode swing (49.5 mV) and buffer drift (0.27 mV) (`signoff sim` of the pa bench at each corner, 2026-12-23, extracted core). Running the tests and the pa_core configuration at a lower priority (nice 10) was tried in a fresh-clone run of 76d111a and dropped, because signoff times a bench by the clock: the core bench of pa_core, starved of cores, passed its 10-minute limit at tt and that configuration failed. A fresh-clone run of commit 398832f, with the 30-cycle pa bench and every part at normal priority, took 26 min 14 s on 8 cores and ended with exit status 0. Its tests gave 246 passed and 1 expected failure, pa_core ended in SIGNOFF PASS, and powtank ended in SIGNOFF OPEN. For powtank, 18 of 22 spec rows passed, with every failure on the pending list, the goals passed (spread 2.57 dB) and the faults passed 2 of 2. Its pa figures were those of the results table. A last fresh-clone run of commit d204b05, after the waveform plots were redrawn, took 24 min 7 s and ended the same way.
 
 Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make model CORNER=tt` (the model bench at one corner), `make plots` (the datasheet's plots and doc/model_sweep.csv, about 25 minutes), `make signoff` and `make netlists`.
 
