@@ -136,35 +136,36 @@ def flat_body(text, name):
     in the same text expanded in place, as the schematic pa_core holds its
     switch, driver and bias. Inner nets and element names take the
     instance name as a suffix, so that they stay apart."""
-    defined = set()
+    cells = {}
     for line in _joined(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1:
-            defined.add(words[1].lower())
-    return _expanded(text, name.lower(), defined, ())
+            cells[words[1].lower()] = subcircuit(text, words[1].lower())
+    if name.lower() not in cells:
+        raise ModelError(f"the netlist has no .subckt {name}")
+    return _expanded(cells, name.lower(), ())
 
 
-def _expanded(text, name, defined, above):
+def _expanded(cells, name, above):
     if name in above:
         raise ModelError(f".subckt {name} instantiates itself")
-    _, body = subcircuit(text, name)
     lines = []
-    for line in body:
+    for line in cells[name][1]:
         words = line.split()
         nodes = [word for word in words[1:] if "=" not in word]
-        if not words[0].lower().startswith("x") or not nodes or nodes[-1].lower() not in defined:
+        if not words[0].lower().startswith("x") or not nodes or nodes[-1].lower() not in cells:
             lines.append(line)
             continue
         cell = nodes[-1].lower()
         if len(nodes) - 1 != len(words) - 2:
             raise ModelError(f"an instance of {cell} with parameters cannot be expanded: {line!r}")
-        inner_ports, _ = subcircuit(text, cell)
+        inner_ports = cells[cell][0]
         if len(inner_ports) != len(nodes) - 1:
             raise ModelError(f"{words[0]} gives {len(nodes) - 1} nodes to {cell}, "
                              f"which has {len(inner_ports)} ports")
         mapping = dict(zip(inner_ports, (node.lower() for node in nodes[:-1])))
         suffix = words[0].lower()
-        for inner in _expanded(text, cell, defined, above + (name,)):
+        for inner in _expanded(cells, cell, above + (name,)):
             parts = inner.split()
             if parts[0].startswith("."):
                 raise ModelError(f"{cell} holds a control line that cannot be expanded: {inner!r}")
