@@ -40,13 +40,18 @@ rload  rf_out   0  50
 set num_threads=1
 set noaskquit
 
-* carrier period and windows: 30 cycles to settle, 10 measured
+* carrier period and windows
+* The soft start reaches full duty within 20 cycles of en at every
+* corner, so the probe and the measured window lie behind that: the
+* probe averages 5 cycles from cycle 21, and 11 cycles settle before
+* the 10 measured.
 let f0     = 2.44e9
 let tper   = 1/f0
 let ten    = 1e-9
-let tp0    = ten + 5*tper
-let tprobe = ten + 15*tper
-let t1     = ten + 30*tper
+let tramp  = ten + 21*tper
+let tp0    = tramp
+let tprobe = tramp + 5*tper
+let t1     = tramp + 11*tper
 let t2     = t1 + 10*tper
 
 * unloaded divider level, en low
@@ -54,19 +59,18 @@ op
 let vdiv = v(xpa.xcore.cas)
 set vdiv = "$&vdiv"
 
-* Two short passes find the step that switching takes off the cascode
-* gate average. The second starts from the first estimate, so that the
-* divider's own recovery during a pass leaves a small remainder only.
+* One short pass finds the step that switching takes off the cascode
+* gate average, and the measured pass starts above the divider by it.
+* The divider's own recovery during the pass leaves a remainder of a
+* few percent of the step (one more pass cut it to under 0.1 mV at tt,
+* at the cost of a quarter more run time).
 save v(xpa.xcore.cas)
-set vstart = "$vdiv"
-repeat 2
-  alterparam vcas0 = $vstart
-  reset
-  tran 1p $&tprobe 0 2p
-  meas tran cas_probe avg v(xpa.xcore.cas) from=$&tp0 to=$&tprobe
-  let vnext = $vstart + $vdiv - cas_probe
-  set vstart = "$&vnext"
-end
+alterparam vcas0 = $vdiv
+reset
+tran 1p $&tprobe 0 2p
+meas tran cas_probe avg v(xpa.xcore.cas) from=$&tp0 to=$&tprobe
+let vnext = 2*$vdiv - cas_probe
+set vstart = "$&vnext"
 alterparam vcas0 = $vstart
 reset
 
@@ -104,7 +108,8 @@ echo "eta_pct = $&eta_pct"
 echo "pdc_mw = $&pdc_mw"
 echo "h2_dbc = $&h2_dbc"
 
-* device stress from t = 0, so the start of a packet counts
+* device stress from t = 0, so the start of a packet counts, and the
+* steady peaks over the measured window beside it
 let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
 set peak_kind   = max
 set peak_from   = 0
@@ -115,6 +120,17 @@ source $ROOT/benches/measure/peak.sp
 set peak_name   = vds_hv_v
 set peak_vector = vds_hv
 source $ROOT/benches/measure/peak.sp
+set peak_from   = t1
+set peak_name   = steady_vds_lv_v
+set peak_vector = "v(xpa.xcore.mid)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = steady_vds_hv_v
+set peak_vector = vds_hv
+source $ROOT/benches/measure/peak.sp
+let start_excess_lv_v = vds_lv_v - steady_vds_lv_v
+let start_excess_hv_v = vds_hv_v - steady_vds_hv_v
+echo "start_excess_lv_v = $&start_excess_lv_v"
+echo "start_excess_hv_v = $&start_excess_hv_v"
 
 * cascode gate against the divider, and bias drift over the window
 set bias_from   = t1
