@@ -86,11 +86,11 @@ search: netlists
 crossings: netlists layout
 	$(PYTHON) -m powtank.crossings
 
-# datasheet plots: reruns the pa bench at tt and ss_hot and the model bench
+# datasheet plots: reruns the pa bench at tt, ss_hot and ff_cold and the model bench
 # over the corners, supply and temperature, about 25 minutes
 plots: netlists layout
 	$(PYTHON) -m powtank.plots waves model
-	$(PYTHON) -m powtank.plots waves --corner ss_hot
+	$(PYTHON) -m powtank.plots waves packet --corner ss_hot
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

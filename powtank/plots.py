@@ -21,6 +21,8 @@ DOC = ROOT / "doc"
 WAVES = ("v(xpa.drain)", "v(xpa.xcore.mid)", "v(xpa.xcore.gate)", "v(xpa.xcore.cas)")
 WAVE_LABELS = ("drain", "mid node", "switch gate", "cascode gate")
 WAVE_PERIODS = 3
+PACKET_PERIODS = 30
+PACKET_CORNERS = ("ff_cold", "ss_hot")
 FREQUENCY = 2.44e9
 
 
@@ -56,7 +58,20 @@ def read_waves(path):
     return data[:, 0], data[:, 1::2]
 
 
-def waves(corner, build, target):
+def enable_time(deck):
+    match = re.search(r"^let\s+ten\s*=\s*(\S+)", deck, re.MULTILINE)
+    if not match:
+        raise PlotError("the pa deck sets no enable time (let ten)")
+    return float(match.group(1))
+
+
+# one pa run a corner, shared by the plots of one call
+_runs = {}
+
+
+def wave_run(corner, build):
+    if corner in _runs:
+        return _runs[corner]
     source = crossings.sim_decks(["pa"], build / corner, corner, workers=3)["pa"]
     folder = build / f"waves_{corner}"
     if folder.exists():
@@ -65,6 +80,12 @@ def waves(corner, build, target):
     deck = with_waves((folder / "run.sp").read_text(), "waves.txt")
     figures = ngspice.run(deck, folder, ["pout_dbm", "de_pct"], name="waves.sp")
     time, values = read_waves(folder / "waves.txt")
+    _runs[corner] = (time, values, figures, enable_time(deck))
+    return _runs[corner]
+
+
+def waves(corner, build, target):
+    time, values, figures, _ = wave_run(corner, build)
 
     span = WAVE_PERIODS / FREQUENCY
     keep = time >= time[-1] - span
@@ -85,6 +106,30 @@ def waves(corner, build, target):
     figure.savefig(target)
     plt.close(figure)
     return figures
+
+
+# first periods after en rises, fast and slow corner
+def packet(build, target):
+    plt = _pyplot()
+    figure, axes = plt.subplots(len(PACKET_CORNERS), 1, figsize=(7.2, 5.4), dpi=100,
+                                sharex=True)
+    for axis, corner in zip(axes, PACKET_CORNERS):
+        time, values, _, start = wave_run(corner, build)
+        keep = (time >= start) & (time <= start + PACKET_PERIODS / FREQUENCY)
+        if keep.sum() < 2:
+            raise PlotError(f"the pa run at {corner} ends before {PACKET_PERIODS} periods")
+        periods = FREQUENCY * (time[keep] - start)
+        for column, label in zip(values.T[:3], WAVE_LABELS[:3]):
+            axis.plot(periods, column[keep], label=label, linewidth=0.8)
+        axis.set_ylabel(f"{corner}, V")
+        axis.set_ylim(top=1.25 * float(values[keep, :3].max()))
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8, loc="upper left", ncol=3)
+    axes[-1].set_xlabel("carrier periods after en rises")
+    figure.suptitle("Packet start, pa bench, extracted core", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
 
 
 # ------------------------------------------------------------------
@@ -204,7 +249,7 @@ def model_plot(rows, target):
 def main(argv=None):
     parse = argparse.ArgumentParser(prog="python3 -m powtank.plots",
                                     description="Datasheet plots of the PA.")
-    parse.add_argument("plots", nargs="+", choices=("waves", "model"))
+    parse.add_argument("plots", nargs="+", choices=("waves", "packet", "model"))
     parse.add_argument("--record", action="store_true",
                        help="draw the model plot from the committed record, running nothing")
     parse.add_argument("--corner", default="tt")
@@ -217,6 +262,11 @@ def main(argv=None):
         figures = waves(args.corner, args.folder, target)
         print(f"{target.relative_to(ROOT)}: pa bench at {args.corner}, extracted core, "
               f"{figures['pout_dbm']:.2f} dBm, {figures['de_pct']:.1f} %")
+    if "packet" in args.plots:
+        target = DOC / "packet_start.png"
+        packet(args.folder, target)
+        print(f"{target.relative_to(ROOT)}: pa bench at {' and '.join(PACKET_CORNERS)}, "
+              f"extracted core, first {PACKET_PERIODS} periods")
     if "model" in args.plots:
         rows = read_record(RECORD) if args.record else model_runs(args.folder)
         if not args.record:
