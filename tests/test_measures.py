@@ -250,3 +250,80 @@ def test_bias_known(tmp_path, monkeypatch):
 ])
 def test_bias_refused(tmp_path, changes, message):
     assert_refused("measure_bias.sp", tmp_path, changes, message, "up_avg_v")
+
+
+# ------------------------------------------------------------------
+#  Band dwell, longer stay first and last, open window ends
+# ------------------------------------------------------------------
+
+def test_dwell_known(tmp_path, monkeypatch):
+    names = ["long_first_ps", "long_last_ps", "start_in_ps", "end_in_ps", "inside_ps",
+             "below_ps", "above_ps", "worst_short_first_ps", "worst_long_first_ps"]
+    found = known("measure_dwell.sp", tmp_path, monkeypatch, names)
+
+    assert found["long_first_ps"] == pytest.approx(310.0, abs=0.5)
+    assert found["long_last_ps"] == pytest.approx(310.0, abs=0.5)
+    assert found["start_in_ps"] == pytest.approx(405.0, abs=0.5)
+    assert found["end_in_ps"] == pytest.approx(395.0, abs=0.5)
+    assert found["inside_ps"] == pytest.approx(5000.0, abs=0.5)
+    assert found["below_ps"] == 0
+    assert found["above_ps"] == 0
+    assert found["worst_short_first_ps"] == pytest.approx(405.0, abs=0.5)
+    assert found["worst_long_first_ps"] == pytest.approx(405.0, abs=0.5)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([('"v(long_first)"', '"v(none)"')], "Error: dwell: no vector v(none)"),
+    ([("let tstop  = 6e-9", "let tstop  = 9e-9")], "Error: dwell: window"),
+    ([("let tstart = 1e-9", "let tstart = 10e-9"), ("let tstop  = 6e-9", "let tstop  = 12e-9")],
+     "Error: dwell: window"),
+    ([("let tstart = 1e-9", "let tstart = 7e-9")], "Error: dwell: window"),
+    ([("set dwell_low  = 0.3", "set dwell_low  = 0.8"), ("set dwell_high = 0.8", "set dwell_high = 0.3")],
+     "Error: dwell: low level 0.8 is not below high level 0.3"),
+    ([("set dwell_high = 0.8", "set dwell_high = 0.3")], "is not below high level"),
+    ([("set dwell_low  = 0.3\n", "")], "Error: dwell: low and high levels must both be set"),
+    ([("set dwell_high = 0.8", 'set dwell_high = "0.8*"')], "is not below high level -1E+30"),
+])
+def test_dwell_refused(tmp_path, changes, message):
+    assert_refused("measure_dwell.sp", tmp_path, changes, message, "long_first_ps")
+
+
+# ------------------------------------------------------------------
+#  Last rising crossing, earlier and later train in both orders
+# ------------------------------------------------------------------
+
+def test_last_known(tmp_path, monkeypatch):
+    found = known("measure_last.sp", tmp_path, monkeypatch,
+                  ["early_ns", "late_ns", "worst_early_first_ns", "worst_late_first_ns"])
+
+    assert found["early_ns"] == pytest.approx(2.01, abs=1e-3)
+    assert found["late_ns"] == pytest.approx(2.81, abs=1e-3)
+    assert found["worst_early_first_ns"] == pytest.approx(2.81, abs=1e-3)
+    assert found["worst_late_first_ns"] == pytest.approx(2.81, abs=1e-3)
+
+
+# The late train, measured second, keeps the first call's answer of
+# 3.81 ns in ngspice when its own meas fails, so a window with only a
+# fall must still be refused.
+LATE_THEN_EARLY = 'set last_vector = "v(late)"\nsource $ROOT/benches/measure/last.sp\nset last_vector = "v(early)"'
+
+
+@pytest.mark.parametrize("changes, message, figure", [
+    ([('"v(early)"', '"v(none)"')], "Error: last: no vector v(none)", "early_ns"),
+    ([("let tstop  = 5e-9", "let tstop  = 9e-9")], "Error: last: window", "early_ns"),
+    ([("let tstart = 1e-9", "let tstart = 6e-9")], "Error: last: window", "early_ns"),
+    ([("let tref   = 1e-9", "let tref   = 9e-9")], "Error: last: reference", "early_ns"),
+    ([("set last_level     = 0.6\n", "")], "Error: last: no level set", "early_ns"),
+    ([("set last_hold      = 1e-9", "set last_hold      = -1e-9")],
+     "Error: last: hold must not be negative", "early_ns"),
+    ([("set last_hold      = 1e-9", "set last_hold      = 1.5e-9")],
+     "Error: last: v(late) still crosses", "late_ns"),
+    ([('set last_from   = tstart\nset last_to     = tstop\nset last_vector = "v(late)"',
+       'set last_from   = 4.2e-9\nset last_to     = 5.5e-9\nset last_vector = "v(late)"')],
+     "Error: last: v(late) does not cross", "late_ns"),
+    ([(LATE_THEN_EARLY, LATE_THEN_EARLY.replace('set last_vector = "v(early)"',
+                                                'set last_from = 3.2e-9\nset last_vector = "v(early)"'))],
+     "Error: last: no rising crossing", "worst_late_first_ns"),
+])
+def test_last_refused(tmp_path, changes, message, figure):
+    assert_refused("measure_last.sp", tmp_path, changes, message, figure)
