@@ -162,6 +162,16 @@ source $ROOT/benches/measure/edges.sp
 echo "gate_rise_ps = $&rise_ps"
 echo "gate_fall_ps = $&fall_ps"
 echo "gate_duty_pct = $&duty_pct"
+
+* runt pulses: the longest stay of the switch gate between 0.3 and
+* 0.8 V from en rising, ramp included
+set dwell_vector = "v(xpa.xcore.gate)"
+set dwell_low    = 0.3
+set dwell_high   = 0.8
+set dwell_from   = ten
+set dwell_to     = t2
+source $ROOT/benches/measure/dwell.sp
+echo "gate_runt_ps = $&dwell_time_ps"
 .endc
 
 .end
