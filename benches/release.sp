@@ -1,7 +1,7 @@
-powtank_pa release of pd with en high, from settled biases
+powtank_pa packet start and end from pd and en, from settled biases
 
 * ------------------------------------------------------------------
-*  release.sp   switch stress across a packet from the pd edge
+*  release.sp   switch stress across packet starts and ends
 * ------------------------------------------------------------------
 
 .include ../spice/powtank_pa.spice
@@ -9,26 +9,95 @@ powtank_pa release of pd with en high, from settled biases
 * defaults for a run by hand; the corner sets both
 .param vdd=1.2 vdd25=2.5
 
-* carrier amplitude, zero in the second case
+* carrier amplitude, zero in the idle case
 .param f0=2.44e9 arf=0.6325
 
-* Biases start from the operating point with pd high and en high.
-* pd falls at 1 ns, so the stage starts to switch on the first carrier
-* cycles. en falls after 40 cycles, rises 4 ns later for 20 cycles, and
-* falls again with the carrier still on, as the datasheet requires.
-.param trel=1n  tenoff={trel+40/f0}  tenon={tenoff+4n}  tenend={tenon+20/f0}
-.param tend={tenend+3n}
+* ------------------------------------------------------------------
+*  Times set by the predriver
+* ------------------------------------------------------------------
+* Set these from runs of the predriver at the slowest crossing. tlast
+* and tpdlast must cover en_last_ns and pd_last_ns, or the last-pulse
+* measures stop the run.
+.param tlast   = 8n
+.param tramp   = {20/f0}
+.param tpdhold = 9n
+.param tpdlast = 1n
 
+* margin past each delay, buffer high after the carrier stops, and
+* full-duty cycles after the ramp in the first packet and in the others
+.param tspare  = 2n
+.param tstuck  = 1.4n
+.param nsteady = 10
+.param nshort  = 5
+
+* At ff_cold on the schematic core, en rising at 0.64 to 0.84 of a
+* carrier cycle (from the source's rising zero crossing) put 0.4 to
+* 1.1 V less across the sg13_hv device in the first pulses than other
+* phases, so every en rise is placed at 0.25 of a cycle.
+.param phase   = 0.25
+
+* ------------------------------------------------------------------
+*  Sequence of the cases
+* ------------------------------------------------------------------
+* Release case, from the operating point with pd and en high: pd falls
+* at trel, en falls at tenoff with the carrier on and rises again at
+* tenon, and falls a last time at tenend. The carrier stops exactly
+* tlast after that fall, at the end of a whole carrier cycle.
+.param trel    = 1n
+.param tenoff  = {trel + tpdhold + tramp + nsteady/f0}
+.param tenon   = {(ceil((tenoff + tlast + tspare)*f0 - phase) + phase)/f0}
+.param tstop   = {ceil((tenon + tramp + nshort/f0 + tlast)*f0)/f0}
+.param tenend  = {tstop - tlast}
+.param tenda   = {tstop + tstuck + tspare}
+
+* Assert case, from the operating point with pd and en low: en rises at
+* tenb, and pd rises at tassert with the packet at full duty.
+.param tenb    = {(ceil(1n*f0 - phase) + phase)/f0}
+.param tassert = {tenb + tramp + nshort/f0}
+.param tendb   = {tassert + tpdlast + tspare}
+
+* Each edge takes tedge and is centred on its time. case_assert selects
+* the assert sources (1) in place of the release sources (0).
+.param tedge        = 50p
+.param case_assert  = 0
+.param case_release = {1 - case_assert}
+
+.csparam tper    = {1/f0}
+.csparam tlast   = {tlast}
+.csparam tpdlast = {tpdlast}
+.csparam trel    = {trel}
+.csparam tenoff  = {tenoff}
+.csparam tenon   = {tenon}
+.csparam tenend  = {tenend}
+.csparam tenda   = {tenda}
+.csparam tenb    = {tenb}
+.csparam tassert = {tassert}
+.csparam tendb   = {tendb}
+
+* ------------------------------------------------------------------
+*  Supplies, controls and carrier
+* ------------------------------------------------------------------
 vpa    vdd_pa   0  {vdd}
 vdrv   vdd_drv  0  {vdd}
 v25    vdd25    0  {vdd25}
-vpd    pd_src   0  pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
+
+* release case
+vpda   pd_src   pd_b  pwl(0 {case_release*vdd}  {trel-tedge/2} {case_release*vdd}  {trel+tedge/2} 0)
+vena   en_src   en_b  pwl(0 {case_release*vdd}  {tenoff-tedge/2} {case_release*vdd}  {tenoff+tedge/2} 0
++                         {tenon-tedge/2} 0  {tenon+tedge/2} {case_release*vdd}
++                         {tenend-tedge/2} {case_release*vdd}  {tenend+tedge/2} 0)
+
+* assert case
+vpdb   pd_b     0     pwl(0 0  {tassert-tedge/2} 0  {tassert+tedge/2} {case_assert*vdd})
+venb   en_b     0     pwl(0 0  {tenb-tedge/2} 0  {tenb+tedge/2} {case_assert*vdd})
+
 rpd    pd_src   pd  200
-ven    en_src   0  pwl(0 {vdd} {tenoff} {vdd} {tenoff+50p} 0
-+                      {tenon} 0 {tenon+50p} {vdd} {tenend} {vdd} {tenend+50p} 0)
 ren    en_src   en  200
 
-vrf    src      0  sin(0 {arf} {f0})
+* The second source cancels the first from tstop, a whole number of
+* cycles, so the carrier ends at a zero crossing with no step.
+vrf    src      stop  sin(0 {arf} {f0})
+vstop  stop     0     sin(0 {-case_release*arf} {f0} {tstop})
 rsrc   src      rf_in  50
 
 xpa    rf_in  rf_out  en  pd  vdd_pa  vdd_drv  vdd25  0  powtank_pa
@@ -37,40 +106,38 @@ rload  rf_out   0  50
 .control
 set num_threads=1
 
-let tper   = 1/2.44e9
-let trel   = 1e-9
-let tenoff = trel + 40*tper
-let tenon  = tenoff + 4e-9
-let tenend = tenon + 20*tper
-let tend   = tenend + 3e-9
 let tgate  = tenoff - 10*tper
 let tquiet = trel + 2e-9
 let tstill = trel + 10e-9
 
-save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.mid) v(xpa.xcore.cas)
+save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.mid) v(xpa.xcore.cas) v(vdd_drv)
+
+* The measures are control scripts under benches/measure, sourced from
+* $ROOT, which signoff fills in. Set ROOT in the environment to run the
+* deck by hand.
 
 * ------------------------------------------------------------------
-*  pd released with en high and the carrier on
+*  Release case: pd release, en gap, carrier stopped after en falls
 * ------------------------------------------------------------------
-tran 1p $&tend 0 2p
+tran 1p $&tenda 0 2p
 
-* The peak measure is a control script, sourced from $ROOT, which
-* signoff fills in. Set ROOT in the environment to run the deck by hand.
-
-* stress from the pd edge, packet end and restart included
+* stress from the pd edge
 let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
 set peak_kind   = max
 set peak_from   = trel
-set peak_to     = tend
-set peak_name   = vds_lv_packet_v
+set peak_to     = tenda
+set peak_name   = vds_lv_release_v
 set peak_vector = "v(xpa.xcore.mid)"
 source $ROOT/benches/measure/peak.sp
-set peak_name   = vds_hv_packet_v
+set peak_name   = vds_hv_release_v
 set peak_vector = vds_hv
 source $ROOT/benches/measure/peak.sp
-set peak_name   = drain_packet_v
+set peak_name   = drain_release_v
 set peak_vector = "v(xpa.drain)"
 source $ROOT/benches/measure/peak.sp
+set vds_lv_release = "$&vds_lv_release_v"
+set vds_hv_release = "$&vds_hv_release_v"
+set drain_release  = "$&drain_release_v"
 
 * gate swing before the first en fall, cascode gate swing
 set peak_kind   = pp
@@ -80,19 +147,96 @@ set peak_name   = gate_pp_v
 set peak_vector = "v(xpa.xcore.gate)"
 source $ROOT/benches/measure/peak.sp
 set peak_from   = trel
-set peak_to     = tend
+set peak_to     = tenda
 set peak_name   = cas_pp_release_v
 set peak_vector = "v(xpa.xcore.cas)"
 source $ROOT/benches/measure/peak.sp
-echo "vds_lv_packet_v = $&vds_lv_packet_v"
-echo "vds_hv_packet_v = $&vds_hv_packet_v"
-echo "drain_packet_v = $&drain_packet_v"
 echo "gate_pp_v = $&gate_pp_v"
 echo "cas_pp_release_v = $&cas_pp_release_v"
 
+* Last gate pulse after each en fall, the second with the carrier
+* stopped. Each window opens one cycle early, so that a stage that stops
+* at once still has a last pulse, and each hold puts that pulse no later
+* than tlast after the fall.
+set last_vector    = "v(xpa.xcore.gate)"
+set last_level     = "v(vdd_drv)[0]/2"
+set last_reference = tenoff
+set last_from      = "tenoff - tper"
+set last_to        = tenon
+set last_hold      = "tenon - tenoff - tlast"
+source $ROOT/benches/measure/last.sp
+set last_reference = tenend
+set last_from      = "tenend - tper"
+set last_to        = tenda
+set last_hold      = "tenda - tenend - tlast"
+source $ROOT/benches/measure/last.sp
+echo "en_last_ns = $last_worst"
+unset last_worst
+
+* runt pulses from the pd edge
+set dwell_vector = "v(xpa.xcore.gate)"
+set dwell_low    = 0.3
+set dwell_high   = 0.8
+set dwell_from   = trel
+set dwell_to     = tenda
+source $ROOT/benches/measure/dwell.sp
+
 * ------------------------------------------------------------------
-*  en high and no carrier
+*  Assert case: pd asserted in a packet with en high and the carrier on
 * ------------------------------------------------------------------
+alterparam case_assert = 1
+reset
+tran 1p $&tendb 0 2p
+
+* stress from the en edge
+let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
+set peak_kind   = max
+set peak_from   = tenb
+set peak_to     = tendb
+set peak_name   = vds_lv_assert_v
+set peak_vector = "v(xpa.xcore.mid)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = vds_hv_assert_v
+set peak_vector = vds_hv
+source $ROOT/benches/measure/peak.sp
+set peak_name   = drain_assert_v
+set peak_vector = "v(xpa.drain)"
+source $ROOT/benches/measure/peak.sp
+
+* last gate pulse after pd rises, as after en falls
+set last_reference = tassert
+set last_from      = "tassert - tper"
+set last_to        = tendb
+set last_hold      = "tendb - tassert - tpdlast"
+source $ROOT/benches/measure/last.sp
+echo "pd_last_ns = $&last_delay_ns"
+
+set dwell_from = tenb
+set dwell_to   = tendb
+source $ROOT/benches/measure/dwell.sp
+echo "gate_runt_ps = $dwell_worst"
+
+* worst of the two cases
+let vds_lv_packet_v = $vds_lv_release
+let vds_hv_packet_v = $vds_hv_release
+let drain_packet_v  = $drain_release
+if vds_lv_assert_v > vds_lv_packet_v
+  let vds_lv_packet_v = vds_lv_assert_v
+end
+if vds_hv_assert_v > vds_hv_packet_v
+  let vds_hv_packet_v = vds_hv_assert_v
+end
+if drain_assert_v > drain_packet_v
+  let drain_packet_v = drain_assert_v
+end
+echo "vds_lv_packet_v = $&vds_lv_packet_v"
+echo "vds_hv_packet_v = $&vds_hv_packet_v"
+echo "drain_packet_v = $&drain_packet_v"
+
+* ------------------------------------------------------------------
+*  Idle case: en high and no carrier
+* ------------------------------------------------------------------
+alterparam case_assert = 0
 alterparam arf = 0
 reset
 tran 2p $&tstill 0 5p
