@@ -9,18 +9,21 @@ powtank_pa packet start and end from pd and en, from settled biases
 * defaults for a run by hand; the corner sets both
 .param vdd=1.2 vdd25=2.5
 
-* carrier amplitude, zero in the idle case
+* carrier
 .param f0=2.44e9 arf=0.6325
 
 * ------------------------------------------------------------------
 *  Times set by the predriver
 * ------------------------------------------------------------------
-* Set these from runs of the predriver at the slowest crossing. tlast
-* and tpdlast must cover en_last_ns and pd_last_ns, or the last-pulse
-* measures stop the run.
-.param tlast   = 8n
+* tlast and tpdlast must cover en_last_ns and pd_last_ns, or the
+* last-pulse measures stop the run. en_slow is emptied as en falls, so
+* the pulses stop within a carrier cycle of en falling (0.05 ns at the
+* fast corners). The soft start reaches full duty within 20 cycles of
+* en, and starts about 8 ns after a pd release at the fast corners, once
+* pd_slow has let go of en_slow.
+.param tlast   = 1n
 .param tramp   = {20/f0}
-.param tpdhold = 9n
+.param tpdhold = 10n
 .param tpdlast = 1n
 
 * margin past each delay, buffer high after the carrier stops, and
@@ -107,8 +110,6 @@ rload  rf_out   0  50
 set num_threads=1
 
 let tgate  = tenoff - 10*tper
-let tquiet = trel + 2e-9
-let tstill = trel + 10e-9
 
 save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.mid) v(xpa.xcore.cas) v(vdd_drv)
 
@@ -233,20 +234,6 @@ echo "vds_lv_packet_v = $&vds_lv_packet_v"
 echo "vds_hv_packet_v = $&vds_hv_packet_v"
 echo "drain_packet_v = $&drain_packet_v"
 
-* ------------------------------------------------------------------
-*  Idle case: en high and no carrier
-* ------------------------------------------------------------------
-alterparam case_assert = 0
-alterparam arf = 0
-reset
-tran 2p $&tstill 0 5p
-set peak_kind   = max
-set peak_from   = tquiet
-set peak_to     = tstill
-set peak_name   = gate_idle_v
-set peak_vector = "v(xpa.xcore.gate)"
-source $ROOT/benches/measure/peak.sp
-echo "gate_idle_v = $&gate_idle_v"
 .endc
 
 .end

@@ -159,6 +159,25 @@ C {lab_pin.sym} 120 3040 0 1 {name=l74 lab=vss}
 T {holds en_slow low in power-down, so that a pd release with en
 high runs the same ramp once pd_slow has fallen; it draws about
 30 uA from en while pd and en are both high} 190 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3040 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3070 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 380 3040 0 0 {name=l92 lab=en_b}
+C {lab_pin.sym} 420 3010 0 1 {name=l93 lab=en_slow}
+C {lab_pin.sym} 420 3040 0 1 {name=l94 lab=vss}
+T {empties en_slow within about 0.5 ns of en falling, so that the
+next packet starts from the bottom of the ramp after any gap; C7
+alone would lift a half-empty en_slow past the ramp} 490 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3230 0 1 {name=l95 lab=en_b}
+C {lab_pin.sym} 380 3200 0 0 {name=l96 lab=en}
+C {lab_pin.sym} 420 3170 0 1 {name=l97 lab=vdd_drv}
+C {lab_pin.sym} 420 3200 0 1 {name=l98 lab=vdd_drv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3360 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3390 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 380 3360 0 0 {name=l100 lab=en}
+C {lab_pin.sym} 420 3330 0 1 {name=l101 lab=en_b}
+C {lab_pin.sym} 420 3360 0 1 {name=l102 lab=vss}
+T {en inverted for M19} 490 3340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3200 0 0 {name=M14 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3230 0 1 {name=l75 lab=en_fullb}
 C {lab_pin.sym} 80 3200 0 0 {name=l76 lab=en_slow}
