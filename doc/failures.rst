@@ -332,3 +332,81 @@ expands the schematic core's instances before it reads the devices.
 Every bench runs on the schematic core (``signoff sim --schematic`` at
 tt), and the extracted figures did not change (pa bench at tt, 10.909 dBm
 and 32.24 % before and after).
+
+21. The first pulses of a packet set the stress rows
+----------------------------------------------------
+
+With en taken straight into the NAND, the first pulse of a packet was
+at full duty with L1 and the series branch at rest. At ff_cold it put
+3.53 V across the sg13_hv device against 2.26 V in steady state (CI run
+of commit 9a90e4b, extracted core), so the stress rows were set by the
+packet start alone. The predriver now ramps the pulses: en reaches a
+weak gating path (M13) through an rppd and cap_cmim RC (en_slow), and
+the full-strength en device (M2) is switched in by en_slow regenerated
+above the ramp (en_full). Four ramps were tried, each in hand runs of
+the whole IP that print every carrier period (schematic core):
+
+- en_slow with a time constant of about 4.6 ns at ff_cold. The pulses
+  grew from 19 to 43 % over 4 periods, short of the 8 periods that the
+  ramp needs at ff_cold.
+- A slower RC (about 6.3 ns at ff_cold) and a more skewed en_full
+  inverter. The ramp took 10 periods at ff_cold, but the slow corner
+  reached full duty only after 21 to 23 periods against 20, because the
+  wcs RC is about 1.4 times the bcs one.
+- C7 from en to en_slow, which lifts en_slow at once to about 0.3
+  vdd_drv, just short of the ramp. The ramp takes 10 periods at ff_cold
+  and full duty comes at period 16 at ss_cold and 19 at ss_hot.
+- The release bench then restarted a packet 7 ns after en fell and put
+  3.18 V across the sg13_hv device at ff_hot with vdd25 at 2.4 V, 0.43 V
+  over the steady peak, because C7 lifted the half-empty en_slow past the
+  ramp. M19, gated by en inverted, now empties en_slow as en falls, so
+  every packet starts from the bottom of the ramp (2.79 V, release bench
+  at ff_hot, schematic core). The pulses now stop within 0.34 ns of en
+  falling rather than ramping down.
+
+On the extracted core the first-pulse sg13_hv peak at ff_cold is 2.39 V
+with vdd25 at 2.4 V and 2.27 V at 2.6 V, 0.042 and 0.048 V over the
+steady peaks (``signoff sim`` of the pa bench at ff_cold, 2026-12-24).
+
+22. The sg13_lv first-pulse peak stays above the steady one
+-----------------------------------------------------------
+
+The first-pulse sg13_lv peak at ff_cold is 0.172 V over the steady peak
+with vdd25 at 2.4 V and 0.037 V over it at 2.6 V, against 30 mV
+(``signoff sim`` of the pa bench at ff_cold, 2026-12-24, extracted core).
+The cause is the idle state, not the ramp. With en low the sg13_hv
+device ties the mid node to the drain, which sits at vdd_pa (1.32 V),
+while in steady state the mid node peaks at 1.25 V with vdd25 at 2.4 V.
+The first rising edge of the switch gate then lifts the idle mid node by
+about 0.10 V through the sg13_lv gate-drain capacitance before its
+channel conducts (1.318 to 1.42 V, read from the waveform of the first
+pulse). All four ramps of note 21 gave 0.19 to 0.20 V at 2.4 V and 0.05
+to 0.08 V at 2.6 V on the schematic core, so no ramp meets the bound.
+Meeting it needs the idle mid node below the steady peak, which is a
+change of the cascode bias and is not made here. The peak itself stays
+under its 1.5 V row (1.42 V).
+
+23. The planted pd resistor fault was no longer caught
+-----------------------------------------------------
+
+The planted fault that swaps the width and length of R1 (pd into the
+predriver) let a pd release with en high start the stage before the
+buffer had settled, and failed the packet stress row. With the soft
+start the same release runs the ramp, because M18 holds en_slow low
+until pd_slow falls, so the swapped resistor gave 3.055 V across the
+sg13_hv device against 3.046 V without it (hand run of a pd release at
+ff_cold with vdd25 at 2.4 V, schematic core). The fault moved to R2 of
+the new RC, whose swap removes the ramp and puts 1.19 V more on the
+sg13_hv device in the first pulses than in steady state (same hand run
+with the extracted core), so it fails the first-pulse row.
+
+24. The restarted packet depended on the carrier's phase
+--------------------------------------------------------
+
+While the release bench was lengthened, its first version restarted the
+packet at 0.8 of a carrier cycle and read 3.02 V across the sg13_hv
+device where the old deck read 4.03 V (schematic core, ff_cold, before
+the soft start). en rising at 0.64 to 0.84 of a cycle gave 0.4 to 1.1 V
+less in the first pulses than other phases, so a longer gap had
+silently eased the check. Every en rise of the release bench is now
+placed at 0.25 of a cycle, in the worse region.
