@@ -13,6 +13,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := pa_buffer pa_predriver pa_driver_final pa_switch pa_cascode_bias pa_network
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/pa_core.spice
 CORE     := pa_driver_final pa_switch pa_cascode_bias
+LVS      := $(CORE:%=build/lvs/%.spice) build/lvs/pa_core.spice
 
 VDD     ?= 1.2
 F       ?= 2.44e9
@@ -34,18 +35,30 @@ all: netlists
 #  Leaf netlists from the xschem sources
 # ------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS)
 
 # xschem exits 0 even when a symbol is missing, so the text is checked.
-build/netlist/%.spice: xschem/%.sch
+define xschem_netlist
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
-	    --tcl 'set undo_type memory' -o $(@D) $<
+	    --tcl 'set undo_type memory$(1)' -o $(@D) $<
 	@if grep -n "IS MISSING" $@; then rm -f $@; echo "$@: missing symbols" >&2; exit 1; fi
 	@grep -q "^\.subckt $*\b" $@ || { rm -f $@; echo "$@: no .subckt $*" >&2; exit 1; }
+endef
+
+build/netlist/%.spice: xschem/%.sch
+	$(call xschem_netlist,)
+
+# LVS netlists of the drawn core's cells. LVS refuses ideal elements, so
+# the strap loads of pa_switch carry lvs_ignore and are left out here.
+build/lvs/%.spice: xschem/%.sch
+	$(call xschem_netlist,; set lvs_ignore 1)
 
 # the drawn core's schematic: its own level and its three cells
 build/netlist/pa_core.spice: spice/pa_core.spice $(CORE:%=build/netlist/%.spice)
+	cat $^ > $@
+
+build/lvs/pa_core.spice: spice/pa_core.spice $(CORE:%=build/lvs/%.spice)
 	cat $^ > $@
 
 # ------------------------------------------------------------------

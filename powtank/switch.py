@@ -32,6 +32,7 @@ MOS_LINE = re.compile(r"^(x\S+)(\s.*?)\s(sg13_lv_nmos|sg13_hv_nmos)\s(.*)$", re.
 CAP_LINE = re.compile(r"^(x\S+)(\s.*?)\scparasitic\s(.*)$", re.IGNORECASE)
 RPPD_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(.*)$", re.IGNORECASE)
 SWITCH_PORTS = ("gate", "cas", "drain", "vss", "mid")
+DIFFUSIONS   = (("ad", "p", 1e12), ("as", "p", 1e12), ("pd", "u", 1e6), ("ps", "u", 1e6))
 
 
 class SwitchError(RuntimeError):
@@ -301,9 +302,10 @@ def scale_netlist(text, width_lv, ratio=None):
     """pa_switch with every device width, finger count and wire load scaled
     so that the sg13_lv width is width_lv and the sg13_hv width ratio times
     that (the drawn ratio where ratio is None). Every device line is scaled
-    alone, so repeated instances keep their count. A wire load scales with
-    the devices on its net (the mean where both kinds meet, as on the mid
-    node), because the straps run the length of the arrays."""
+    alone, so repeated instances keep their count. Diffusion areas and
+    perimeters, where a line gives them, scale with its width. A wire load
+    scales with the devices on its net (the mean where both kinds meet, as
+    on the mid node), because the straps run the length of the arrays."""
     drawn_lv, drawn_hv = schematic_widths(text)
     width_hv = drawn_hv * width_lv / drawn_lv if ratio is None else ratio * width_lv
     if not width_hv > 0:
@@ -329,6 +331,10 @@ def scale_netlist(text, width_lv, ratio=None):
             fingers = _parameter(rest, "ng")
             if fingers:
                 rest = _replace(rest, "ng", str(max(1, round(float(fingers) * factor))))
+            for name, unit, scale in DIFFUSIONS:
+                value = _parameter(rest, name)
+                if value:
+                    rest = _replace(rest, name, f"{parse_value(value) * factor * scale:.6g}{unit}")
             line = f"{mos.group(1)}{mos.group(2)} {mos.group(3)} {rest}"
         elif cap:
             net = cap.group(2).split()[0].lower()

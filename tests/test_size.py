@@ -131,6 +131,22 @@ def test_scale_to_a_ratio():
     assert other.count("sg13_lv_nmos w=250u l=0.13u ng=50") == 2
 
 
+# one instance per finger: the count stays, fingers and diffusions narrow
+def test_scale_finger_instances():
+    text = (CASES / "pa_switch_fingers.spice").read_text()
+    assert switch.schematic_widths(text) == pytest.approx((5e-6, 10e-6))
+    assert switch.scale_netlist(text, 5e-6)[0].split() == text.split()
+
+    scaled, width_hv = switch.scale_netlist(text, 2.5e-6)
+    assert width_hv == pytest.approx(5e-6)
+    assert scaled.count("sg13_hv_nmos w=2.5u l=0.45u ng=1") == 2
+    assert "XMH[0] drain cas mid vss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1 " \
+           "ad=0.85p as=0.475p pd=5.34u ps=2.69u pre_layout=0" in scaled
+    assert "XML[0] mid gate vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 " \
+           "ad=0.475p as=0.475p pd=2.69u ps=2.69u pre_layout=0" in scaled
+    assert "XCW1 drain mid cparasitic C=10f" in scaled
+
+
 def test_scale_refuses_bad_ratio():
     text = (CASES / "pa_switch_repeated.spice").read_text()
     with pytest.raises(SwitchError, match="ratio"):
