@@ -2,9 +2,10 @@
 #  search.py   ideal-drive transistor search of the stage
 # ------------------------------------------------------------------
 #
-# An analysis of the topology, on which no row is judged: pa_switch at a
-# given size, pa_cascode_bias and the Q = 10 network, switched by a
-# pulse source with 20 ps edges (10 to 90 %) in place of the driver.
+# An analysis of the topology, on which no row is judged: the pa_switch
+# netlist scaled to a given size as make size scales it, pa_cascode_bias
+# and the Q = 10 network, switched by a pulse source with 20 ps edges
+# (10 to 90 %) in place of the driver.
 # Each point runs at tt, at ss_hot and at ff_cold with vdd25 at 2.4 V,
 # and the search keeps the point with the highest drain efficiency at
 # ss_hot among those that hold the power, stress and total DC power
@@ -18,22 +19,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from powtank import ngspice, network
+from powtank import ngspice, network, switch
 
 ROOT = Path(__file__).resolve().parent.parent
 
 FREQUENCY = 2.44e9
 Q         = 10.0
-
-# fixed finger sizes of the drawn devices
-LV_FINGER   = 5.0      # um
-LV_ARRAY    = 25       # fingers per sg13_lv instance
-HV_FINGER   = 5.05     # um
-HV_ARRAY    = 18       # fingers per sg13_hv instance
-
-# wire loads per um of sg13_lv width, as in pa_switch before it is drawn
-LOAD_GATE   = 0.09     # fF/um
-LOAD_STRAP  = 0.184    # fF/um, mid node and drain each
 
 # cap_cmim per area and per edge, typical
 CMIM_AREA   = 1.5e-15  # F/um2
@@ -47,10 +38,11 @@ VDS_LV_MOST   = 1.45   # V, at ff_cold and 2.4 V; 2.6 V added 15 mV on the first
 PENALTY       = 20.0   # % of efficiency per unit of violation
 
 # Total DC power at tt with the real drive chain, which the ideal drive
-# leaves out: the chain scales with the switch gate, 16.7 mW at 600 um
-# (pa bench at tt, schematic), and the divider takes 0.75 mW.
+# leaves out: the chain scales with the switch gate, 17.8 mW at 600 um
+# (pa bench at tt, schematic core with the drawn fingers and strap loads),
+# and the divider takes 0.75 mW.
 PDC_TT_MOST     = 58.0   # mW, 2 mW under the row
-DRIVE_PER_WIDTH = 16.7 / 600   # mW/um of sg13_lv at tt
+DRIVE_PER_WIDTH = 17.8 / 600   # mW/um of sg13_lv at tt
 DIVIDER_POWER   = 0.75   # mW
 
 # divider taps that a row of equal rppd units can give
@@ -81,14 +73,6 @@ class Point:
     r_load:    float   # ohm
     reactance: float   # ohm, branch X at f0
     tap:       int     # index into TAPS
-
-    @property
-    def lv_instances(self):
-        return max(1, round(self.width_lv / (LV_FINGER * LV_ARRAY)))
-
-    @property
-    def hv_instances(self):
-        return max(1, round(self.width_lv * self.ratio / (HV_FINGER * HV_ARRAY)))
 
     @property
     def level(self):
@@ -137,27 +121,17 @@ def elements(point):
     return replace(tail, c2=1 / (omega * series_x))
 
 
-def switch_lines(point):
-    width_lv = point.width_lv / point.lv_instances
-    fingers_lv = max(1, round(width_lv / LV_FINGER))
-    width_hv = point.width_lv * point.ratio / point.hv_instances
-    fingers_hv = max(1, round(width_hv / HV_FINGER))
-    lines = [f"xhv{k} drain cas mid 0 sg13_hv_nmos w={width_hv:.4g}u l=0.45u ng={fingers_hv}"
-             for k in range(point.hv_instances)]
-    lines += [f"xlv{k} mid gate 0 0 sg13_lv_nmos w={width_lv:.4g}u l=0.13u ng={fingers_lv}"
-              for k in range(point.lv_instances)]
-    lines += [
-        f"xwg gate  0 cparasitic c={LOAD_GATE * point.width_lv:.4g}f",
-        f"xwm mid   0 cparasitic c={LOAD_STRAP * point.width_lv:.4g}f",
-        f"xwd drain 0 cparasitic c={LOAD_STRAP * point.width_lv:.4g}f",
-    ]
-    return "\n".join(lines)
+def switch_netlist(point, text):
+    """The pa_switch netlist scaled to the point's widths."""
+    scaled, _ = switch.scale_netlist(text, point.width_lv * 1e-6, point.ratio)
+    return scaled
 
 
 DECK = """stage with an ideal gate drive, one search point
 
 {libs}
 .include pa_cascode_bias.spice
+.include pa_switch.spice
 
 .param vdd={vdd} vdd25={vdd25} tper={tper}
 
@@ -168,7 +142,7 @@ v25    vdd25   0  {{vdd25}}
 vgate  gsrc    0  pulse(0 {{vdd}} 1n 25p 25p {{tper/2 - 25p}} {{tper}})
 rgate  gsrc    gate  1
 
-{switch}
+xswitch gate  cas  drain  0  mid  pa_switch
 xbias  vdd25  cas  0  pa_cascode_bias
 
 l1     vdd_pa  feed    {l1:.5g}n
@@ -227,7 +201,7 @@ def deck(point, corner, bias_level):
     l1 = point.l1 * 1e-9
     return DECK.format(
         libs=corner.model.lib_lines(), vdd=corner.vdd, vdd25=corner.vdd25 * bias_level,
-        tper=1 / FREQUENCY, f0=FREQUENCY, switch=switch_lines(point),
+        tper=1 / FREQUENCY, f0=FREQUENCY,
         l1=point.l1, r1=loss(l1), csh=cmim_side(point.shunt * 1e-15) if point.shunt > 1 else 7.0,
         l2=tail.l2 * 1e9, r2=loss(tail.l2), c2=cmim_side(tail.c2),
         lm=tail.lm * 1e9, rm=loss(tail.lm), lt=tail.lt * 1e9, rt=loss(tail.lt),
@@ -260,9 +234,13 @@ def score(point, figures):
 
 
 class Search:
-    def __init__(self, folder, bias_netlist, divider_ratio, workers):
+    def __init__(self, folder, bias_netlist, switch_netlist, divider_ratio, workers):
         self.folder = Path(folder)
         self.bias_text = Path(bias_netlist).read_text()
+        self.switch_text = Path(switch_netlist).read_text()
+        switch.schematic_widths(self.switch_text)
+        channel = switch.channel_netlist(self.switch_text)
+        self.hv_instances = sum(1 for line in channel.splitlines() if line.lower().startswith("x"))
         self.divider_ratio = divider_ratio
         self.pool = ThreadPoolExecutor(max_workers=workers)
         self.known = {}
@@ -272,6 +250,7 @@ class Search:
         folder = self.folder / f"p{index:04d}_{corner.name}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "pa_cascode_bias.spice").write_text(self.bias_text)
+        (folder / "pa_switch.spice").write_text(switch_netlist(point, self.switch_text))
         text = deck(point, corner, bias_scale(point, self.divider_ratio))
         return ngspice.run(text, folder, FIGURES, name="point.sp")
 
@@ -344,7 +323,7 @@ COLUMNS = ["index", "width_lv_um", "width_hv_um", "hv_instances", "l1_nh", "shun
            f"{c.name}_{f}" for c in CORNERS for f in FIGURES] + ["score", "valid"]
 
 
-def write_csv(path, rows):
+def write_csv(path, rows, hv_instances):
     with open(path, "w", newline="") as handle:
         handle.write("# generated by python3 -m powtank.search (make search): ideal-drive\n"
                      "# transistor search of the stage, an analysis on which no row is judged\n")
@@ -353,7 +332,7 @@ def write_csv(path, rows):
         for index, point, figures, value, valid in sorted(rows, key=lambda r: r[0]):
             above, units = TAPS[point.tap]
             writer.writerow([index, f"{point.width_lv:.1f}", f"{point.width_lv * point.ratio:.1f}",
-                             point.hv_instances, f"{point.l1:.3f}", f"{point.shunt:.0f}",
+                             hv_instances, f"{point.l1:.3f}", f"{point.shunt:.0f}",
                              f"{point.r_load:.2f}", f"{point.reactance:.2f}", f"{above}/{units}"]
                             + [f"{figures[c.name][f]:.4g}" for c in CORNERS for f in FIGURES]
                             + [f"{value:.3f}", int(valid)])
@@ -367,6 +346,8 @@ def parser():
     parse.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     parse.add_argument("--bias-netlist", type=Path,
                        default=ROOT / "build" / "netlist" / "pa_cascode_bias.spice")
+    parse.add_argument("--switch-netlist", type=Path,
+                       default=ROOT / "build" / "netlist" / "pa_switch.spice")
     parse.add_argument("--divider", type=float, default=0.8,
                        help="tap ratio of the pa_cascode_bias netlist")
     parse.add_argument("--folder", type=Path, default=ROOT / "build" / "search")
@@ -379,13 +360,19 @@ def main(argv=None):
     if args.runs < 1 or args.workers < 1:
         print("error: --runs and --workers must be at least 1", file=sys.stderr)
         return 2
-    if not args.bias_netlist.is_file():
-        print(f"error: {args.bias_netlist} not found, run make netlists first", file=sys.stderr)
+    for netlist in (args.bias_netlist, args.switch_netlist):
+        if not netlist.is_file():
+            print(f"error: {netlist} not found, run make netlists first", file=sys.stderr)
+            return 2
+    try:
+        search = Search(args.folder, args.bias_netlist, args.switch_netlist, args.divider,
+                        args.workers)
+    except switch.SwitchError as error:
+        print(f"error: {args.switch_netlist}: {error}", file=sys.stderr)
         return 2
-    search = Search(args.folder, args.bias_netlist, args.divider, args.workers)
     print(f"ideal-drive search from {START}, at most {args.runs} points")
     best = pattern_search(search, START, args.runs, args.shrinks)
-    write_csv(args.csv, search.rows)
+    write_csv(args.csv, search.rows, search.hv_instances)
     value, valid, figures = search.known[best]
     print(f"best after {len(search.rows)} points: {best}")
     print("  " + ("holds every bound" if valid else "MISSES a bound (score has a penalty)"))
