@@ -122,9 +122,10 @@ def elements(point):
 
 
 def switch_netlist(point, text):
-    """The pa_switch netlist scaled to the point's widths."""
+    """The pa_switch netlist scaled to the point's widths, with its repeated
+    instances merged as make size merges them."""
     scaled, _ = switch.scale_netlist(text, point.width_lv * 1e-6, point.ratio)
-    return scaled
+    return switch.merged_netlist(scaled)
 
 
 DECK = """stage with an ideal gate drive, one search point

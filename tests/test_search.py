@@ -2,6 +2,7 @@
 #  test_search.py   switch and deck of the ideal-drive search
 # ------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 
 # powtank first, so that its BLAS thread setting precedes numpy
@@ -21,10 +22,17 @@ CASES = Path(__file__).parent / "cases"
 # the case holds 5 um of sg13_lv under 10 um of sg13_hv
 def test_point_switch_is_the_scaled_netlist():
     text = (CASES / "pa_switch_fingers.spice").read_text()
-    point = search.replace(search.START, width_lv=10.0, ratio=3.0)
+    point = replace(search.START, width_lv=10.0, ratio=3.0)
     scaled = search.switch_netlist(point, text)
-    assert scaled == switch.scale_netlist(text, 10e-6, 3.0)[0]
+    assert scaled == switch.merged_netlist(switch.scale_netlist(text, 10e-6, 3.0)[0])
     assert switch.schematic_widths(scaled) == pytest.approx((10e-6, 30e-6))
+
+
+def test_point_switch_merges_repeated_instances():
+    text = (CASES / "pa_switch_repeated.spice").read_text()
+    scaled = search.switch_netlist(search.START, text)
+    assert scaled.count("sg13_hv_nmos") == 1 and "m=4" in scaled
+    assert switch.schematic_widths(scaled) == pytest.approx((650e-6, 650e-6 * 1.86))
 
 
 def test_deck_instantiates_the_switch():

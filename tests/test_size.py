@@ -147,6 +147,22 @@ def test_scale_finger_instances():
     assert "XCW1 drain mid cparasitic C=10f" in scaled
 
 
+# identical lines but for name and m become one, the widths stay
+def test_merged_netlist():
+    text = (CASES / "pa_switch_repeated.spice").read_text()
+    merged = switch.merged_netlist(text)
+    assert switch.schematic_widths(merged) == pytest.approx(switch.schematic_widths(text))
+    assert "XM2 drain cas mid vss sg13_hv_nmos w=90.9u l=0.45u ng=18 m=4" in merged
+    assert "XM1 mid gate vss vss sg13_lv_nmos w=125u l=0.13u ng=25 m=2" in merged
+    assert merged.count("sg13_") == 2 and merged.count("cparasitic") == 3
+
+    fingers = (CASES / "pa_switch_fingers.spice").read_text()
+    assert switch.merged_netlist(fingers).count("m=1 ") == 3
+    twice = fingers.replace("m=1 ad=1.7p as=0.95p pd=10.68u", "m=2 ad=0.95p as=0.95p pd=5.38u")
+    assert "XMH[1] drain cas mid vss sg13_hv_nmos w=5u l=0.45u ng=1 m=3 " in \
+           switch.merged_netlist(twice)
+
+
 def test_scale_refuses_bad_ratio():
     text = (CASES / "pa_switch_repeated.spice").read_text()
     with pytest.raises(SwitchError, match="ratio"):
