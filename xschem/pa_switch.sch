@@ -62,37 +62,38 @@ C {lab_pin.sym} 580 640 0 0 {name=ll1g lab=gate}
 C {lab_pin.sym} 620 670 0 1 {name=ll1s lab=vss}
 C {lab_pin.sym} 620 640 0 1 {name=ll1b lab=vss}
 T {Strap loads of the drawn core, from its extraction
-(signoff extract signoff/pa_core.toml pa_core). LVS leaves
-them out. They must follow the layout when it is redrawn.} 300 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CW1 model=cparasitic C=308.5f spiceprefix=X}
+(signoff extract signoff/pa_core.toml pa_core). They carry
+lvs_ignore, so the LVS netlist (build/lvs) leaves them out.
+They must follow the layout when it is redrawn.} 300 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CW1 model=cparasitic C=308.5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 300 870 0 1 {name=lw1a lab=gate}
 C {lab_pin.sym} 300 930 0 1 {name=lw1b lab=vss}
 T {gate ring to vss and vdd_drv (111 fF)} 320 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CW2 model=cparasitic C=30.2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CW2 model=cparasitic C=30.2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 870 0 1 {name=lw2a lab=gate}
 C {lab_pin.sym} 600 930 0 1 {name=lw2b lab=mid}
 T {gate ring to mid strap} 620 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CW3 model=cparasitic C=212.9f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CW3 model=cparasitic C=212.9f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 870 0 1 {name=lw3a lab=mid}
 C {lab_pin.sym} 900 930 0 1 {name=lw3b lab=vss}
 T {mid strap} 920 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=CW4 model=cparasitic C=179.1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=CW4 model=cparasitic C=179.1f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 870 0 1 {name=lw4a lab=drain}
 C {lab_pin.sym} 1200 930 0 1 {name=lw4b lab=mid}
 T {drain bands to mid strap} 1220 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1060 0 0 {name=CW5 model=cparasitic C=95.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 1060 0 0 {name=CW5 model=cparasitic C=95.3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 300 1030 0 1 {name=lw5a lab=drain}
 C {lab_pin.sym} 300 1090 0 1 {name=lw5b lab=vss}
 T {drain strap} 320 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1060 0 0 {name=CW6 model=cparasitic C=97.6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 1060 0 0 {name=CW6 model=cparasitic C=97.6f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 1030 0 1 {name=lw6a lab=drain}
 C {lab_pin.sym} 600 1090 0 1 {name=lw6b lab=cas}
 T {drain bands to cascode gate band} 620 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1060 0 0 {name=CW7 model=cparasitic C=150.1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 1060 0 0 {name=CW7 model=cparasitic C=150.1f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 1030 0 1 {name=lw7a lab=cas}
 C {lab_pin.sym} 900 1090 0 1 {name=lw7b lab=mid}
 T {cascode gate band to mid strap} 920 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1060 0 0 {name=CW8 model=cparasitic C=414.2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 1060 0 0 {name=CW8 model=cparasitic C=414.2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 1030 0 1 {name=lw8a lab=cas}
 C {lab_pin.sym} 1200 1090 0 1 {name=lw8b lab=vss}
 T {cascode gate band} 1220 1100 0 0 0.2 0.2 {}
