@@ -19,6 +19,10 @@ After the first transistor cut the plan was revised and read again
 (R10 to R15), and the first cut itself was read at the same review
 (C1 to C8). Section 3 gives both.
 
+The packet start and the second re-centring were read against the
+built design (R16 to R20), together with three findings on the drawn
+core (C9 to C11). Section 4 gives them.
+
 2. Findings
 -----------
 
@@ -213,8 +217,8 @@ the first cut (C1 to C8) in the same form as section 2.
        vdd25 ramped last, and a release deck from settled biases. The
        release deck found a long first pulse on a pd release with en
        high (failures, note 12), now fixed.
-     - startup bench, row startup; release bench, rows gate_idle,
-       vds_lv_packet and vds_hv_packet
+     - startup bench, row startup; idle bench, row gate_idle; release
+       bench, rows vds_lv_packet and vds_hv_packet
    * - C5
      - The cascode gate moved 67 to 137 mV peak to peak while switching.
      - minor
@@ -237,3 +241,87 @@ the first cut (C1 to C8) in the same form as section 2.
      - minor
      - The solver takes a made-up shunt.
      - tests/test_classe.py
+
+4. Review of the packet start
+-----------------------------
+
+The table below gives the findings on the packet start and the drive
+trim (R16 to R20) and on the drawn core (C9 to C11) in the same form as
+section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A plain RC on en gives either no ramp or one that never ends
+       inside the bench, because the NAND's series en device widens the
+       pulses over only 0.05 to 0.2 V of en_slow.
+     - blocker
+     - A weak gating path (M13) makes the ramp, and the full-strength en
+       device (M2) is switched in by en_slow regenerated above the
+       ramp's window. C7 lifts en_slow to the foot of the ramp at once
+       (failures, note 21).
+     - pa bench, rows start_excess_hv, start_excess_lv, gate_duty,
+       cas_offset and gate_runt
+   * - R17
+     - With en_slow lagging, a carrier that stops soon after en falls
+       leaves a long last pulse.
+     - major
+     - M19 empties en_slow as en falls, so the pulses stop within
+       0.34 ns of en falling. The datasheet requires the carrier to run
+       for that delay plus 1.4 ns. The release bench restarts after an
+       en gap and stops the carrier 1 ns after en falls.
+     - release bench, rows vds_lv_packet and vds_hv_packet, figure
+       en_last_ns
+   * - R18
+     - A carrier that appears under a settled en starts the stage
+       unramped.
+     - major
+     - The datasheet requires the carrier to run before en rises or pd
+       is released and not to stop or pause while en is high. en high
+       without a carrier is a static state only. The release bench
+       asserts pd in the middle of a packet.
+     - idle bench, row gate_idle; release bench, rows vds_lv_packet and
+       vds_hv_packet
+   * - R19
+     - The pd path does not ramp like the en path.
+     - major
+     - M18 holds en_slow low until pd_slow falls, so a pd release with
+       en high runs the same ramp.
+     - release bench, rows vds_lv_packet and vds_hv_packet
+   * - R20
+     - Trimming the last two driver stages would cost the slow corner
+       what the freed stress gains.
+     - major
+     - Only the predriver is trimmed, to half its widths. The last two
+       stages keep their size.
+     - pa bench, rows gate_duty, gate_rise, gate_fall and overall_eff
+   * - C9
+     - The schematic switch carried 2.58 ohm of sg13_hv gate resistance
+       against 0.22 ohm drawn, and read 29.4 % drain efficiency at tt
+       where the extracted core read 32.2 %.
+     - major
+     - pa_switch holds one instance per drawn finger, with the extracted
+       diffusions and strap loads (failures, note 25).
+     - pa bench at tt, ``signoff sim`` with and without ``--schematic``
+   * - C10
+     - The stress rows were set by the first pulses of a packet (3.53 V
+       on the sg13_hv device at ff_cold against 2.26 V steady).
+     - blocker
+     - The soft start of R16. The pa bench prints the steady peaks over
+       its measured window beside the maxima from t = 0.
+     - pa bench, rows vds_lv, vds_hv, start_excess_hv and
+       start_excess_lv; fault en_rc_swapped
+   * - C11
+     - The predriver drew 6.15 mW at tt, and halving it had not been
+       checked for the switch-gate duty.
+     - minor
+     - The predriver is halved, and an own row holds the duty between
+       45 and 55 % at every corner.
+     - pa bench, row gate_duty

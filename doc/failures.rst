@@ -410,3 +410,32 @@ the soft start). en rising at 0.64 to 0.84 of a cycle gave 0.4 to 1.1 V
 less in the first pulses than other phases, so a longer gap had
 silently eased the check. Every en rise of the release bench is now
 placed at 0.25 of a cycle, in the worse region.
+
+25. The schematic core read three points below the drawn one
+------------------------------------------------------------
+
+The schematic core read 29.4 % drain efficiency at tt where the
+extracted core read 32.2 % (10.85 against 10.91 dBm), so the design
+point, chosen by ``make search`` on the schematic switch, was the best
+point of another circuit. The kit's models add some parasitics once per
+instance, and Magic extracts every drawn finger as an instance of its
+own. The sg13_hv model adds rgo = 35 ohm of gate resistance per
+instance, so the 14 schematic instances of 18 fingers carried 2.58 ohm
+against 0.22 ohm in the 252 drawn fingers (ngspice operating point), and
+the sg13_lv model adds its outer fringe capacitance of about 1 fF on each
+side per instance. Gate resistance alone raised the schematic only to
+30.3 %, because it also lacked the capacitance of the drawn straps and
+used the kit's pre-layout overlap estimate and unshared single-finger
+diffusions in their place. pa_switch now holds one instance per drawn
+finger (252 of sg13_hv, 120 of sg13_lv), with the extracted diffusions,
+pre_layout=0 and the eight strap loads of the extraction. The loads carry
+lvs_ignore, so LVS matches the layout against netlists without them
+(build/lvs), and they must be taken again from the extraction whenever
+the layout changes. With the first-cut predriver the schematic core gave
+10.92 dBm and 32.26 % against 10.91 dBm and 32.24 % extracted, and with
+the soft-started predriver 11.02 dBm and 31.94 % against 11.03 dBm and
+31.89 % (``signoff sim`` of the pa bench at tt, both ways, 2026-12-24).
+The schematic pa run at tt now takes about 2 minutes against 12 s, and
+the sizing and search decks write the repeated instances once with m
+(they draw no mismatch), which agreed with the repeated form within 2 ppm
+in Rs and the charge table.

@@ -21,7 +21,7 @@ from powtank import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/powtank.toml"
-BENCHES = ("pa", "release", "stability", "startup")
+BENCHES = ("pa", "release", "idle", "stability", "startup")
 
 
 @dataclass(frozen=True)

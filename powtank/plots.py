@@ -108,6 +108,25 @@ def waves(corner, build, target):
     return figures
 
 
+def ramp_periods(time, gate, start, level):
+    """The period after en rises in which the first switch-gate pulse
+    comes, and the first in which the gate is high for at least 45 % of
+    the period, counted from 0."""
+    first = full = None
+    for period in range(PACKET_PERIODS):
+        inside = (time >= start + period / FREQUENCY) & (time < start + (period + 1) / FREQUENCY)
+        if inside.sum() < 2:
+            raise PlotError(f"the pa run ends inside period {period} after en rises")
+        high = np.trapezoid((gate[inside] > level).astype(float), time[inside]) * FREQUENCY
+        if first is None and high > 0:
+            first = period
+        if full is None and high >= 0.45:
+            full = period
+    if first is None or full is None:
+        raise PlotError(f"the switch gate does not reach 45 % duty within {PACKET_PERIODS} periods")
+    return first, full
+
+
 # first periods after en rises, fast and slow corner
 def packet(build, target):
     plt = _pyplot()
@@ -121,6 +140,10 @@ def packet(build, target):
         periods = FREQUENCY * (time[keep] - start)
         for column, label in zip(values.T[:3], WAVE_LABELS[:3]):
             axis.plot(periods, column[keep], label=label, linewidth=0.8)
+        level = 0.5 * float(values[keep, 2].max())
+        first, full = ramp_periods(time, values[:, 2], start, level)
+        print(f"{corner}: first switch-gate pulse in period {first} after en rises, "
+              f"45 % duty from period {full}")
         axis.set_ylabel(f"{corner}, V")
         axis.set_ylim(top=1.25 * float(values[keep, :3].max()))
         axis.grid(alpha=0.3)
