@@ -23,8 +23,10 @@ v25    vdd25    0  {vdd25}
 vrf    src      0  sin(0 0.6325 {f0})
 rsrc   src      rf_in  50
 
-* enable with a 50 ps edge through a gate-driver resistance
-ven    en_src   0  pulse(0 {vdd} {ten} 50p 50p 1 2)
+* enable with a 50 ps edge through a gate-driver resistance; en0 = 1
+* holds en high from the operating point on (probe pass only)
+.param en0=0
+ven    en_src   0  pulse({en0*vdd} {vdd} {ten} 50p 50p 1 2)
 ren    en_src   en  200
 vpd    pd       0  0
 
@@ -42,15 +44,16 @@ set noaskquit
 
 * carrier period and windows
 * The soft start reaches full duty within 20 cycles of en at every
-* corner, so the probe and the measured window lie behind that: the
-* probe averages 5 cycles from cycle 21, and 11 cycles settle before
-* the 10 measured.
+* corner, so the measured window lies behind that: 11 cycles settle
+* after cycle 21 before the 10 measured. The probe pass starts with en
+* already high, so that it switches at full duty from the first cycle,
+* and averages cycles 5 to 15.
 let f0     = 2.44e9
 let tper   = 1/f0
 let ten    = 1e-9
 let tramp  = ten + 21*tper
-let tp0    = tramp
-let tprobe = tramp + 5*tper
+let tp0    = 5*tper
+let tprobe = 15*tper
 let t1     = tramp + 11*tper
 let t2     = t1 + 10*tper
 
@@ -66,12 +69,14 @@ set vdiv = "$&vdiv"
 * at the cost of a quarter more run time).
 save v(xpa.xcore.cas)
 alterparam vcas0 = $vdiv
+alterparam en0 = 1
 reset
 tran 1p $&tprobe 0 2p
 meas tran cas_probe avg v(xpa.xcore.cas) from=$&tp0 to=$&tprobe
 let vnext = 2*$vdiv - cas_probe
 set vstart = "$&vnext"
 alterparam vcas0 = $vstart
+alterparam en0 = 0
 reset
 
 * measured pass

@@ -41,16 +41,19 @@ cpole2 p2       0   1p
 .control
 set num_threads=1
 
-* Each carrier cycle costs about 0.5 s with the extracted core, so the
-* microsecond of the cascode gate runs without the carrier, which only
-* moves the buffer while en is low. The buffer settles within tens of
-* ns, and is followed with the carrier on in a short second case.
+* Each nanosecond with the carrier on costs about 3.5 s after the
+* release with the extracted core, so the microsecond of the cascode
+* gate runs without the carrier, which only moves the buffer while en is
+* low. The buffer settles within 65 ns of the release at every corner,
+* and is followed with the carrier on in a second case that ends 140 ns
+* after the release: the settling measure needs its 50 ns hold inside
+* the run, and errs if the buffer has not settled by then.
 let tper      = 1/2.44e9
 let tramp     = 100e-9
 let tlate     = 200e-9
 let trelease  = tramp
 let tend      = trelease + 1.1e-6
-let tbuf_end  = trelease + 200e-9
+let tbuf_end  = trelease + 140e-9
 let tlate_end = tlate + tramp + 300e-9
 let tslow     = 1e-9
 let tfast     = tper/10
@@ -96,7 +99,7 @@ echo "vds_lv_ramp_v = $&vds_lv_ramp_v"
 echo "vds_hv_ramp_v = $&vds_hv_ramp_v"
 
 * ------------------------------------------------------------------
-*  The same with the carrier on, to 200 ns after the release
+*  The same with the carrier on, to 140 ns after the release
 * ------------------------------------------------------------------
 alterparam arf = 0.6325
 reset

@@ -80,13 +80,15 @@ C {lab_pin.sym} 120 1280 0 1 {name=l36 lab=vss}
 T {duty correction: the NOR's high pulse is short of half
 a period, since the NAND trip sits above the buffer rest.
 Weak M10 slows the rise of skew against its fall, which
-stretches the pulse back to 50 to 53 % at the switch gate} 190 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1440 0 0 {name=M10 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+stretches the pulse back to 49.5 to 51.5 % at the switch gate} 190 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1440 0 0 {name=M10 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1470 0 1 {name=l37 lab=skew}
 C {lab_pin.sym} 80 1440 0 0 {name=l38 lab=nor}
 C {lab_pin.sym} 120 1410 0 1 {name=l39 lab=vdd_drv}
 C {lab_pin.sym} 120 1440 0 1 {name=l40 lab=vdd_drv}
-T {weak pull-up of the correcting stage, 1.5 times M9} 190 1420 0 0 0.2 0.2 {}
+T {weak pull-up of the correcting stage, 1.8 times M9;
+at 32 um the duty rose to 52 to 53 % and the cascode
+gate swing to 50.1 mV at ff_cold} 190 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=M11 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1630 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 80 1600 0 0 {name=l42 lab=skew}
