@@ -44,17 +44,20 @@ set noaskquit
 
 * carrier period and windows
 * The soft start reaches full duty within 20 cycles of en at every
-* corner, so the measured window lies behind that: 11 cycles settle
+* corner, so the measured window lies behind that: 6 cycles settle
 * after cycle 21 before the 10 measured. The probe pass starts with en
 * already high, so that it switches at full duty from the first cycle,
-* and averages cycles 5 to 15.
+* and averages cycles 4 to 10. Against 11 settling cycles and a probe
+* of cycles 5 to 15, this moved output power by at most 0.006 dB, drain
+* efficiency by 0.002 points and the cascode offset by 0.18 mV at tt,
+* ss_hot and ff_cold, and cut a run by a sixth (extracted core).
 let f0     = 2.44e9
 let tper   = 1/f0
 let ten    = 1e-9
 let tramp  = ten + 21*tper
-let tp0    = 5*tper
-let tprobe = 15*tper
-let t1     = tramp + 11*tper
+let tp0    = 4*tper
+let tprobe = 10*tper
+let t1     = tramp + 6*tper
 let t2     = t1 + 10*tper
 
 * unloaded divider level, en low

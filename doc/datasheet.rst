@@ -103,11 +103,32 @@ from vdd25 in every mode.
 
 The supplies may come up in any order with en low or pd high. en may rise,
 with pd low, only from 1 us after vdd25 has reached 2.4 V, because the
-cascode gate settles within 696 ns of the release at the slowest corner.
-pd may be released with en high and the carrier on, because the predriver
-sees pd through an RC of about 9 ns and so starts the stage once the
-buffer has settled. en must fall before the carrier stops, because the
-switch gate stays high for about 1.4 ns after the carrier ends.
+cascode gate settles within @SETTLE_SLOW@ ns of the release at the slowest corner.
+
+A packet starts softly. en reaches the gating stage of the predriver
+through an RC of about 43 kohm and a cap_cmim (en_slow), which opens a
+weak gating path first, so the switch-gate pulses grow over several
+carrier periods before the full-strength path is switched in (section
+7). The rules below keep every packet on that ramp:
+
+- The carrier runs before en rises and before pd is released.
+- The carrier does not stop or pause while en is high. en high without
+  a carrier is a static state only: the switch gate then stays low
+  (at most @GATE_IDLE@ V, idle bench), but a carrier that appears under
+  a settled en starts the stage without the ramp.
+- After en falls the carrier runs on for the delay to the last
+  switch-gate pulse plus 1.4 ns, because the buffer holds the switch
+  gate high for about 1.4 ns after the carrier ends. That delay is at
+  most @EN_LAST@ ns at the slowest crossing of the ranges (@EN_LAST_WHERE@,
+  ``make crossings``), and en_slow is emptied as en falls, so a packet
+  that follows any en gap starts from the bottom of the ramp.
+- pd may be released with en high and the carrier on. The predriver
+  sees pd through an RC of about 9 ns, which holds en_slow low until it
+  has let go, so the stage runs the same ramp once the buffer has
+  settled (release bench). pd may also be asserted in the middle of a
+  packet: the last pulse comes within @PD_LAST@ ns of pd rising.
+- While pd and en are both high, en draws about 30 uA (vdd_drv across
+  the 43 kohm rppd of the RC) into the clamp that holds en_slow low.
 
 3. Electrical characteristics
 -----------------------------

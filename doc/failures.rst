@@ -439,3 +439,30 @@ The schematic pa run at tt now takes about 2 minutes against 12 s, and
 the sizing and search decks write the repeated instances once with m
 (they draw no mismatch), which agreed with the repeated form within 2 ppm
 in Rs and the charge table.
+
+26. The trimmed predriver raised the cascode gate swing over its row
+--------------------------------------------------------------------
+
+With the predriver at half its widths the switch-gate duty rose from
+50 % to 52.1 % at ff_cold and 53.2 % at ss_hot, and the cascode gate
+moved 50.12 mV peak to peak at ff_cold against its 50 mV row
+(``signoff run`` of commit c48254b, 2026-12-24, extracted core). The
+halved correcting stage (M9, M10) no longer balanced the fixed load of
+the final driver's input. Three sizes of the correcting stage were run
+at ff_cold, then at ss_hot and tt (hand runs of the pa decks that
+``signoff`` writes, extracted core):
+
+- M10 at 48 um: 50.0 % duty and 49.51 mV at ff_cold, but 46.8 % at
+  ss_hot, where output power fell from 9.02 to 8.49 dBm and overall
+  efficiency from 19.00 to 18.26 %.
+- M10 at 40 um with M9 at 16 um: 48.9 % and 49.21 mV at ff_cold, but
+  43.4 % at ss_hot, under the 45 % duty row.
+- M10 at 40 um: 50.9 % and 49.76 mV at ff_cold, 49.6 % at ss_hot with
+  8.75 dBm, 27.86 % drain and 18.68 % overall efficiency, and 50.7 % at
+  tt with 10.93 dBm and 32.19 %.
+
+The correcting stage's ratio moves the duty about three times as much at
+ss_hot as at ff_cold, so the slow corner pays for the cascode swing at
+the fast one. M10 is now 40 um. The swing keeps only 0.24 mV of margin
+at ff_cold, and the cascode decoupling, which would widen it, is in the
+drawn core and is left to its redraw.
