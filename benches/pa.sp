@@ -74,7 +74,11 @@ save v(xpa.xcore.cas)
 alterparam vcas0 = $vdiv
 alterparam en0 = 1
 reset
+* The probe gives only an average, so it runs at a looser tolerance:
+* the same cascode start to 1e-6 V at tt, in less time.
+option reltol=1e-3
 tran 1p $&tprobe 0 2p
+option reltol=1e-4
 meas tran cas_probe avg v(xpa.xcore.cas) from=$&tp0 to=$&tprobe
 let vnext = 2*$vdiv - cas_probe
 set vstart = "$&vnext"

@@ -10,7 +10,7 @@ powtank_pa start-up, supply ramp with the stage idle
 .param vdd=1.2 vdd25=2.5
 
 * ramps, vdd25 delay and carrier amplitude, set per case below
-.param f0=2.44e9 tramp=100n tlate=0 arf=0
+.param f0=2.44e9 tramp=100n tlate=0 arf=0 tcar=0
 
 * The 1.2 V rails ramp from 0, vdd25 from tlate. pd is held high
 * through the ramp and released at the end of the last one; en stays
@@ -22,7 +22,7 @@ vpd    pd_src   0  pwl(0 0 {tramp} {vdd} {tlate+tramp} {vdd} {tlate+tramp+50p} 0
 rpd    pd_src   pd  200
 ven    en       0  0
 
-vrf    src      0  sin(0 {arf} {f0})
+vrf    src      0  sin(0 {arf} {f0} {tcar})
 rsrc   src      rf_in  50
 
 xpa    rf_in  rf_out  en  pd  vdd_pa  vdd_drv  vdd25  0  powtank_pa
@@ -101,7 +101,13 @@ echo "vds_hv_ramp_v = $&vds_hv_ramp_v"
 * ------------------------------------------------------------------
 *  The same with the carrier on, to 140 ns after the release
 * ------------------------------------------------------------------
+* The carrier starts 10 ns before the release, as the datasheet asks
+* (carrier before pd is released). With pd high the buffer output is
+* clamped low and its input follows the carrier through Cc and Rf within
+* a few ns, and a carrier through the whole supply ramp cost about
+* 2.5 minutes a run.
 alterparam arf = 0.6325
+alterparam tcar = 90n
 reset
 tran $&tfast $&tbuf_end 0 $&tfast
 set settle_to     = tbuf_end
@@ -120,6 +126,7 @@ echo "gate_carrier_v = $&gate_carrier_v"
 *  vdd25 ramped after the 1.2 V rails, no carrier
 * ------------------------------------------------------------------
 alterparam arf = 0
+alterparam tcar = 0
 alterparam tlate = 200n
 reset
 tran $&tslow $&tlate_end 0 $&tslow

@@ -26,9 +26,11 @@ powtank has no logic. en and pd are plain transistor gates, so there is
 no logic testbench, no Icarus reset test and no OpenROAD flow.
 
 The IP is not released. Two rows of the specification (drain efficiency
-and overall efficiency) and the project's own rows on the switch-gate rise
-and fall miss at some corners. The one `signoff run --release`, on commit
-ad0e62d (2026-12-23), ended in SIGNOFF FAIL on exactly those four rows.
+at ss_hot and ff_hot, and overall efficiency at every corner but tt) and
+the project's own rows on the sg13_lv first-pulse peak and the
+switch-gate rise and fall miss, and stand on the project's pending list.
+The last `signoff run --release`, on commit ad0e62d (2026-12-23, before
+the soft start), ended in SIGNOFF FAIL on the four rows then pending.
 
 .. figure:: pa_core_layout.png
    :width: 60%
@@ -103,7 +105,7 @@ from vdd25 in every mode.
 
 The supplies may come up in any order with en low or pd high. en may rise,
 with pd low, only from 1 us after vdd25 has reached 2.4 V, because the
-cascode gate settles within @SETTLE_SLOW@ ns of the release at the slowest corner.
+cascode gate settles within 696 ns of the release at the slowest corner.
 
 A packet starts softly. en reaches the gating stage of the predriver
 through an RC of about 43 kohm and a cap_cmim (en_slow), which opens a
@@ -114,19 +116,19 @@ carrier periods before the full-strength path is switched in (section
 - The carrier runs before en rises and before pd is released.
 - The carrier does not stop or pause while en is high. en high without
   a carrier is a static state only: the switch gate then stays low
-  (at most @GATE_IDLE@ V, idle bench), but a carrier that appears under
+  (at most 5.7e-06 V, idle bench), but a carrier that appears under
   a settled en starts the stage without the ramp.
 - After en falls the carrier runs on for the delay to the last
-  switch-gate pulse plus 1.4 ns, because the buffer holds the switch
-  gate high for about 1.4 ns after the carrier ends. That delay is at
-  most @EN_LAST@ ns at the slowest crossing of the ranges (@EN_LAST_WHERE@,
+  switch-gate pulse plus 1.4 ns, because the switch gate stays high
+  for about 1.4 ns after the carrier ends. That delay is at
+  most 0.352 ns at the slowest crossing of the ranges (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V,
   ``make crossings``), and en_slow is emptied as en falls, so a packet
   that follows any en gap starts from the bottom of the ramp.
 - pd may be released with en high and the carrier on. The predriver
   sees pd through an RC of about 9 ns, which holds en_slow low until it
   has let go, so the stage runs the same ramp once the buffer has
   settled (release bench). pd may also be asserted in the middle of a
-  packet: the last pulse comes within @PD_LAST@ ns of pd rising.
+  packet: the pulses stop at once (release bench).
 - While pd and en are both high, en draws about 30 uA (vdd_drv across
   the 43 kohm rppd of the RC) into the clamp that holds en_slow low.
 
@@ -136,12 +138,10 @@ carrier periods before the full-strength path is switched in (section
 The table gives every row of the specification at the five locked
 corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 -20 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with vdd25 at
-2.5, 2.4, 2.4, 2.6 and 2.6 V. The transistor figures come from the
-fresh-clone CI run of commit 9a90e4b (`signoff run
-signoff/powtank.toml`, 2026-12-23, extracted core), and the model figures
-from the model bench runs of `make plots` on the same design (2026-12-23,
-record doc/model_sweep.csv). Rows that miss their limit stand on the project's
-pending list.
+2.5, 2.4, 2.4, 2.6 and 2.6 V. The transistor and model figures come from
+the fresh-clone CI run of commit 68b0f7d (`signoff run
+signoff/powtank.toml`, 2026-12-24, extracted core). Rows that miss their
+limit stand on the project's pending list.
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +156,15 @@ pending list.
    * - Output power, typical
      - at least 10
      - 
-     - 10.91
+     - 10.93
      - 
      - dBm
      - extracted
    * - Output power, every corner
      - at least 8
-     - 8.84 (ss_hot)
-     - 10.91
-     - 11.78 (ff_cold)
+     - 8.75 (ss_hot)
+     - 10.93
+     - 11.82 (ff_cold)
      - dBm
      - extracted
    * - Drain efficiency at the port
@@ -176,44 +176,44 @@ pending list.
      - extracted
    * - Drain efficiency over 10 mismatch samples, tt
      - at least 30
-     - 32.21
+     - 32.13
      - 
-     - 32.34
+     - 32.26
      - %
      - extracted
    * - Overall efficiency
      - at least 22
-     - 18.1 (ss_hot), missed
-     - 21.5, missed
-     - 21.5 (tt)
+     - 18.7 (ss_hot), missed
+     - 22.3
+     - 22.3 (tt)
      - %
      - extracted
    * - Total DC power, typical
      - at most 60
      - 
-     - 57.4
+     - 55.6
      - 
      - mW
      - extracted
    * - Second harmonic at the port
      - at most -25
-     - -49.4 (tt)
-     - -49.4
-     - -39.7 (ff_cold)
+     - -49.2 (tt)
+     - -49.2
+     - -39.5 (ff_cold)
      - dBc
      - extracted
-   * - Peak VDS, sg13_lv, fast corners
+   * - Peak VDS, sg13_lv, fast corners, from t = 0
      - at most 1.5
-     - 1.40
+     - 1.393
      - 
-     - 1.48 (ff_cold, vdd25 2.6 V)
+     - 1.424 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
-   * - Peak VDS, sg13_hv, fast corners
+   * - Peak VDS, sg13_hv, fast corners, from t = 0
      - at most 3.6
-     - 3.19
+     - 2.074
      - 
-     - 3.53 (ff_cold, vdd25 2.4 V)
+     - 2.341 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
    * - Start-up settling after pd release
@@ -225,29 +225,22 @@ pending list.
      - extracted
    * - Buffer loop phase margin
      - at least 45
-     - 73.1 (ss_cold)
-     - 73.9
-     - 80.6 (ff_hot)
+     - 80.3 (ss_cold)
+     - 84.2
+     - 91.5 (ff_hot)
      - deg
      - extracted
    * - Model output power against the transistors
      - at most 1
-     - 0.14 (ss_hot)
-     - 0.15
-     - 0.25 (ff_hot)
+     - 0.17
+     - 0.17
+     - 0.30
      - dB
      - model and extracted
    * - Output-power spread on the model, five corners
      - at most 4
      - 
      - 2.57
-     - 
-     - dB
-     - model
-   * - Same, with supply and temperature swept at tt
-     - at most 4
-     - 
-     - 2.79
      - 
      - dB
      - model
@@ -261,13 +254,13 @@ pending list.
    * - Output power at typical, stretch
      - at least 12
      - 
-     - 10.91, missed
+     - 10.93, missed
      - 
      - dBm
      - extracted
 
-The project adds rows of its own, which hold the bias and the switch gate
-(same CI run, extracted core).
+The project adds rows of its own, which hold the packet start, the bias
+and the switch gate (same CI run, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -278,62 +271,88 @@ The project adds rows of its own, which hold the bias and the switch gate
      - Typical
      - Greatest
      - Unit
+   * - First-pulse sg13_hv peak over the steady one, ff_cold
+     - at most 0.2
+     - 0.045
+     - 
+     - 0.051
+     - V
+   * - First-pulse sg13_lv peak over the steady one, ff_cold
+     - at most 0.03
+     - 0.043, missed
+     - 
+     - 0.178 (vdd25 2.4 V), missed
+     - V
+   * - Peak VDS, sg13_lv, across a packet's start and end, fast corners
+     - at most 1.5
+     - 1.395
+     - 
+     - 1.423
+     - V
+   * - Peak VDS, sg13_hv, across a packet's start and end, fast corners
+     - at most 3.6
+     - 2.202
+     - 
+     - 2.472
+     - V
    * - Switch gate with en high and no carrier
      - at most 0.1
-     - 2e-9
-     - 8e-8
-     - 5.7e-6
+     - 1.7e-09
+     - 7.1e-08
+     - 5.7e-06
      - V
-   * - Peak VDS, sg13_lv, from a pd release, fast corners
-     - at most 1.5
-     - 1.40
-     - 
-     - 1.47
-     - V
-   * - Peak VDS, sg13_hv, from a pd release, fast corners
-     - at most 3.6
-     - 3.17
-     - 
-     - 3.53
-     - V
+   * - Longest stay of the switch gate between 0.3 and 0.8 V from en rising
+     - at most 205
+     - 10.5
+     - 16.1
+     - 27.9
+     - ps
+   * - Switch-gate duty
+     - 45 to 55
+     - 49.1
+     - 50.7
+     - 51.3
+     - %
    * - Cascode gate average less the divider level
      - -5 to 5
-     - -0.017
-     - 0.031
-     - 0.058
+     - -1.17
+     - -0.78
+     - -0.56
      - mV
    * - Cascode gate, peak to peak while switching
      - at most 50
-     - 27.1
+     - 27.0
      - 37.0
-     - 49.5
+     - 49.76 (ff_cold)
      - mV
    * - Cascode gate drift over the measured cycles
      - -10 to 10
-     - -0.009
-     - -0.006
-     - 0.007
+     - -0.005
+     - -0.005
+     - 0.021
      - mV
    * - Buffer input drift over the measured cycles
      - -10 to 10
-     - 0.004
-     - 0.168
+     - 0.056
      - 0.267
+     - 0.345
      - mV
    * - Switch-gate rise, 10 to 90 %
      - at most 30
-     - 26.3 (ff_cold)
-     - 37.2, missed
-     - 53.6 (ss_hot), missed
+     - 27.8 (ff_cold)
+     - 39.2, missed
+     - 55.8 (ss_hot), missed
      - ps
    * - Switch-gate fall, 90 to 10 %
      - at most 30
-     - 24.0 (ff_cold)
-     - 33.4, missed
-     - 51.5 (ss_hot), missed
+     - 25.1 (ff_cold)
+     - 34.8, missed
+     - 53.5 (ss_hot), missed
      - ps
 
 The main figures at each corner are below (same CI run, extracted core).
+vdd_drv feeds the buffer, the predriver at half its first-cut widths and
+the final driver.
 
 .. list-table::
    :header-rows: 1
@@ -343,62 +362,66 @@ The main figures at each corner are below (same CI run, extracted core).
      - Drain eff., %
      - Overall eff., %
      - DC power, mW
+     - vdd_drv, mW
      - H2, dBc
      - Model output power, dBm
    * - tt
-     - 10.91
+     - 10.93
      - 32.2
-     - 21.5
-     - 57.4
-     - -49.4
+     - 22.3
+     - 55.6
+     - 16.4
+     - -49.2
      - 10.76
    * - ss_hot
-     - 8.84
+     - 8.75
      - 27.9
-     - 18.1
-     - 42.4
-     - -43.7
+     - 18.7
+     - 40.1
+     - 12.6
+     - -43.9
      - 8.98
    * - ss_cold
-     - 9.48
-     - 31.5
-     - 20.5
-     - 43.3
-     - -43.2
+     - 9.38
+     - 31.4
+     - 21.2
+     - 41.0
+     - 12.7
+     - -43.3
      - 9.68
    * - ff_cold
-     - 11.78
-     - 32.2
-     - 21.3
-     - 70.9
-     - -39.7
+     - 11.82
+     - 32.0
+     - 22.0
+     - 69.2
+     - 20.7
+     - -39.5
      - 11.54
    * - ff_hot
-     - 11.36
-     - 29.9
-     - 19.5
-     - 70.1
-     - -39.9
+     - 11.40
+     - 29.6
+     - 20.1
+     - 68.7
+     - 21.0
+     - -39.6
      - 11.12
-
-.. figure:: model_curves.png
-   :width: 80%
-
-   Output power and drain efficiency against supply and temperature: the
-   model's curves and the transistor figures of the same model bench runs
-   (`make plots`, record doc/model_sweep.csv).
 
 4. Design point and network
 ---------------------------
 
 The switch and the network come from the ideal-drive transistor search
 of the stage (`make search`, doc/search.csv), which takes the driver's
-power into the total DC power row. `make size` solves the class-E
+power into the total DC power row. That search ran on the schematic
+switch of 14 sg13_hv instances, before the schematic switch was matched
+to the drawn one (doc/failures.rst, note 25); `make search` and
+`make size` now take the matched switch, and the search is run again
+with the re-centring of the stage. `make size` solves the class-E
 equations with finite switch-on resistance and finite DC-feed inductance
 at 11.2 mW at the port with an inductor Q of 10. No exact class-E point
 reaches that power with this cascode, so it asks for the best periodic
 point of conditions (8), (9) and (11) by name, and prints it as such.
-The devices and values are given below (schematic).
+The devices and values are given below (schematic, which matches the
+drawn core device for device).
 
 .. list-table::
    :header-rows: 1
@@ -408,10 +431,26 @@ The devices and values are given below (schematic).
      - Note
    * - Switch, sg13_lv
      - 600 um, l 0.13 um
-     - 5 instances of 120 um, 24 fingers
+     - 120 instances of 5 um, one per drawn finger
    * - Switch, sg13_hv
-     - 1236 um, l 0.45 um
-     - 14 instances of 88.3 um, 18 fingers
+     - 1237 um, l 0.45 um
+     - 252 instances of 4.91 um, one per drawn finger, so that the
+       model's gate resistance per instance adds up as drawn
+   * - Switch straps
+     - 8 capacitances, 30 to 414 fF
+     - taken from the extraction, ignored by LVS
+   * - Predriver, gating NAND
+     - 36 / 12 um (p / n), full en device 36 um
+     - half the first-cut widths
+   * - Predriver, NOR, correcting stage and output
+     - NOR 24 / 6 um, correcting stage 40 / 22 um, output 76 / 32 um
+       (p / n)
+     - half the first-cut widths, the correcting pull-up at 40 um for a
+       50 % duty (doc/failures.rst, note 26)
+   * - Soft start
+     - rppd 0.5 x 82 um (about 43 kohm), cap_cmim 7 um to ground and
+       5.3 um from en; weak gating device 16 um
+     - en_slow regenerated by an inverter tripping at about 0.67 vdd_drv
    * - Final driver, first stage
      - 145 / 275 um (n / p)
      - sg13_lv, l 0.13 um
@@ -448,18 +487,20 @@ The devices and values are given below (schematic).
 
 The network is designed for a load resistance R_L of 29 ohm and a branch
 reactance of -2 ohm (search). With the series losses of L2 and the match,
-the model sees 45.8 - 2.0j ohm at the drain at tt. The model puts Rs at 3.0 ohm at the drain current and
-the drain capacitance at 4109 fF below the cascode's knee (1.27 V) and
-907 fF above it (model bench at tt, extracted core).
+the model sees 45.8 - 2.0j ohm at the drain at tt. The model puts Rs at
+3.0 ohm at the drain current and the drain capacitance at 4109 fF below
+the cascode's knee (1.27 V) and 907 fF above it (model bench at tt,
+extracted core, 2026-12-23; the core has not changed since).
 
 5. Loss split
 -------------
 
-The rail powers come from the pa bench at tt (CI run of commit 9a90e4b,
-extracted core), and the split of the stage's own power from the model at
-tt (model bench of `make plots`, 2026-12-23). The model draws 45.7 mW from vdd_pa where
-the transistors draw 38.2 mW, so its split is a guide to where the power
-goes rather than a measure.
+The rail powers come from the pa bench at tt (CI run of commit
+68b0f7d, extracted core), and the split of the stage's own power from
+the model at tt (model bench of `make plots`, 2026-12-23, on the same
+core and network). The model draws 45.7 mW from vdd_pa where the
+transistors draw 38.5 mW, so its split is a guide to where the
+power goes rather than a measure.
 
 .. list-table::
    :header-rows: 1
@@ -468,16 +509,16 @@ goes rather than a measure.
      - Power, mW
      - Source
    * - vdd_pa, stage
-     - 38.2
+     - 38.5
      - extracted
    * - vdd_drv, buffer, predriver and driver
-     - 18.4
+     - 16.4
      - extracted
    * - vdd25, divider
      - 0.75
      - extracted
    * - Port
-     - 12.3
+     - 12.4
      - extracted
    * - Switch (conduction and the drain left charged at turn-on)
      - 18.3
@@ -495,21 +536,26 @@ goes rather than a measure.
      - 11.9
      - model
 
-The model reads drain efficiency 5 to 6 points low at every corner
-(26.0 % against 32.2 % at tt). Its drain is 1.90 V at turn-on where the
-transistor drain is 1.36 V, because it holds the mid node behind the
-sg13_hv channel without the coupling of the drawn drain-to-mid wiring
-(about 0.18 pF) and switches at an ideal edge. The output power still
-agrees within 0.25 dB, the row that the model is held to.
+Halving the predriver took vdd_drv at tt from 18.4 mW (CI run of commit
+9a90e4b) to 16.4 mW. The model reads drain efficiency 5 to 6
+points low at every corner (26.0 % against
+32.2 % at tt). Its drain is 1.90 V at turn-on where the
+transistor drain is about 1.4 V, because it holds the mid node behind
+the sg13_hv channel without the coupling of the drawn drain-to-mid
+wiring (about 0.18 pF) and switches at an ideal edge. The output power
+still agrees within 0.30 dB, the row that the model
+is held to.
 
 6. Device stress
 ----------------
 
 Device stress is judged at 1.32 V at ff_cold and ff_hot, each with vdd25
 at 2.4 and 2.6 V. The pa bench measures from t = 0, so the first pulses
-after en rises count, and the release bench measures from a pd release
-with en high. Both give their peaks in the first pulses of a packet
-(CI run of commit 9a90e4b, extracted core).
+after en rises count, and prints the steady peaks over its measured
+window beside them. The release bench measures across a pd release with
+en high, an en gap with the carrier on, a packet whose carrier stops at
+the last-pulse delay after en falls, and pd asserted in the middle of a
+packet (CI run of commit 68b0f7d, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -517,87 +563,124 @@ with en high. Both give their peaks in the first pulses of a packet
    * - Case
      - sg13_lv, V
      - sg13_hv, V
-   * - en rises, ff_cold, vdd25 2.4 V
-     - 1.43
-     - 3.53
-   * - en rises, ff_cold, vdd25 2.6 V
-     - 1.48
-     - 3.38
-   * - en rises, ff_hot, vdd25 2.4 V
-     - 1.40
-     - 3.33
-   * - en rises, ff_hot, vdd25 2.6 V
-     - 1.45
-     - 3.19
-   * - pd release, ff_cold, vdd25 2.4 V
-     - 1.42
-     - 3.53
-   * - pd release, ff_cold, vdd25 2.6 V
-     - 1.47
-     - 3.37
+   * - pa bench from t = 0, ff_cold, vdd25 2.4 V
+     - 1.424
+     - 2.341
+   * - same, steady
+     - 1.246
+     - 2.296
+   * - pa bench from t = 0, ff_cold, vdd25 2.6 V
+     - 1.419
+     - 2.205
+   * - same, steady
+     - 1.377
+     - 2.155
+   * - pa bench from t = 0, ff_hot, vdd25 2.4 V
+     - 1.401
+     - 2.250
+   * - pa bench from t = 0, ff_hot, vdd25 2.6 V
+     - 1.393
+     - 2.074
+   * - release bench, ff_cold, vdd25 2.4 V
+     - 1.423
+     - 2.472
+   * - release bench, ff_cold, vdd25 2.6 V
+     - 1.422
+     - 2.299
+   * - release bench, ff_hot, vdd25 2.4 V
+     - 1.399
+     - 2.372
+   * - release bench, ff_hot, vdd25 2.6 V
+     - 1.395
+     - 2.202
    * - Limit
      - 1.5
      - 3.6
 
-The lower vdd25 gives the larger sg13_hv peak, because the mid node sits
-lower, and the higher vdd25 the larger sg13_lv peak. At the crossings of
-the ranges (`make crossings`, doc/crossings.csv) the peaks stay at or
-under 1.47 V and 3.33 V.
+Before the soft start the first pulses put 3.53 V across the sg13_hv
+device at ff_cold against 2.26 V in steady state. The lower vdd25 gives
+the larger sg13_hv peak, because the mid node sits lower. The sg13_lv
+peak from t = 0 is set by the idle mid node, which sits at vdd_pa, and
+by the first gate edge that lifts it (doc/failures.rst, note 22), so it
+stays 0.178 V over the steady peak with vdd25 at
+2.4 V, against the project's 0.03 V row, while the peak itself stays
+under its 1.5 V row. The release bench reads up to
+2.47 V on the sg13_hv device, in the packet
+that starts as en rises from the operating point with en and pd low, at
+a quarter of a carrier cycle: 0.176 V over the pa bench's steady
+peak at ff_cold with vdd25 at 2.4 V, inside the 0.2 V first-pulse
+budget. Its sg13_lv peaks carry the same idle-mid-node excess as the pa
+bench's. At the crossings of the ranges (`make crossings` run on the pa, release, idle and stability benches, 2026-12-24, doc/crossings.csv) the peaks stay at or under 1.439 V and 2.688 V (ss_cold_1v32).
 
-7. Start-up
+7. Packet start
+---------------
+
+en reaches the predriver's gating stage through an rppd and cap_cmim RC
+(en_slow). A weak gating device (16 um) in parallel with the
+full-strength one (36 um) opens as en_slow rises, and the switch-gate
+pulses grow from short ones to full width over several carrier periods.
+en_slow, regenerated by two inverters that trip at about 0.67 vdd_drv,
+then switches in the full-strength device, so the ramp has a defined
+end. A cap_cmim from en to en_slow lifts en_slow at once to the foot of
+the ramp. pd_slow holds en_slow low through a small nMOS, so a pd release
+with en high runs the same ramp, and a second nMOS, gated by en inverted,
+empties en_slow as en falls, so that every packet starts from the bottom
+of the ramp.
+
+Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first. The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: the weak path's pulses die in the chain, and the first pulse, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.24 mV.
+
+.. figure:: packet_start.png
+   :width: 80%
+
+   The first 30 carrier periods after en rises at ff_cold and ss_hot:
+   drain, mid node and switch gate (pa bench, extracted core,
+   `make plots`).
+
+The release bench gives the delay from en's falling edge to the last
+switch-gate pulse: 0.149 ns at ff_cold and 0.156 ns at ff_hot (CI run of commit 68b0f7d, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
+gives 0.352 ns (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V, `make crossings`), which sets the
+rule of section 2 that the carrier runs on for that delay plus 1.4 ns.
+pd asserted in the middle of a packet stops the pulses at once: the
+last pulse starts 0.13 ns before pd rises. No switch-gate pulse stays between 0.3 and
+0.8 V for longer than 27.9 ps in the pa bench's ramp
+(ss_hot), against half a carrier period (205 ps).
+
+8. Start-up
 -----------
 
 The start-up bench ramps the supplies with pd high, releases pd at the
 end of the ramp with en low, and also brings vdd25 up last. The settling
 row takes the later of the cascode gate and the buffer input to settle.
-The cascode gate sets it at every corner, at 455 to 696 ns, and the
-buffer settles within 65 ns (CI run of commit 9a90e4b, extracted core).
-During the ramp the switch gate stays under 0.21 V and the sg13_hv device
-sees at most 1.24 V (ff_hot, vdd25 last).
+The cascode gate sets it at every corner, at 455 to
+696 ns, and the buffer settles within
+65 ns with the carrier on (CI run of
+commit 68b0f7d, extracted core). During the ramp the switch gate
+stays under 0.21 V and the sg13_hv device sees at
+most 1.24 V with vdd25 last.
 
-8. Waveforms
+9. Waveforms
 ------------
 
-The drain, mid node, switch gate and cascode gate over the last three
-carrier periods of the pa bench at tt are shown below (extracted core,
-`make plots`). The gate is high for 50.2 % of the period. When the switch
-opens, the drain rises to a 3.0 V peak and falls back to about 1.4 V when
-the gate turns on again, so the stage switches hard rather than at zero
-voltage. The mid node rises to 1.2 V while the switch is off. The cascode
-gate moves 37 mV peak to peak around 2.0 V. The switch gate shows a bump of
-about 60 mV just before each falling edge and a dip of about 60 mV below
-ground just before each rising edge.
+The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`make plots`, 2026-12-24, the figures below and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -49 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 126 ps after the gate falls, and it is still at 1.45 V and falling at 21 V/ns when the gate turns on again, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.15 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.1 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 53 ps edges, and reaches 1.132 V and -58 mV. The cascode gate moves 27 mV around 1.919 V.
 
 .. figure:: waves_tt.png
    :width: 80%
 
    pa bench at tt, extracted core (`make plots`).
 
-At ss_hot (1.08 V, 85 C, vdd25 at 2.4 V), the corner with the least
-output power and drain efficiency, the same shapes hold at lower levels
-(extracted core, `make plots`, 2026-12-23, 8.84 dBm and 27.9 %). The drain
-peaks at 2.64 V about 107 ps after the gate falls, and it is at 0.85 V
-and falling at 3.4 V/ns when the gate turns on again. The mid node rises
-to 1.05 V while the switch is off and is still at 1.01 V at turn-on,
-above the drain, so the sg13_hv device conducts from the mid node back
-into the drain just before the sg13_lv device turns on. The gate is high
-for 50.4 % of the period and reaches 1.14 V before its fall and -70 mV
-before its rise, and its edges take 54 and 51 ps. The cascode gate moves
-27 mV peak to peak around 1.92 V.
-
 .. figure:: waves_ss_hot.png
    :width: 80%
 
    pa bench at ss_hot, extracted core (`make plots`).
 
-9. Layout
----------
+10. Layout
+----------
 
 pa_core is drawn by one Magic Tcl script (layout/pa_core.tcl) with the
 kit's device procedures. It measures 101,450 um2, passes DRC with zero
 errors in the kit's KLayout deck, matches its schematic in LVS, and is
 extracted with capacitance only (`signoff run signoff/pa_core.toml`,
-fresh-clone CI run of commit 9a90e4b). The sg13_lv fingers sit beside the
+fresh-clone CI run of commit 68b0f7d). The sg13_lv fingers sit beside the
 sg13_hv instances on a wide mid-node strap, the switch gate is strapped
 from both ends, the divider is a row of equal rppd units with dummies at
 both ends, and the decoupling array sits beside the sg13_hv devices.

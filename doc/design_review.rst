@@ -323,5 +323,7 @@ section 2.
        checked for the switch-gate duty.
      - minor
      - The predriver is halved, and an own row holds the duty between
-       45 and 55 % at every corner.
-     - pa bench, row gate_duty
+       45 and 55 % at every corner. The correcting pull-up (M10) is at
+       40 um, so that the duty stays near 50 % and the cascode gate
+       swing under its row at ff_cold (failures, note 26).
+     - pa bench, rows gate_duty and cas_swing

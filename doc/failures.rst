@@ -364,16 +364,17 @@ the whole IP that print every carrier period (schematic core):
   at ff_hot, schematic core). The pulses now stop within 0.34 ns of en
   falling rather than ramping down.
 
-On the extracted core the first-pulse sg13_hv peak at ff_cold is 2.39 V
-with vdd25 at 2.4 V and 2.27 V at 2.6 V, 0.042 and 0.048 V over the
-steady peaks (``signoff sim`` of the pa bench at ff_cold, 2026-12-24).
+On the extracted core the first-pulse sg13_hv peak at ff_cold is 2.34 V
+with vdd25 at 2.4 V and 2.21 V at 2.6 V, 0.045 and 0.051 V over the
+steady peaks (CI run of commit 68b0f7d, 2026-12-24, after the duty trim
+of note 26).
 
 22. The sg13_lv first-pulse peak stays above the steady one
 -----------------------------------------------------------
 
-The first-pulse sg13_lv peak at ff_cold is 0.172 V over the steady peak
-with vdd25 at 2.4 V and 0.037 V over it at 2.6 V, against 30 mV
-(``signoff sim`` of the pa bench at ff_cold, 2026-12-24, extracted core).
+The first-pulse sg13_lv peak at ff_cold is 0.178 V over the steady peak
+with vdd25 at 2.4 V and 0.043 V over it at 2.6 V, against 30 mV (CI run
+of commit 68b0f7d, 2026-12-24, extracted core).
 The cause is the idle state, not the ramp. With en low the sg13_hv
 device ties the mid node to the drain, which sits at vdd_pa (1.32 V),
 while in steady state the mid node peaks at 1.25 V with vdd25 at 2.4 V.
@@ -384,7 +385,7 @@ pulse). All four ramps of note 21 gave 0.19 to 0.20 V at 2.4 V and 0.05
 to 0.08 V at 2.6 V on the schematic core, so no ramp meets the bound.
 Meeting it needs the idle mid node below the steady peak, which is a
 change of the cascode bias and is not made here. The peak itself stays
-under its 1.5 V row (1.42 V).
+under its 1.5 V row (1.424 V).
 
 23. The planted pd resistor fault was no longer caught
 -----------------------------------------------------

@@ -105,7 +105,15 @@ def sim_decks(benches, out, corner="tt", workers=4, reuse=False):
     for bench in benches:
         folder = out / "spec" / bench / corner
         if not (folder / "run.sp").is_file():
-            raise CrossingError(f"signoff sim left no deck at {folder / 'run.sp'}")
+            # A bench whose rows all run at set vdd25 values has no deck at
+            # the bare corner. The crossing sets vdd25 itself, so the first
+            # of those decks serves, and the choice is printed.
+            variants = sorted((out / "spec" / bench).glob(f"{corner}_vdd25_*/run.sp"))
+            if not variants:
+                raise CrossingError(f"signoff sim left no deck at {folder / 'run.sp'}")
+            folder = variants[0].parent
+            print(f"{bench}: no deck at {corner} itself; taking {folder.name}, "
+                  f"whose vdd25 each crossing sets")
         folders[bench] = folder
     return folders
 

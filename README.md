@@ -4,7 +4,7 @@
 
 # powtank
 
-powtank is a 2.44 GHz class-E power amplifier IP on IHP SG13G2 for the radio of a coin-cell wearable patch. It delivers 10 dBm into 50 ohm from a 1.2 V drain rail (1.08 to 1.32 V), with the cascode gate taken from the 2.5 V rail (2.4 to 2.6 V), over -20 to 85 C. A 0 dBm carrier from a 50 ohm source is squared by a self-biased inverter, gated by en and pd in a predriver, and sharpened by a tapered driver that switches a cascode of an sg13_lv nMOS under an sg13_hv nMOS. A lumped DC-feed and output network with a 4.88 GHz trap turns the drain waveform into the output. The switch width, the DC-feed inductance and the network come from the class-E solution with finite switch-on resistance and finite DC-feed inductance (Wang, Larson and Asbeck, "Improved Design Technique of a Microwave Class-E Power Amplifier with Finite Switching-on Resistance", section II), solved by `make size` on Rs and Cds from ngspice runs of the switch.
+powtank is a 2.44 GHz class-E power amplifier IP on IHP SG13G2 for the radio of a coin-cell wearable patch. It delivers 10 dBm into 50 ohm from a 1.2 V drain rail (1.08 to 1.32 V), with the cascode gate taken from the 2.5 V rail (2.4 to 2.6 V), over -20 to 85 C. A 0 dBm carrier from a 50 ohm source is squared by a self-biased inverter, gated by en and pd in a predriver that starts every packet softly over several carrier periods, and sharpened by a tapered driver that switches a cascode of an sg13_lv nMOS under an sg13_hv nMOS. A lumped DC-feed and output network with a 4.88 GHz trap turns the drain waveform into the output. The switch width, the DC-feed inductance and the network come from the class-E solution with finite switch-on resistance and finite DC-feed inductance (Wang, Larson and Asbeck, "Improved Design Technique of a Microwave Class-E Power Amplifier with Finite Switching-on Resistance", section II), solved by `make size` on Rs and Cds from ngspice runs of the switch.
 
 ## 1. Block diagram
 
@@ -20,59 +20,65 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in a fresh-clone `.ci/run` of commit 9a90e4b (2026-12-23, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic. The pa_core netlist in each of its decks is the Magic extraction. `signoff run signoff/powtank.toml --release` was run once, on commit ad0e62d (2026-12-23, extracted core, 28 min on 8 cores), and ended in SIGNOFF FAIL with exit status 1. Its spec check passed 18 of 22 rows and failed drain_eff (27.9 % at ss_hot), overall_eff (18.1 % at ss_hot), gate_rise (53.6 ps at ss_hot) and gate_fall (51.5 ps at ss_hot), the four rows of the pending list, with the same figures as the CI run above. Its goals (model spread 2.57 dB) and both planted faults passed. A release takes no pending row, and none of the four is granted out of reach in the locked file, so the IP is not released. Every unmet row stands in signoff/pending with its reason. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list.
+The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in the fresh-clone `.ci/run` of commit 68b0f7d (2026-12-24, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. `signoff run signoff/powtank.toml --release` was not run on this design. The last release run, on commit ad0e62d (2026-12-23, before the soft start), ended in SIGNOFF FAIL on the four rows then pending, and no pending row is granted out of reach in the locked file, so the IP is not released. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.91 | 8.84 | 9.48 | 11.78 | 11.36 |
-| Drain efficiency at the port, % | at least 30 | 32.2 | **27.9** | 31.5 | 32.2 | **29.9** |
-| Overall efficiency, % | at least 22 | **21.5** | **18.1** | **20.5** | **21.3** | **19.5** |
-| Total DC power, mW | at most 60 at tt | 57.4 | 42.4 | 43.3 | 70.9 | 70.1 |
-| Second harmonic at the port, dBc | at most -25 | -49.4 | -43.7 | -43.2 | -39.7 | -39.9 |
-| Peak VDS of the sg13_lv device, V | at most 1.5 at ff | | | | 1.48 | 1.45 |
-| Peak VDS of the sg13_hv device, V | at most 3.6 at ff | | | | 3.53 | 3.33 |
-| Peak VDS of sg13_lv from a pd release, V | at most 1.5 at ff | 1.30 | 1.17 | 1.19 | 1.47 | 1.43 |
-| Peak VDS of sg13_hv from a pd release, V | at most 3.6 at ff | 2.77 | 2.09 | 2.24 | 3.53 | 3.31 |
-| Switch gate, rise / fall, ps | at most 30 | **37.2 / 33.4** | **53.6 / 51.5** | **48.5 / 47.6** | 26.3 / 24.0 | 29.6 / 28.0 |
-| Switch-gate duty, % | | 50.2 | 50.4 | 49.9 | 50.1 | 50.3 |
+| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.93 | 8.75 | 9.38 | 11.82 | 11.40 |
+| Drain efficiency at the port, % | at least 30 | 32.2 | **27.9** | 31.4 | 32.0 | **29.6** |
+| Overall efficiency, % | at least 22 | 22.3 | **18.7** | **21.2** | **22.0** | **20.1** |
+| Total DC power, mW | at most 60 at tt | 55.6 | 40.1 | 41.0 | 69.2 | 68.7 |
+| Second harmonic at the port, dBc | at most -25 | -49.2 | -43.9 | -43.3 | -39.5 | -39.6 |
+| Peak VDS of the sg13_lv device from t = 0, V | at most 1.5 at ff | | | | 1.42 | 1.40 |
+| Peak VDS of the sg13_hv device from t = 0, V | at most 3.6 at ff | | | | 2.34 | 2.25 |
+| First-pulse sg13_hv peak over the steady one, V | at most 0.2 at ff_cold | | | | 0.051 | |
+| First-pulse sg13_lv peak over the steady one, V | at most 0.03 at ff_cold | | | | **0.178** | |
+| Peak VDS of sg13_lv across a packet's start and end, V | at most 1.5 at ff | | | | 1.42 | 1.40 |
+| Peak VDS of sg13_hv across a packet's start and end, V | at most 3.6 at ff | | | | 2.47 | 2.37 |
+| Switch gate, rise / fall, ps | at most 30 | **39.2 / 34.8** | **55.8 / 53.5** | **50.2 / 49.2** | 27.8 / 25.1 | **31.2** / 29.4 |
+| Switch-gate duty, % | 45 to 55 | 50.7 | 49.6 | 49.1 | 50.9 | 51.3 |
+| Longest stay of the switch gate between 0.3 and 0.8 V from en rising, ps | at most 205 | 16.1 | 27.9 | 26.0 | 10.5 | 12.3 |
 | Start-up settling, ns | at most 1000 | 572 | 696 | 684 | 455 | 464 |
-| Buffer loop phase margin, deg | at least 45 | 73.9 | 74.6 | 73.1 | 76.1 | 80.6 |
-| Switch gate with en high, no carrier, V | at most 0.1 | 8e-8 | 1.2e-7 | 2e-9 | 1.1e-7 | 5.7e-6 |
+| Buffer loop phase margin, deg | at least 45 | 84.2 | 83.0 | 80.3 | 87.8 | 91.5 |
+| Switch gate with en high, no carrier, V | at most 0.1 | 7.1e-08 | 1.2e-07 | 1.7e-09 | 1.1e-07 | 5.7e-06 |
+| Cascode gate, peak to peak while switching, mV | at most 50 | 37.0 | 27.0 | 28.2 | 49.76 | 48.5 |
 
-Figures in bold miss their row. Over the ten mismatch samples at tt the drain efficiency lies from 32.21 to 32.34 %. The cascode gate moves at most 49.5 mV peak to peak while switching (ff_cold, against 50 mV), its average stays within 0.06 mV of the divider level and drifts by under 0.01 mV, and the buffer input drifts by at most 0.27 mV. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.70 dBm at ss_hot (extracted, same CI run), and that configuration ended in SIGNOFF PASS.
+Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 32.13 to 32.26 %. The cascode gate average stays within -1.17 to -0.56 mV of the divider level and drifts by at most 0.021 mV over the measured cycles, and the buffer input drifts by at most 0.35 mV. The cascode gate swing keeps only 0.24 mV of margin at ff_cold, after the predriver's duty trim (doc/failures.rst, note 26). All of these come from the extracted core. vdd_drv draws 16.4 mW at tt (buffer, trimmed predriver and final driver together), against 18.4 mW before the predriver was halved, and the overall efficiency meets its row at tt only. The pa_core configuration's own row, core_pout, gives 8.76 dBm at ss_hot (extracted, same CI run), and that configuration ended in SIGNOFF PASS. The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2).
 
-The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2). Both stress peaks fall in the first pulses of a packet, about 0.5 ns after en rises, and leave little margin at ff_cold: 1.48 V on the sg13_lv device with vdd25 at 2.6 V, and 3.53 V on the sg13_hv device with vdd25 at 2.4 V. The drain efficiency row misses at ss_hot and ff_hot, the overall efficiency row at every corner, and the switch-gate edge rows at tt and at both slow corners, because faster edges would cost the total DC power row (doc/failures.rst, notes 10 and 16).
+Every packet now starts softly (section 3, and the datasheet's section 7). The stress peaks from t = 0 are within 0.051 V of the steady peaks on the sg13_hv device at ff_cold, where the first cut's first pulses reached 3.53 V against 2.26 V steady, and the sg13_hv device now sees at most 2.34 V in the pa bench and 2.47 V across the release bench's packet starts and ends. The sg13_lv first-pulse peak stays 0.178 V over its steady peak with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa and the first gate edge lifts it (doc/failures.rst, note 22); it stays under its 1.5 V row at 1.424 V.
 
-The model (`powtank.model`, section 5) is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own. Its figures below come from `make plots` (2026-12-23, record doc/model_sweep.csv). The model meets its 1 dB agreement row at every corner, and its spread of output power over the corners, supply and temperature is under the 4 dB goal.
+The model (`powtank.model`, section 5) is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. The model meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.57 dB against the 4 dB goal.
 
 | Corner | Model output power, dBm | Transistor output power, dBm | Error, dB | Model drain eff., % | Transistor drain eff., % |
 |---|---|---|---|---|---|
-| tt | 10.76 | 10.91 | 0.15 | 26.0 | 32.2 |
-| ss_hot | 8.98 | 8.84 | 0.14 | 23.4 | 27.9 |
-| ss_cold | 9.68 | 9.48 | 0.21 | 26.4 | 31.5 |
-| ff_cold | 11.54 | 11.78 | 0.24 | 25.8 | 32.2 |
-| ff_hot | 11.12 | 11.36 | 0.25 | 24.0 | 29.9 |
+| tt | 10.76 | 10.93 | 0.17 | 26.0 | 32.2 |
+| ss_hot | 8.98 | 8.75 | 0.23 | 23.4 | 27.9 |
+| ss_cold | 9.68 | 9.38 | 0.30 | 26.4 | 31.4 |
+| ff_cold | 11.54 | 11.82 | 0.28 | 25.8 | 32.0 |
+| ff_hot | 11.12 | 11.40 | 0.29 | 24.0 | 29.6 |
 
-The spread of the model's output power is 2.57 dB over the five corners, the figure that the goal judges, and 2.79 dB over all 13 runs of the record, which add the supply from 1.08 to 1.32 V and the temperature from -20 to 85 C at tt.
+The model reads drain efficiency 5 to 6 points low, because its cascode drain law leaves out the coupling of the drawn drain-to-mid wiring and the finite gate edge (doc/failures.rst, note 19). It holds the stage at its steady state and has no packet start, so the stress rows are judged on the transistors only.
 
-The model reads drain efficiency 5 to 6 points low, because its cascode drain law leaves out the coupling of the drawn drain-to-mid wiring and the finite gate edge (doc/failures.rst, note 19). Its packet-start stress also reads low, so the stress rows are judged on the transistors only.
+Two circuit faults and one layout fault are planted in copies of the project by `signoff run`, and each must be caught. C2 drawn at the drain shunt's size (tests/faults/c2_shunt_size.patch) drops the output power at tt to about -11 dBm and must fail the typical output power row. R2 of the soft start drawn with its width and length swapped (tests/faults/en_rc_swapped.patch) takes the ramp away and puts 1.19 V more across the sg13_hv device in the first pulses than in steady state at ff_cold (hand run of the pa deck on the patched copy, extracted core), so it must fail the first-pulse row start_excess_hv. Both were caught in the CI run above. The pd resistor's swap, planted before the soft start, is no longer a fault that the circuit shows, because a pd release now runs the same ramp (doc/failures.rst, note 23). The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core, and did.
 
-Two circuit faults and one layout fault are planted in copies of the project by `signoff run` and must each be caught. C2 drawn at the drain shunt's size (tests/faults/c2_shunt_size.patch) drops the output power at tt to -11.2 dBm on the transistors and -11.1 dBm on the model (model bench at tt on the patched copy), and must fail the typical output power row. The pd resistor drawn with its width and length swapped (tests/faults/pd_rc_swapped.patch) lets pd reach the gating stage at once, and puts 7.35 V across the sg13_hv device at ff_cold (release bench on the patched copy), so it must fail the packet stress row. The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core.
+The datasheet (doc/datasheet.rst) gives the pins and modes, every row with its least, typical and greatest figure, the design point and network, the loss split, the packet start, stress, start-up, the waveforms and the layout. powtank has no logic (en and pd are plain transistor gates), so it has no logic testbench, Icarus reset test or OpenROAD flow.
 
-The datasheet (doc/datasheet.rst) gives the pins and modes, every row with its least, typical and greatest figure, the design point and network, the loss split, stress, start-up, the waveforms and the layout. powtank has no logic (en and pd are plain transistor gates), so it has no logic testbench, Icarus reset test or OpenROAD flow.
+The benches were also run at four crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-24, extracted core, written to doc/crossings.csv with every figure). Each takes the tt deck that signoff writes and changes only its model corners, temperature and rails. The table below gives the main figures, with those that miss their row in bold.
 
-The benches were also run at four crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-23, extracted core, written to doc/crossings.csv with every figure). Each takes the tt deck that signoff writes and changes only its model corners, temperature and rails. The table below gives the main figures, with those that miss their row in bold.
+| Crossing | Process, passives, temperature, rails | Output power, dBm | Drain eff., % | Overall eff., % | Peak VDS lv / hv, V | Packet peak lv / hv, V | Gate rise / fall, ps | Last pulse after en falls, ns | Phase margin, deg |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v32 | ss, wcs, -20 C, 1.32 V and 2.6 V | 12.04 | 33.6 | 23.6 | 1.435 / 2.636 | 1.439 / 2.688 | **36.9** / **32.9** | 0.226 | 81.5 |
+| ff_hot_1v08 | ff, bcs, 85 C, 1.08 V and 2.4 V | 9.20 | **27.0** | **18.3** | 1.238 / 1.520 | 1.227 / 1.599 | **39.9** / **38.4** | 0.221 | 86.5 |
+| ff_wcs_cold | ff, wcs, -20 C, 1.32 V and 2.6 V | 12.21 | 32.8 | 23.1 | 1.420 / 2.478 | 1.422 / 2.486 | 28.0 / 25.5 | 0.153 | 90.2 |
+| ss_bcs_hot | ss, bcs, 85 C, 1.08 V and 2.4 V | 8.54 | **29.5** | **19.0** | 1.167 / 2.072 | 1.169 / 1.867 | **55.7** / **52.5** | 0.352 | 82.2 |
 
-| Crossing | Process, passives, temperature, rails | Output power, dBm | Drain eff., % | Overall eff., % | Peak VDS lv / hv, V | Gate rise / fall, ps | Settling, ns | Phase margin, deg |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v32 | ss, wcs, -20 C, 1.32 V and 2.6 V | 12.02 | 33.7 | 22.8 | 1.44 / 3.28 | **35.3 / 31.7** | 683 | 71.1 |
-| ff_hot_1v08 | ff, bcs, 85 C, 1.08 V and 2.4 V | 9.15 | **27.3** | **17.8** | 1.27 / 2.30 | **37.8 / 36.5** | 466 | 76.4 |
-| ff_wcs_cold | ff, wcs, -20 C, 1.32 V and 2.6 V | 12.18 | 33.0 | 22.4 | 1.47 / 3.33 | 26.7 / 24.3 | 685 | 79.0 |
-| ss_bcs_hot | ss, bcs, 85 C, 1.08 V and 2.4 V | 8.61 | **29.5** | **18.3** | 1.17 / 2.09 | **53.4 / 50.4** | 464 | 73.9 |
+The start-up bench was not run at the crossings on this design: its five runs take about an hour of core time, and were left out of this crossing run (`python3 -m powtank.crossings --benches pa release idle stability`); the start-up figures at the crossings in earlier records were taken before the soft start. Every block keeps working at the crossings. The rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges). The stress peaks stay under 1.5 V and 3.6 V at every crossing (at most 1.439 V and 2.688 V, at ss_cold_1v32, where slow devices at the top rails give the largest drain swing). At ss_bcs_hot, as at ss_hot, the packet starts without a ramp (see below), and its first pulses put 0.78 V more on the sg13_hv device than in steady state, at 2.07 V in all. The slowest last pulse after en falls is 0.352 ns, at ss_bcs_hot.
 
-Every block keeps working at the crossings. The only rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges), and their pending reasons give these figures too. The stress peaks, including those from a pd release, stay under 1.5 V and 3.6 V at every crossing (at most 1.47 V and 3.33 V, at ff_wcs_cold).
+The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`make plots`, 2026-12-24, doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -49 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 126 ps after the gate falls, and it is still at 1.45 V and falling at 21 V/ns when the gate turns on again, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.15 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.1 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 53 ps edges, and reaches 1.132 V and -58 mV. The cascode gate moves 27 mV around 1.919 V.
 
-The waveforms of the pa bench at tt with the extracted core were read over the last ten carrier periods (`make plots`, 2026-12-23, doc/waves_tt.png). The switch gate is high for 50.2 % of the period, with edges of 37 and 33 ps. When the switch opens the drain rises to a 3.01 V peak about 127 ps after the gate falls, and it is at 1.40 V when the gate turns on again, so the stage switches hard rather than at zero voltage. This is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node rises to 1.20 V while the switch is off and is at 1.15 V at turn-on. The switch gate reaches 1.26 V, 60 mV over its rail, before its fall and -63 mV before its rise. The cascode gate moves 37 mV peak to peak around 2.000 V, and its average drifts by under 0.1 mV over the measured cycles. The first pulses after en rises put 4.05 V on the drain at tt. At ss_hot, the worst corner, the same shapes hold at lower levels (`make plots`, 2026-12-23, extracted core, doc/waves_ss_hot.png). The drain peaks at 2.64 V about 107 ps after the gate falls and is at 0.85 V, still falling at 3.4 V/ns, when the gate turns on. The mid node peaks at 1.05 V and is at 1.01 V at turn-on, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 50.4 % of the period, with 54 and 51 ps edges, and reaches 1.14 V before its fall and -70 mV before its rise. The cascode gate moves 27 mV around 1.92 V. One pa run at tt takes about 172 s of ngspice on one thread with the extracted core. pa_switch brings its mid node out as a port, so the benches probe the same net (mid) in the schematic core and in the extracted one, and every bench also runs with `signoff sim --schematic`. At tt the schematic core gives 10.85 dBm, 29.4 % drain efficiency, 20.8 % overall efficiency and switch-gate edges of 31.2 and 25.8 ps, against 10.91 dBm, 32.2 %, 21.5 %, 37.2 and 33.4 ps with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-23). The drawn gate wiring adds capacitance that slows the edges by 6 to 8 ps, and the drawn sg13_hv devices carry less gate resistance than the schematic's 14 instances (doc/failures.rst, note 16). The model bench on the schematic core agrees with its transistors within 0.22 dB at tt (same day).
+Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first. The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: the weak path's pulses die in the chain, and the first pulse, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.24 mV.
+
+The schematic core now holds one instance per drawn switch finger, with the extracted diffusions and strap loads (doc/failures.rst, note 25). At tt it gave 11.02 dBm and 31.94 % drain efficiency against 11.03 dBm and 31.89 % with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-24, on the soft-started predriver before the duty trim of note 26), where the schematic switch of 14 instances had read 29.4 % against 32.2 %. After the duty trim the schematic core gives 10.92 dBm and 32.23 % at tt against 10.93 dBm and 32.19 % extracted (`signoff sim --schematic` of the pa bench at tt with no mismatch samples, 2026-12-24, against the CI run above). One pa run at tt on the extracted core took 178 s of ngspice on one thread with nothing else running (hand run of the deck that signoff writes, 2026-12-24, before its probe and settling were shortened, which cut a run by about a sixth), and about four minutes with eight runs side by side; a schematic pa run at tt takes about 2 minutes since the switch is drawn finger by finger.
 
 ## 3. Pins
 
@@ -89,7 +95,15 @@ The IP has the pins below. Both 1.2 V pins are tied to one rail on the chip and 
 | vdd25 | supply | 2.4 to 2.6 V | cascode divider, biased in every mode |
 | vss | ground | 0 V | common ground and substrate |
 
-The supplies may come up in any order with en low or pd high. en may rise, with pd low, only from 1 us after vdd25 has reached 2.4 V, because the cascode gate settles within about 570 ns of the release at tt (startup bench). pd may be released with en high and the carrier on: the predriver sees pd through an RC of about 9 ns, so the stage starts once the buffer has settled (release bench). en must fall before the carrier stops, because the switch gate stays high for about 1.4 ns after the carrier ends.
+The supplies may come up in any order with en low or pd high. en may rise, with pd low, only from 1 us after vdd25 has reached 2.4 V, because the cascode gate settles within about 700 ns of the release at the slowest corner (startup bench).
+
+Every packet starts softly. en reaches the predriver's gating stage through an RC of an rppd (about 43 kohm) and a cap_cmim (en_slow), which opens a weak gating path first, so the switch-gate pulses grow over several carrier periods before the full-strength path is switched in by en_slow regenerated through two inverters. The rules that follow keep every packet on that ramp:
+
+- The carrier runs before en rises and before pd is released.
+- The carrier does not stop or pause while en is high. en high without a carrier is a static state only: the switch gate then stays low (row gate_idle, idle bench), but a carrier that appears under a settled en starts the stage without the ramp.
+- After en falls the carrier runs on for the delay to the last switch-gate pulse plus 1.4 ns, because the switch gate stays high for about 1.4 ns after the carrier ends. That delay is at most 0.352 ns at the slowest crossing of the ranges (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V, `make crossings`). en_slow is emptied as en falls, so a packet after any en gap starts from the bottom of the ramp.
+- pd may be released with en high and the carrier on: the predriver sees pd through an RC of about 9 ns, which holds en_slow low until it lets go, so the stage runs the same ramp once the buffer has settled. pd may also be asserted in the middle of a packet (release bench).
+- While pd and en are both high, en draws about 30 uA (vdd_drv across the 43 kohm rppd) into the clamp that holds en_slow low.
 
 ## 4. Set-up
 
@@ -109,7 +123,7 @@ Run the tests, which is what CI calls:
 make test
 ```
 
-CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. A fresh-clone run of commit 1e8abbd (2026-12-23), after the model, the measure tests and the circuit faults were added, gave the same transistor figures as the run of 9a90e4b in section 2. In it the model agreement row was met at every corner, the spread goal was met at 2.57 dB, both planted circuit faults were caught, and the run again ended in SIGNOFF OPEN with every failure on the pending list. That run took 30 min 24 s with the three one after another, so they were put side by side. A fresh-clone run of commit f3b871e with that change took 29 min 27 s and ended the same way (pa_core SIGNOFF PASS, powtank SIGNOFF OPEN, exit 0). A fresh-clone run of commit e837f83 ended the same way but took 30 min 50 s, of which the powtank configuration alone took 30 min 39 s. The pa bench now lets the stage settle for 30 carrier cycles after en rises rather than 50, which cuts one run at tt from 211 to 172 s (two runs side by side on one thread each). At all five corners and both vdd25 ends the 30-cycle runs gave the same output power, efficiencies, DC power, stress peaks, edges and cascode drift as the CI run of e837f83 to the printed digits, the second harmonic within 0.05 dB and the cascode offset within 0.04 mV, and the same worst cascode swing (49.5 mV) and buffer drift (0.27 mV) (`signoff sim` of the pa bench at each corner, 2026-12-23, extracted core). Running the tests and the pa_core configuration at a lower priority (nice 10) was tried in a fresh-clone run of 76d111a and dropped, because signoff times a bench by the clock: the core bench of pa_core, starved of cores, passed its 10-minute limit at tt and that configuration failed. A fresh-clone run of commit 398832f, with the 30-cycle pa bench and every part at normal priority, took 26 min 14 s on 8 cores and ended with exit status 0. Its tests gave 246 passed and 1 expected failure, pa_core ended in SIGNOFF PASS, and powtank ended in SIGNOFF OPEN. For powtank, 18 of 22 spec rows passed, with every failure on the pending list, the goals passed (spread 2.57 dB) and the faults passed 2 of 2. Its pa figures were those of the results table. A last fresh-clone run of commit d204b05, after the waveform plots were redrawn, took 24 min 7 s and ended the same way.
+CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. signoff times every bench by the clock, so nothing in CI runs at a lower priority. The fresh-clone run of commit 68b0f7d (2026-12-24) took 35 min 29 s on 8 cores and ended with exit status 0: its tests gave 273 passed and 1 expected failure, pa_core ended in SIGNOFF PASS, and powtank ended in SIGNOFF OPEN with every failure on the pending list, the goals met and both planted circuit faults caught. A first `signoff run` of the powtank configuration alone on the soft-started design took 41 minutes (2026-12-24), with every start-up run past its then 15-minute limit. The pa bench's probe pass now starts with en already high and averages cycles 4 to 10, six cycles settle after the ramp rather than eleven, and the start-up bench's carrier case ends 140 ns after the release rather than 200; these moved the pa figures by at most 0.006 dB and 0.002 points (benches/pa.sp) and leave the buffer's settling, about 65 ns, inside the 140 ns with its 50 ns hold; the start-up bench's limit is now 20 minutes.
 
 Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make model CORNER=tt` (the model bench at one corner), `make plots` (the datasheet's plots and doc/model_sweep.csv, about 25 minutes), `make signoff` and `make netlists`.
 
@@ -117,9 +131,9 @@ Other targets: `make size` (the sizing sweep, section 5), `make search` (the ide
 
 `make size` sweeps the sg13_lv width (300 to 700 um), the sg13_hv to sg13_lv ratio (1.4 to 2.9) and the cascode divider tap (4/5, 5/6, 6/7) at POUT 11.2 mW at the port with Q = 10. It takes an exact class-E point where one reaches the power, and otherwise asks for the best periodic point of (8), (9) and (11) by name and prints it as such, with the drain voltage and slope left at turn-on. No exact point reaches the power with this cascode (at most 9.23 mW at the chosen size), so the design point is of the second kind. It chose 600 um under 840 um at 2.000 V, with 29.9 % predicted at 11.20 mW, L1 2.33 nH, R_L 36.1 ohm, 0.95 V left at turn-on and the stress rows held at 1.32 V (3.11 V on the sg13_hv device, 1.23 V on the sg13_lv device). These figures come from the sizing model at tt and 27 C, in a run of 8.5 minutes.
 
-The schematic values come from the ideal-drive transistor search (`make search`, doc/search.csv, 129 points), which also counts the drive chain's power against the total DC power row: 600 um of sg13_lv under 1236 um of sg13_hv, L1 2.525 nH, R_L 29 ohm, a branch reactance of -2 ohm and the 4/5 tap. The sizing model puts the optimum at a lower ratio with nearly the same efficiency, because its optimum is flat in ratio and it does not count the driver. Where the two differ the transistor search was followed.
+The schematic values come from the ideal-drive transistor search (`make search`, doc/search.csv, 129 points, run on the schematic switch of 14 sg13_hv instances before it was matched to the drawn fingers; it is run again with the re-centring), which also counts the drive chain's power against the total DC power row: 600 um of sg13_lv under 1236 um of sg13_hv, L1 2.525 nH, R_L 29 ohm, a branch reactance of -2 ohm and the 4/5 tap. The sizing model puts the optimum at a lower ratio with nearly the same efficiency, because its optimum is flat in ratio and it does not count the driver. Where the two differ the transistor search was followed.
 
-The model (`powtank.model`) holds the stage and network fixed and solves their periodic steady state at any corner, with conditions (8), (9) and (15) of the finite-resistance reference, section II, and without the class-E conditions (10), which hold only at a design point. L1's series loss sits in the feed equation, the losses of L2, the match and the trap in the branch impedance, and the drain voltage left at turn-on discharges through the on-state channels inside the same solution. The switch is the two-region cascode drain law that `make size` uses, with Rs and the drain charge taken from ngspice runs of the drawn pa_core at the corner, and the network values are read from the pa_network netlist. After the chosen point `make size` prints the model at the five locked corners: 10.49, 8.45, 9.30, 11.58 and 10.98 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot, a spread of 3.14 dB against the 3.5 dB aim (sizing model on the schematic switch and the designed network, one run of 22 minutes).
+The model (`powtank.model`) holds the stage and network fixed and solves their periodic steady state at any corner, with conditions (8), (9) and (15) of the finite-resistance reference, section II, and without the class-E conditions (10), which hold only at a design point. L1's series loss sits in the feed equation, the losses of L2, the match and the trap in the branch impedance, and the drain voltage left at turn-on discharges through the on-state channels inside the same solution. The switch is the two-region cascode drain law that `make size` uses, with Rs and the drain charge taken from ngspice runs of the drawn pa_core at the corner, and the network values are read from the pa_network netlist. After the chosen point `make size` prints the model at the five locked corners: 10.49, 8.45, 9.30, 11.58 and 10.98 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot, a spread of 3.14 dB against the 3.5 dB aim (sizing model on the schematic switch of 14 sg13_hv instances and the designed network, one run of 22 minutes, before the schematic switch was matched to the drawn one; `make size` was not run again on the matched switch).
 
 ## 6. Files
 
@@ -128,8 +142,8 @@ The model (`powtank.model`) holds the stage and network fixed and solves their p
 | xschem/ | the six leaf cells |
 | layout/ | the Magic Tcl script of the drawn core, the EXTBlock patch and the picture script |
 | spice/ | pa_core and powtank_pa, the two SPICE levels above the cells |
-| benches/ | pa, startup, release, stability and core decks; benches/measure/ holds the measures that they share |
+| benches/ | pa, startup, release, idle, stability and core decks; benches/measure/ holds the measures that they share |
 | powtank/ | the class-E equations (circuit, drain, piecewise, conditions, solver, gathered in classe), the network, the switch extraction, the model, `make size`, `make search`, `make crossings` and `make plots` |
-| tests/ | pytest suite; tests/cases/ holds inputs written for it |
+| tests/ | pytest suite; tests/cases/ holds inputs written for it, tests/faults/ the planted faults |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | doc/ | datasheet and its plots, design review table, design failures, and the records of `make search`, `make crossings` and `make plots` |
