@@ -4,7 +4,7 @@
 
 # powtank
 
-powtank is a 2.44 GHz class-E power amplifier IP on IHP SG13G2 for the radio of a coin-cell wearable patch. It delivers 10 dBm into 50 ohm from a 1.2 V drain rail (1.08 to 1.32 V), with the cascode gate taken from the 2.5 V rail (2.4 to 2.6 V), over -20 to 85 C. A 0 dBm carrier from a 50 ohm source is squared by a self-biased inverter, gated by en and pd in a predriver that starts every packet softly over several carrier periods, and sharpened by a tapered driver that switches a cascode of an sg13_lv nMOS under an sg13_hv nMOS. A lumped DC-feed and output network with a 4.88 GHz trap turns the drain waveform into the output. The switch width, the DC-feed inductance and the network come from the class-E solution with finite switch-on resistance and finite DC-feed inductance (Wang, Larson and Asbeck, "Improved Design Technique of a Microwave Class-E Power Amplifier with Finite Switching-on Resistance", section II), solved by `make size` on Rs and Cds from ngspice runs of the switch.
+powtank is a 2.44 GHz class-E power amplifier IP on IHP SG13G2 for the radio of a coin-cell wearable patch. It delivers 10 dBm into 50 ohm from a 1.2 V drain rail (1.08 to 1.32 V), with the cascode gate taken from the 2.5 V rail (2.4 to 2.6 V), over -20 to 85 C. A 0 dBm carrier from a 50 ohm source is squared by a self-biased inverter, gated by en and pd in a predriver that ramps the switch-gate pulses at the start of a packet, and sharpened by a tapered driver that switches a cascode of an sg13_lv nMOS under an sg13_hv nMOS. A lumped DC-feed and output network with a 4.88 GHz trap turns the drain waveform into the output. The switch width, the DC-feed inductance and the network come from the class-E solution with finite switch-on resistance and finite DC-feed inductance (Wang, Larson and Asbeck, "Improved Design Technique of a Microwave Class-E Power Amplifier with Finite Switching-on Resistance", section II), solved by `make size` on Rs and Cds from ngspice runs of the switch.
 
 ## 1. Block diagram
 
@@ -45,7 +45,7 @@ The core (final driver, switch pair, divider and decoupling) is drawn and extrac
 
 Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 32.13 to 32.26 %. The cascode gate average stays within -1.17 to -0.56 mV of the divider level and drifts by at most 0.021 mV over the measured cycles, and the buffer input drifts by at most 0.35 mV. The cascode gate swing keeps only 0.24 mV of margin at ff_cold, after the predriver's duty trim (doc/failures.rst, note 26). All of these come from the extracted core. vdd_drv draws 16.4 mW at tt (buffer, trimmed predriver and final driver together), against 18.4 mW before the predriver was halved, and the overall efficiency meets its row at tt only. The pa_core configuration's own row, core_pout, gives 8.76 dBm at ss_hot (extracted, same CI run), and that configuration ended in SIGNOFF PASS. The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2).
 
-Every packet now starts softly (section 3, and the datasheet's section 7). The stress peaks from t = 0 are within 0.051 V of the steady peaks on the sg13_hv device at ff_cold, where the first cut's first pulses reached 3.53 V against 2.26 V steady, and the sg13_hv device now sees at most 2.34 V in the pa bench and 2.47 V across the release bench's packet starts and ends. The sg13_lv first-pulse peak stays 0.178 V over its steady peak with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa and the first gate edge lifts it (doc/failures.rst, note 22); it stays under its 1.5 V row at 1.424 V.
+Every packet now starts through the soft start (section 3, and the datasheet's section 7), which ramps the pulses at ff_cold and tt but not at ss_hot (below). The stress peaks from t = 0 are within 0.051 V of the steady peaks on the sg13_hv device at ff_cold, where the first cut's first pulses reached 3.53 V against 2.26 V steady, and the sg13_hv device now sees at most 2.34 V in the pa bench and 2.47 V across the release bench's packet starts and ends. The sg13_lv first-pulse peak stays 0.178 V over its steady peak with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa and the first gate edge lifts it (doc/failures.rst, note 22); it stays under its 1.5 V row at 1.424 V.
 
 The model (`powtank.model`, section 5) is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. The model meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.57 dB against the 4 dB goal.
 
@@ -59,7 +59,7 @@ The model (`powtank.model`, section 5) is run by the model bench at each corner,
 
 The model reads drain efficiency 5 to 6 points low, because its cascode drain law leaves out the coupling of the drawn drain-to-mid wiring and the finite gate edge (doc/failures.rst, note 19). It holds the stage at its steady state and has no packet start, so the stress rows are judged on the transistors only.
 
-Two circuit faults and one layout fault are planted in copies of the project by `signoff run`, and each must be caught. C2 drawn at the drain shunt's size (tests/faults/c2_shunt_size.patch) drops the output power at tt to about -11 dBm and must fail the typical output power row. R2 of the soft start drawn with its width and length swapped (tests/faults/en_rc_swapped.patch) takes the ramp away and puts 1.19 V more across the sg13_hv device in the first pulses than in steady state at ff_cold (hand run of the pa deck on the patched copy, extracted core), so it must fail the first-pulse row start_excess_hv. Both were caught in the CI run above. The pd resistor's swap, planted before the soft start, is no longer a fault that the circuit shows, because a pd release now runs the same ramp (doc/failures.rst, note 23). The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core, and did.
+Two circuit faults and one layout fault are planted in copies of the project by `signoff run`, and each must be caught. C2 drawn at the drain shunt's size (tests/faults/c2_shunt_size.patch) drops the output power at tt to -11.2 dBm (model bench at tt on the patched copy, 2026-12-23, before the soft start) and must fail the typical output power row. R2 of the soft start drawn with its width and length swapped (tests/faults/en_rc_swapped.patch) takes the ramp away and puts 1.19 V more across the sg13_hv device in the first pulses than in steady state at ff_cold (hand run of the pa deck on the patched copy, extracted core), so it must fail the first-pulse row start_excess_hv. Both were caught in the CI run above. The pd resistor's swap, planted before the soft start, is no longer a fault that the circuit shows, because a pd release now runs the same ramp (doc/failures.rst, note 23). The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core, and did.
 
 The datasheet (doc/datasheet.rst) gives the pins and modes, every row with its least, typical and greatest figure, the design point and network, the loss split, the packet start, stress, start-up, the waveforms and the layout. powtank has no logic (en and pd are plain transistor gates), so it has no logic testbench, Icarus reset test or OpenROAD flow.
 
@@ -72,11 +72,11 @@ The benches were also run at four crossings of the specification's ranges, outsi
 | ff_wcs_cold | ff, wcs, -20 C, 1.32 V and 2.6 V | 12.21 | 32.8 | 23.1 | 1.420 / 2.478 | 1.422 / 2.486 | 28.0 / 25.5 | 0.153 | 90.2 |
 | ss_bcs_hot | ss, bcs, 85 C, 1.08 V and 2.4 V | 8.54 | **29.5** | **19.0** | 1.167 / 2.072 | 1.169 / 1.867 | **55.7** / **52.5** | 0.352 | 82.2 |
 
-The start-up bench was not run at the crossings on this design: its five runs take about an hour of core time, and were left out of this crossing run (`python3 -m powtank.crossings --benches pa release idle stability`); the start-up figures at the crossings in earlier records were taken before the soft start. Every block keeps working at the crossings. The rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges). The stress peaks stay under 1.5 V and 3.6 V at every crossing (at most 1.439 V and 2.688 V, at ss_cold_1v32, where slow devices at the top rails give the largest drain swing). At ss_bcs_hot, as at ss_hot, the packet starts without a ramp (see below), and its first pulses put 0.78 V more on the sg13_hv device than in steady state, at 2.07 V in all. The slowest last pulse after en falls is 0.352 ns, at ss_bcs_hot.
+The start-up bench was not run at the crossings on this design: its five runs take about an hour of core time, and were left out of this crossing run (`python3 -m powtank.crossings --benches pa release idle stability`); the start-up figures at the crossings in earlier records were taken before the soft start. Every block keeps working at the crossings. The rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges). The stress peaks stay under 1.5 V and 3.6 V at every crossing (at most 1.439 V and 2.688 V, at ss_cold_1v32, where the drain also swings highest, to 3.93 V in the release bench). At ss_bcs_hot, as at ss_hot, the packet starts without a ramp (see below), and its first pulses put 0.78 V more on the sg13_hv device than in steady state, at 2.07 V in all. The slowest last pulse after en falls is 0.352 ns, at ss_bcs_hot.
 
 The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`make plots`, 2026-12-24, doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -49 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 126 ps after the gate falls, and it is still at 1.45 V and falling at 21 V/ns when the gate turns on again, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.15 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.1 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 53 ps edges, and reaches 1.132 V and -58 mV. The cascode gate moves 27 mV around 1.919 V.
 
-Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first. The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: the weak path's pulses die in the chain, and the first pulse, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.24 mV.
+Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.24 mV.
 
 The schematic core now holds one instance per drawn switch finger, with the extracted diffusions and strap loads (doc/failures.rst, note 25). At tt it gave 11.02 dBm and 31.94 % drain efficiency against 11.03 dBm and 31.89 % with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-24, on the soft-started predriver before the duty trim of note 26), where the schematic switch of 14 instances had read 29.4 % against 32.2 %. After the duty trim the schematic core gives 10.92 dBm and 32.23 % at tt against 10.93 dBm and 32.19 % extracted (`signoff sim --schematic` of the pa bench at tt with no mismatch samples, 2026-12-24, against the CI run above). One pa run at tt on the extracted core took 178 s of ngspice on one thread with nothing else running (hand run of the deck that signoff writes, 2026-12-24, before its probe and settling were shortened, which cut a run by about a sixth), and about four minutes with eight runs side by side; a schematic pa run at tt takes about 2 minutes since the switch is drawn finger by finger.
 
@@ -97,7 +97,7 @@ The IP has the pins below. Both 1.2 V pins are tied to one rail on the chip and 
 
 The supplies may come up in any order with en low or pd high. en may rise, with pd low, only from 1 us after vdd25 has reached 2.4 V, because the cascode gate settles within about 700 ns of the release at the slowest corner (startup bench).
 
-Every packet starts softly. en reaches the predriver's gating stage through an RC of an rppd (about 43 kohm) and a cap_cmim (en_slow), which opens a weak gating path first, so the switch-gate pulses grow over several carrier periods before the full-strength path is switched in by en_slow regenerated through two inverters. The rules that follow keep every packet on that ramp:
+A packet starts through a soft start. en reaches the predriver's gating stage through an RC of an rppd (about 43 kohm) and a cap_cmim (en_slow), which opens a weak gating path first, so that at ff_cold and tt the switch-gate pulses grow over several carrier periods before the full-strength path is switched in by en_slow regenerated through two inverters (at ss_hot the first pulse already has 45 % duty; section 2). The rules that follow keep every packet on that start:
 
 - The carrier runs before en rises and before pd is released.
 - The carrier does not stop or pause while en is high. en high without a carrier is a static state only: the switch gate then stays low (row gate_idle, idle bench), but a carrier that appears under a settled en starts the stage without the ramp.
@@ -123,7 +123,7 @@ Run the tests, which is what CI calls:
 make test
 ```
 
-CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. signoff times every bench by the clock, so nothing in CI runs at a lower priority. The fresh-clone run of commit 68b0f7d (2026-12-24) took 35 min 29 s on 8 cores and ended with exit status 0: its tests gave 273 passed and 1 expected failure, pa_core ended in SIGNOFF PASS, and powtank ended in SIGNOFF OPEN with every failure on the pending list, the goals met and both planted circuit faults caught. A first `signoff run` of the powtank configuration alone on the soft-started design took 41 minutes (2026-12-24), with every start-up run past its then 15-minute limit. The pa bench's probe pass now starts with en already high and averages cycles 4 to 10, six cycles settle after the ramp rather than eleven, and the start-up bench's carrier case ends 140 ns after the release rather than 200; these moved the pa figures by at most 0.006 dB and 0.002 points (benches/pa.sp) and leave the buffer's settling, about 65 ns, inside the 140 ns with its 50 ns hold; the start-up bench's limit is now 20 minutes.
+CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. signoff times every bench by the clock, so nothing in CI runs at a lower priority. The fresh-clone run of commit 68b0f7d (2026-12-24) took 35 min 29 s on 8 cores and ended with exit status 0: its tests gave 273 passed and 1 expected failure, pa_core ended in SIGNOFF PASS, and powtank ended in SIGNOFF OPEN with every failure on the pending list, the goals met and both planted circuit faults caught. The fresh-clone run of commit 213c036 (2026-12-24), with the start-up carrier started just before the release and the pa probe at a looser tolerance, ended the same way with the same figures to the printed digits, but took 38 min 25 s; the limit of 30 minutes is missed and stands on signoff/pending (row ci:time). A first `signoff run` of the powtank configuration alone on the soft-started design took 41 minutes (2026-12-24), with every start-up run past its then 15-minute limit. The pa bench's probe pass now starts with en already high and averages cycles 4 to 10, six cycles settle after the ramp rather than eleven, and the start-up bench's carrier case ends 140 ns after the release rather than 200; these moved the pa figures by at most 0.006 dB and 0.002 points (benches/pa.sp) and leave the buffer's settling, about 65 ns, inside the 140 ns with its 50 ns hold; the start-up bench's limit is now 20 minutes.
 
 Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make model CORNER=tt` (the model bench at one corner), `make plots` (the datasheet's plots and doc/model_sweep.csv, about 25 minutes), `make signoff` and `make netlists`.
 
