@@ -50,7 +50,7 @@ set noaskquit
 * and averages cycles 4 to 10. Against 11 settling cycles and a probe
 * of cycles 5 to 15, this moved output power by at most 0.006 dB, drain
 * efficiency by 0.002 points and the cascode offset by 0.18 mV at tt,
-* ss_hot and ff_cold, and cut a run by a sixth (extracted core).
+* ss_hot and ff_cold, with a sixth fewer cycles a run (extracted core).
 let f0     = 2.44e9
 let tper   = 1/f0
 let ten    = 1e-9
@@ -74,8 +74,10 @@ save v(xpa.xcore.cas)
 alterparam vcas0 = $vdiv
 alterparam en0 = 1
 reset
-* The probe gives only an average, so it runs at a looser tolerance:
-* the same cascode start to 1e-6 V at tt, in less time.
+* The probe gives only an average, so it runs at a looser tolerance
+* (the same cascode start to 1e-6 V at tt). The measured pass goes back
+* to the reltol of 1e-4 that signoff/powtank.toml sets under [spice];
+* change both together.
 option reltol=1e-3
 tran 1p $&tprobe 0 2p
 option reltol=1e-4

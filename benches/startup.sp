@@ -107,6 +107,7 @@ echo "vds_hv_ramp_v = $&vds_hv_ramp_v"
 * a few ns, and a carrier through the whole supply ramp cost about
 * 2.5 minutes a run.
 alterparam arf = 0.6325
+* 90 ns: 10 ns before the release at tramp (100 ns)
 alterparam tcar = 90n
 reset
 tran $&tfast $&tbuf_end 0 $&tfast

@@ -78,7 +78,7 @@ The waveforms of the pa bench with the extracted core were read over the last te
 
 Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.24 mV.
 
-The schematic core now holds one instance per drawn switch finger, with the extracted diffusions and strap loads (doc/failures.rst, note 25). At tt it gave 11.02 dBm and 31.94 % drain efficiency against 11.03 dBm and 31.89 % with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-24, on the soft-started predriver before the duty trim of note 26), where the schematic switch of 14 instances had read 29.4 % against 32.2 %. After the duty trim the schematic core gives 10.92 dBm and 32.23 % at tt against 10.93 dBm and 32.19 % extracted (`signoff sim --schematic` of the pa bench at tt with no mismatch samples, 2026-12-24, against the CI run above). One pa run at tt on the extracted core took 178 s of ngspice on one thread with nothing else running (hand run of the deck that signoff writes, 2026-12-24, before its probe and settling were shortened, which cut a run by about a sixth), and about four minutes with eight runs side by side; a schematic pa run at tt takes about 2 minutes since the switch is drawn finger by finger.
+The schematic core now holds one instance per drawn switch finger, with the extracted diffusions and strap loads (doc/failures.rst, note 25). At tt it gave 11.02 dBm and 31.94 % drain efficiency against 11.03 dBm and 31.89 % with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-24, on the soft-started predriver before the duty trim of note 26), where the schematic switch of 14 instances had read 29.4 % against 32.2 %. After the duty trim the schematic core gives 10.92 dBm and 32.23 % at tt against 10.93 dBm and 32.19 % extracted (`signoff sim --schematic` of the pa bench at tt with no mismatch samples, 2026-12-24, against the CI run above). One pa run at tt on the extracted core took 178 s of ngspice on one thread with nothing else running (hand run of the deck that signoff writes, 2026-12-24, before its probe and settling were shortened, which took a sixth of the cycles out of a run), and about four minutes with eight runs side by side; a schematic pa run at tt takes about 2 minutes since the switch is drawn finger by finger.
 
 ## 3. Pins
 
