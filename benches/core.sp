@@ -47,7 +47,12 @@ let t1   = 1e-9 + 50*tper
 let t2   = t1 + 10*tper
 
 save v(rf_out)
-tran 1p $&t2 0 2p
+* The step settings of the powtank pa bench (benches/pa.sp): against a
+* truncation-error factor of 7 and a 2 ps cap, 14 and 3 ps moved the
+* output power by 0.004 dB at ss_hot with a third fewer iterations
+* (extracted core).
+option trtol=14
+tran 1p $&t2 0 3p
 
 * The Fourier measure is a control script, sourced from $ROOT, which
 * signoff fills in. Set ROOT in the environment to run the deck by hand.

@@ -74,12 +74,13 @@ save v(xpa.xcore.cas)
 alterparam vcas0 = $vdiv
 alterparam en0 = 1
 reset
-* The probe gives only an average, so it runs at a looser tolerance
-* (the same cascode start to 1e-6 V at tt). The measured pass goes back
-* to the reltol of 1e-4 that signoff/powtank.toml sets under [spice];
-* change both together.
+* The probe gives only an average, so it runs at a looser tolerance and
+* a 4 ps step cap: against 1e-4 and 2 ps, the probe's average moved by
+* 17 uV at tt (extracted core). The measured pass goes back to the
+* reltol of 1e-4 that signoff/powtank.toml sets under [spice]; change
+* both together. At 1e-3 the first-pulse peaks read 7 to 9 mV low.
 option reltol=1e-3
-tran 1p $&tprobe 0 2p
+tran 1p $&tprobe 0 4p
 option reltol=1e-4
 meas tran cas_probe avg v(xpa.xcore.cas) from=$&tp0 to=$&tprobe
 let vnext = 2*$vdiv - cas_probe
@@ -89,10 +90,16 @@ alterparam en0 = 0
 reset
 
 * measured pass
+* A truncation-error factor (trtol) of 14 in place of 7 and a 3 ps step
+* cap take a fifth to a third fewer iterations than 7 and 2 ps. Against
+* 7 and a 1 ps cap at ff_cold (vdd25 2.4 and 2.6 V), the stress peaks
+* read 0.4 to 2.9 mV low, output power within 0.006 dB, drain efficiency
+* within 0.013 points and the edges within 0.5 ps (extracted core).
 save v(rf_out) v(xpa.drain) v(xpa.xcore.mid) v(xpa.xcore.cas) v(xpa.xbuffer.gate)
 save v(vdd_pa) v(vdd_drv) v(vdd25) i(vpa) i(vdrv) i(v25)
 save v(xpa.xcore.gate)
-tran 1p $&t2 0 2p
+option trtol=14
+tran 1p $&t2 0 3p
 
 * The measures are control scripts under benches/measure, sourced from
 * $ROOT, which signoff fills in. Set ROOT in the environment to run the

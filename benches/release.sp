@@ -120,7 +120,13 @@ save v(xpa.xcore.gate) v(xpa.drain) v(xpa.xcore.mid) v(xpa.xcore.cas) v(vdd_drv)
 * ------------------------------------------------------------------
 *  Release case: pd release, en gap, carrier stopped after en falls
 * ------------------------------------------------------------------
-tran 1p $&tenda 0 2p
+* The step settings of the pa bench's measured pass (benches/pa.sp):
+* against 7 and 2 ps, a truncation-error factor of 14 and a 3 ps cap read
+* the packet peaks 1.8 mV (sg13_lv) and 2.5 mV (sg13_hv) lower at
+* ff_cold with vdd25 at 2.4 V, and the last-pulse delays within 0.3 ps,
+* with a quarter fewer iterations (extracted core).
+option trtol=14
+tran 1p $&tenda 0 3p
 
 * stress from the pd edge
 let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
@@ -187,7 +193,8 @@ source $ROOT/benches/measure/dwell.sp
 * ------------------------------------------------------------------
 alterparam case_assert = 1
 reset
-tran 1p $&tendb 0 2p
+option trtol=14
+tran 1p $&tendb 0 3p
 
 * stress from the en edge
 let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)

@@ -42,12 +42,13 @@ cpole2 p2       0   1p
 set num_threads=1
 
 * Each nanosecond with the carrier on costs about 3.5 s after the
-* release with the extracted core, so the microsecond of the cascode
-* gate runs without the carrier, which only moves the buffer while en is
-* low. The buffer settles within 65 ns of the release at every corner,
-* and is followed with the carrier on in a second case that ends 140 ns
-* after the release: the settling measure needs its 50 ns hold inside
-* the run, and errs if the buffer has not settled by then.
+* release with the extracted core at a reltol of 1e-4, so the
+* microsecond of the cascode gate runs without the carrier, which only
+* moves the buffer while en is low. The buffer settles within 65 ns of
+* the release at every corner, and is followed with the carrier on in a
+* second case that ends 140 ns after the release: the settling measure
+* needs its 50 ns hold inside the run, and errs if the buffer has not
+* settled by then.
 let tper      = 1/2.44e9
 let tramp     = 100e-9
 let tlate     = 200e-9
@@ -110,7 +111,16 @@ alterparam arf = 0.6325
 * 90 ns: 10 ns before the release at tramp (100 ns)
 alterparam tcar = 90n
 reset
+* This case reads a settling into a 1 % band and an idle gate level, so
+* it runs at a reltol of 1e-3, ten times finer than the band, and a
+* truncation-error factor (trtol) of 14 in place of 7: against 1e-4 and
+* 7, settle_buf_ns moved by 0.01 ns and gate_carrier_v by under 0.01 mV
+* at tt, in under a third of the time (extracted core). The third case
+* reads peaks, and goes back to 7 and to the 1e-4 that
+* signoff/powtank.toml sets under [spice]; change both together.
+option reltol=1e-3 trtol=14
 tran $&tfast $&tbuf_end 0 $&tfast
+option reltol=1e-4 trtol=7
 set settle_to     = tbuf_end
 set settle_vector = "v(p2)"
 source $ROOT/benches/measure/settle.sp
