@@ -78,7 +78,7 @@ reset
 * a 4 ps step cap: against 1e-4 and 2 ps, the probe's average moved by
 * 17 uV at tt (extracted core). The measured pass goes back to the
 * reltol of 1e-4 that signoff/powtank.toml sets under [spice]; change
-* both together. At 1e-3 the first-pulse peaks read 7 to 9 mV low.
+* both together. At 1e-3 the first-pulse peaks read 6 to 9 mV low.
 option reltol=1e-3
 tran 1p $&tprobe 0 4p
 option reltol=1e-4

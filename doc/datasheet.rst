@@ -139,9 +139,21 @@ The table gives every row of the specification at the five locked
 corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 -20 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with vdd25 at
 2.5, 2.4, 2.4, 2.6 and 2.6 V. The transistor and model figures come from
-the fresh-clone CI run of commit 68b0f7d (`signoff run
+the fresh-clone CI run of commit 4702550 (`signoff run
 signoff/powtank.toml`, 2026-12-24, extracted core). Rows that miss their
 limit stand on the project's pending list.
+
+The switching passes of the pa and release benches run at a reltol of
+1e-4 with a truncation-error factor (trtol) of 14 and a 3 ps step cap.
+Against ngspice's factor of 7 and a 1 ps cap they read the stress peaks
+0.4 to 2.9 mV low at ff_cold, and output power within 0.006 dB (hand
+runs of the pa decks that signoff writes, extracted core;
+doc/failures.rst, note 27). Against the earlier runs' factor of 7 and 2
+ps cap, the figures of the tables below moved by at most 0.005 dB of
+output power, 0.02 points of efficiency or duty, 3.6 mV of stress, 0.02
+mV of cascode gate and 0.34 ps of edge; the second harmonic moved by up
+to 0.23 dB and the buffer input's drift, a difference of two averages,
+by up to 0.49 mV (CI runs of commits 213c036 and 4702550).
 
 .. list-table::
    :header-rows: 1
@@ -162,23 +174,23 @@ limit stand on the project's pending list.
      - extracted
    * - Output power, every corner
      - at least 8
-     - 8.75 (ss_hot)
+     - 8.74 (ss_hot)
      - 10.93
      - 11.82 (ff_cold)
      - dBm
      - extracted
    * - Drain efficiency at the port
      - at least 30
-     - 27.9 (ss_hot), missed
+     - 27.8 (ss_hot), missed
      - 32.2
      - 32.2 (tt)
      - %
      - extracted
    * - Drain efficiency over 10 mismatch samples, tt
      - at least 30
-     - 32.13
+     - 32.12
      - 
-     - 32.26
+     - 32.25
      - %
      - extracted
    * - Overall efficiency
@@ -197,23 +209,23 @@ limit stand on the project's pending list.
      - extracted
    * - Second harmonic at the port
      - at most -25
-     - -49.2 (tt)
-     - -49.2
-     - -39.5 (ff_cold)
+     - -49.1 (tt)
+     - -49.1
+     - -39.6 (ff_cold)
      - dBc
      - extracted
    * - Peak VDS, sg13_lv, fast corners, from t = 0
      - at most 1.5
-     - 1.393
+     - 1.391
      - 
-     - 1.424 (ff_cold, vdd25 2.4 V)
+     - 1.422 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
    * - Peak VDS, sg13_hv, fast corners, from t = 0
      - at most 3.6
-     - 2.074
+     - 2.072
      - 
-     - 2.341 (ff_cold, vdd25 2.4 V)
+     - 2.339 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
    * - Start-up settling after pd release
@@ -275,25 +287,25 @@ and the switch gate (same CI run, extracted core).
      - at most 0.2
      - 0.045
      - 
-     - 0.051
+     - 0.052
      - V
    * - First-pulse sg13_lv peak over the steady one, ff_cold
      - at most 0.03
-     - 0.043, missed
+     - 0.042, missed
      - 
-     - 0.178 (vdd25 2.4 V), missed
+     - 0.176 (vdd25 2.4 V), missed
      - V
    * - Peak VDS, sg13_lv, across a packet's start and end, fast corners
      - at most 1.5
      - 1.395
      - 
-     - 1.423
+     - 1.421
      - V
    * - Peak VDS, sg13_hv, across a packet's start and end, fast corners
      - at most 3.6
-     - 2.202
+     - 2.200
      - 
-     - 2.472
+     - 2.469
      - V
    * - Switch gate with en high and no carrier
      - at most 0.1
@@ -315,39 +327,39 @@ and the switch gate (same CI run, extracted core).
      - %
    * - Cascode gate average less the divider level
      - -5 to 5
-     - -1.17
+     - -1.19
      - -0.78
-     - -0.56
+     - -0.57
      - mV
    * - Cascode gate, peak to peak while switching
      - at most 50
      - 27.0
-     - 37.0
-     - 49.76 (ff_cold)
+     - 37.1
+     - 49.77 (ff_cold)
      - mV
    * - Cascode gate drift over the measured cycles
      - -10 to 10
-     - -0.005
-     - -0.005
-     - 0.021
+     - -0.007
+     - 0.001
+     - 0.018
      - mV
    * - Buffer input drift over the measured cycles
      - -10 to 10
-     - 0.056
-     - 0.267
-     - 0.345
+     - -0.144
+     - 0.180
+     - 0.317
      - mV
    * - Switch-gate rise, 10 to 90 %
      - at most 30
-     - 27.8 (ff_cold)
-     - 39.2, missed
-     - 55.8 (ss_hot), missed
+     - 27.9 (ff_cold)
+     - 39.3, missed
+     - 55.9 (ss_hot), missed
      - ps
    * - Switch-gate fall, 90 to 10 %
      - at most 30
-     - 25.1 (ff_cold)
-     - 34.8, missed
-     - 53.5 (ss_hot), missed
+     - 25.4 (ff_cold)
+     - 35.1, missed
+     - 53.6 (ss_hot), missed
      - ps
 
 The main figures at each corner are below (same CI run, extracted core).
@@ -371,15 +383,15 @@ the final driver.
      - 22.3
      - 55.6
      - 16.4
-     - -49.2
+     - -49.1
      - 10.76
    * - ss_hot
-     - 8.75
-     - 27.9
+     - 8.74
+     - 27.8
      - 18.7
      - 40.1
      - 12.6
-     - -43.9
+     - -43.6
      - 8.98
    * - ss_cold
      - 9.38
@@ -387,23 +399,23 @@ the final driver.
      - 21.2
      - 41.0
      - 12.7
-     - -43.3
+     - -43.0
      - 9.68
    * - ff_cold
      - 11.82
      - 32.0
      - 22.0
-     - 69.2
+     - 69.3
      - 20.7
-     - -39.5
+     - -39.6
      - 11.54
    * - ff_hot
-     - 11.40
+     - 11.41
      - 29.6
      - 20.1
      - 68.7
-     - 21.0
-     - -39.6
+     - 21.1
+     - -39.7
      - 11.12
 
 4. Design point and network
@@ -496,7 +508,7 @@ extracted core, 2026-12-23; the core has not changed since).
 -------------
 
 The rail powers come from the pa bench at tt (CI run of commit
-68b0f7d, extracted core), and the split of the stage's own power from
+4702550, extracted core), and the split of the stage's own power from
 the model at tt (model bench of `make plots`, 2026-12-23, on the same
 core and network). The model draws 45.7 mW from vdd_pa where the
 transistors draw 38.5 mW, so its split is a guide to where the
@@ -555,7 +567,7 @@ after en rises count, and prints the steady peaks over its measured
 window beside them. The release bench measures across a pd release with
 en high, an en gap with the carrier on, a packet whose carrier stops at
 the last-pulse delay after en falls, and pd asserted in the middle of a
-packet (CI run of commit 68b0f7d, extracted core).
+packet (CI run of commit 4702550, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -564,35 +576,35 @@ packet (CI run of commit 68b0f7d, extracted core).
      - sg13_lv, V
      - sg13_hv, V
    * - pa bench from t = 0, ff_cold, vdd25 2.4 V
-     - 1.424
-     - 2.341
+     - 1.422
+     - 2.339
    * - same, steady
-     - 1.246
-     - 2.296
+     - 1.247
+     - 2.294
    * - pa bench from t = 0, ff_cold, vdd25 2.6 V
      - 1.419
-     - 2.205
+     - 2.204
    * - same, steady
      - 1.377
-     - 2.155
+     - 2.152
    * - pa bench from t = 0, ff_hot, vdd25 2.4 V
-     - 1.401
-     - 2.250
+     - 1.400
+     - 2.248
    * - pa bench from t = 0, ff_hot, vdd25 2.6 V
-     - 1.393
-     - 2.074
+     - 1.391
+     - 2.072
    * - release bench, ff_cold, vdd25 2.4 V
-     - 1.423
-     - 2.472
+     - 1.421
+     - 2.469
    * - release bench, ff_cold, vdd25 2.6 V
-     - 1.422
-     - 2.299
+     - 1.420
+     - 2.298
    * - release bench, ff_hot, vdd25 2.4 V
-     - 1.399
-     - 2.372
+     - 1.398
+     - 2.369
    * - release bench, ff_hot, vdd25 2.6 V
      - 1.395
-     - 2.202
+     - 2.200
    * - Limit
      - 1.5
      - 3.6
@@ -602,15 +614,15 @@ device at ff_cold against 2.26 V in steady state. The lower vdd25 gives
 the larger sg13_hv peak, because the mid node sits lower. The sg13_lv
 peak from t = 0 is set by the idle mid node, which sits at vdd_pa, and
 by the first gate edge that lifts it (doc/failures.rst, note 22), so it
-stays 0.178 V over the steady peak with vdd25 at
+stays 0.176 V over the steady peak with vdd25 at
 2.4 V, against the project's 0.03 V row, while the peak itself stays
 under its 1.5 V row. The release bench reads up to
 2.47 V on the sg13_hv device, in the packet
 that starts as en rises from the operating point with en and pd low, at
-a quarter of a carrier cycle: 0.176 V over the pa bench's steady
+a quarter of a carrier cycle: 0.175 V over the pa bench's steady
 peak at ff_cold with vdd25 at 2.4 V, inside the 0.2 V first-pulse
 budget. Its sg13_lv peaks carry the same idle-mid-node excess as the pa
-bench's. At the crossings of the ranges (`make crossings` run on the pa, release, idle and stability benches, 2026-12-24, doc/crossings.csv) the peaks stay at or under 1.439 V and 2.688 V (ss_cold_1v32).
+bench's. At the crossings of the ranges (`make crossings` run on the pa, release, idle and stability benches, 2026-12-24, with the earlier 2 ps step cap, doc/crossings.csv) the peaks stay at or under 1.439 V and 2.688 V (ss_cold_1v32).
 
 7. Packet start
 ---------------
@@ -629,7 +641,7 @@ with en high runs the same ramp, and a second nMOS, gated by en inverted,
 empties en_slow as en falls, so that every packet starts from the bottom
 of the ramp.
 
-Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.24 mV.
+Over the first 30 periods after en rises (doc/packet_start.png, `make plots` with the benches' earlier 2 ps step cap, section 3), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.23 mV of margin in the CI run of commit 4702550.
 
 .. figure:: packet_start.png
    :width: 80%
@@ -639,7 +651,7 @@ Over the first 30 periods after en rises (doc/packet_start.png), the soft start 
    `make plots`).
 
 The release bench gives the delay from en's falling edge to the last
-switch-gate pulse: 0.149 ns at ff_cold and 0.156 ns at ff_hot (CI run of commit 68b0f7d, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
+switch-gate pulse: 0.150 ns at ff_cold and 0.157 ns at ff_hot (CI run of commit 4702550, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
 gives 0.352 ns (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V, `make crossings`), which sets the
 rule of section 2 that the carrier runs on for that delay plus 1.4 ns.
 pd asserted in the middle of a packet stops the pulses at once: the
@@ -656,14 +668,14 @@ row takes the later of the cascode gate and the buffer input to settle.
 The cascode gate sets it at every corner, at 455 to
 696 ns, and the buffer settles within
 65 ns with the carrier on (CI run of
-commit 68b0f7d, extracted core). During the ramp the switch gate
+commit 4702550, extracted core). During the ramp the switch gate
 stays under 0.21 V and the sg13_hv device sees at
 most 1.24 V with vdd25 last.
 
 9. Waveforms
 ------------
 
-The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`make plots`, 2026-12-24, the figures below and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -49 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 126 ps after the gate falls, and it is still at 1.45 V and falling at 21 V/ns when the gate turns on again, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.15 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.1 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 53 ps edges, and reaches 1.132 V and -58 mV. The cascode gate moves 27 mV around 1.919 V.
+The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`make plots`, 2026-12-24, with the benches' earlier 2 ps step cap, section 3; the figures below and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -49 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 126 ps after the gate falls, and it is still at 1.45 V and falling at 21 V/ns when the gate turns on again, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.15 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.1 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 53 ps edges, and reaches 1.132 V and -58 mV. The cascode gate moves 27 mV around 1.919 V.
 
 .. figure:: waves_tt.png
    :width: 80%
@@ -682,7 +694,7 @@ pa_core is drawn by one Magic Tcl script (layout/pa_core.tcl) with the
 kit's device procedures. It measures 101,450 um2, passes DRC with zero
 errors in the kit's KLayout deck, matches its schematic in LVS, and is
 extracted with capacitance only (`signoff run signoff/pa_core.toml`,
-fresh-clone CI run of commit 68b0f7d). The sg13_lv fingers sit beside the
+fresh-clone CI run of commit 4702550). The sg13_lv fingers sit beside the
 sg13_hv instances on a wide mid-node strap, the switch gate is strapped
 from both ends, the divider is a row of equal rppd units with dummies at
 both ends, and the decoupling array sits beside the sg13_hv devices.

@@ -467,3 +467,70 @@ ss_hot as at ff_cold, so the slow corner pays for the cascode swing at
 the fast one. M10 is now 40 um. The swing keeps only 0.24 mV of margin
 at ff_cold, and the cascode decoupling, which would widen it, is in the
 drawn core and is left to its redraw.
+
+27. CI over its 30 minutes with the soft start
+----------------------------------------------
+
+With the soft start the fresh-clone CI took 35 min 29 s (commit 68b0f7d)
+and 38 min 25 s (commit 213c036) on 8 cores. Every switching pass of the
+extracted core (594 devices) ran at ngspice's truncation-error factor
+(trtol) of 7 with a 2 ps step cap, and the cap set the step: a 3 or 4 ps
+cap alone at a reltol of 1e-4 traded most of the steps for rejected ones
+(7 % fewer iterations at 3 ps at ff_cold, 22 % at 4 ps at tt, where the
+second harmonic moved by 0.7 dB). The start-up bench's carrier case, 150
+ns with the carrier on, took 595 s of its 11-minute run, with 8,507 of
+its 27,831 steps rejected. signoff starts the release bench's four runs
+after every run of the locked rows, so they and the planted faults set
+the end.
+
+Each pass was run again at other settings against finer ones, by hand on
+the decks that signoff writes (extracted core, one thread each,
+2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Setting taken
+     - Against
+     - Largest change
+     - Iterations
+   * - pa probe (cascode average)
+     - reltol 1e-3, 4 ps
+     - reltol 1e-3, 2 ps
+     - probe average 17 uV (tt)
+     - 6,372 to 3,467
+   * - pa measured pass
+     - trtol 14, 3 ps
+     - trtol 7, 1 ps
+     - peaks 0.4 to 2.9 mV low, 0.006 dB, 0.013 points, edges 0.5 ps
+       (ff_cold, vdd25 2.4 and 2.6 V)
+     - 29,389 to 22,933 at ff_cold and 24,660 to 16,881 at ss_hot, against
+       trtol 7 and 2 ps
+   * - release, both cases
+     - trtol 14, 3 ps
+     - trtol 7, 2 ps
+     - packet peaks 1.8 and 2.5 mV low, last-pulse delays 0.3 ps
+       (ff_cold, vdd25 2.4 V)
+     - 93,477 to 70,229
+   * - start-up carrier case
+     - reltol 1e-3, trtol 14
+     - reltol 1e-4, trtol 7
+     - buffer settling 0.01 ns, idle gate under 0.01 mV (tt)
+     - 96,970 to 34,174
+   * - pa_core core bench
+     - trtol 14, 3 ps
+     - trtol 7, 2 ps
+     - output power 0.004 dB (ss_hot)
+     - 38,951 to 26,711
+
+A reltol of 1e-3 halved the switching passes too, but read the
+first-pulse sg13_lv peak 6 to 9 mV low at ff_cold, up to a third of the
+30 mV first-pulse row, so the passes that read peaks stay at 1e-4
+(signoff/powtank.toml [spice]). The start-up bench's first and third
+cases read peaks and stay at 1e-4 and trtol 7. The fresh-clone CI of
+commit 4702550 then took 27 min 1 s with exit status 0, and the figures
+moved as the datasheet's section 3 gives. One pa run at tt took 143 s of
+ngspice on one thread with nothing else running (the CI run's tt deck,
+by hand). The release runs still start last and run alone for the last
+five minutes of the spec check, ahead of the faults' three pa runs.

@@ -20,42 +20,42 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in the fresh-clone `.ci/run` of commit 68b0f7d (2026-12-24, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. `signoff run signoff/powtank.toml --release` was not run on this design. The last release run, on commit ad0e62d (2026-12-23, before the soft start), ended in SIGNOFF FAIL on the four rows then pending, and no pending row is granted out of reach in the locked file, so the IP is not released. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending.
+The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from one `signoff run signoff/powtank.toml` in the fresh-clone `.ci/run` of commit 4702550 (2026-12-24, empty HOME), which ended in SIGNOFF OPEN with every failure on the pending list. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Note that signoff's own table marks every row of this configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. `signoff run signoff/powtank.toml --release` was not run on this design. The last release run, on commit ad0e62d (2026-12-23, before the soft start), ended in SIGNOFF FAIL on the four rows then pending, and no pending row is granted out of reach in the locked file, so the IP is not released. The sign-off command `signoff` is needed by the project; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.93 | 8.75 | 9.38 | 11.82 | 11.40 |
-| Drain efficiency at the port, % | at least 30 | 32.2 | **27.9** | 31.4 | 32.0 | **29.6** |
+| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.93 | 8.74 | 9.38 | 11.82 | 11.41 |
+| Drain efficiency at the port, % | at least 30 | 32.2 | **27.8** | 31.4 | 32.0 | **29.6** |
 | Overall efficiency, % | at least 22 | 22.3 | **18.7** | **21.2** | **22.0** | **20.1** |
-| Total DC power, mW | at most 60 at tt | 55.6 | 40.1 | 41.0 | 69.2 | 68.7 |
-| Second harmonic at the port, dBc | at most -25 | -49.2 | -43.9 | -43.3 | -39.5 | -39.6 |
+| Total DC power, mW | at most 60 at tt | 55.6 | 40.1 | 41.0 | 69.3 | 68.7 |
+| Second harmonic at the port, dBc | at most -25 | -49.1 | -43.6 | -43.0 | -39.6 | -39.7 |
 | Peak VDS of the sg13_lv device from t = 0, V | at most 1.5 at ff | | | | 1.42 | 1.40 |
 | Peak VDS of the sg13_hv device from t = 0, V | at most 3.6 at ff | | | | 2.34 | 2.25 |
-| First-pulse sg13_hv peak over the steady one, V | at most 0.2 at ff_cold | | | | 0.051 | |
-| First-pulse sg13_lv peak over the steady one, V | at most 0.03 at ff_cold | | | | **0.178** | |
+| First-pulse sg13_hv peak over the steady one, V | at most 0.2 at ff_cold | | | | 0.052 | |
+| First-pulse sg13_lv peak over the steady one, V | at most 0.03 at ff_cold | | | | **0.176** | |
 | Peak VDS of sg13_lv across a packet's start and end, V | at most 1.5 at ff | | | | 1.42 | 1.40 |
 | Peak VDS of sg13_hv across a packet's start and end, V | at most 3.6 at ff | | | | 2.47 | 2.37 |
-| Switch gate, rise / fall, ps | at most 30 | **39.2 / 34.8** | **55.8 / 53.5** | **50.2 / 49.2** | 27.8 / 25.1 | **31.2** / 29.4 |
+| Switch gate, rise / fall, ps | at most 30 | **39.3 / 35.1** | **55.9 / 53.6** | **50.3 / 49.4** | 27.9 / 25.4 | **31.4** / 29.7 |
 | Switch-gate duty, % | 45 to 55 | 50.7 | 49.6 | 49.1 | 50.9 | 51.3 |
 | Longest stay of the switch gate between 0.3 and 0.8 V from en rising, ps | at most 205 | 16.1 | 27.9 | 26.0 | 10.5 | 12.3 |
 | Start-up settling, ns | at most 1000 | 572 | 696 | 684 | 455 | 464 |
 | Buffer loop phase margin, deg | at least 45 | 84.2 | 83.0 | 80.3 | 87.8 | 91.5 |
 | Switch gate with en high, no carrier, V | at most 0.1 | 7.1e-08 | 1.2e-07 | 1.7e-09 | 1.1e-07 | 5.7e-06 |
-| Cascode gate, peak to peak while switching, mV | at most 50 | 37.0 | 27.0 | 28.2 | 49.76 | 48.5 |
+| Cascode gate, peak to peak while switching, mV | at most 50 | 37.1 | 27.0 | 28.2 | 49.77 | 48.5 |
 
-Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 32.13 to 32.26 %. The cascode gate average stays within -1.17 to -0.56 mV of the divider level and drifts by at most 0.021 mV over the measured cycles, and the buffer input drifts by at most 0.35 mV. The cascode gate swing keeps only 0.24 mV of margin at ff_cold, after the predriver's duty trim (doc/failures.rst, note 26). All of these come from the extracted core. vdd_drv draws 16.4 mW at tt (buffer, trimmed predriver and final driver together), against 18.4 mW before the predriver was halved, and the overall efficiency meets its row at tt only. The pa_core configuration's own row, core_pout, gives 8.76 dBm at ss_hot (extracted, same CI run), and that configuration ended in SIGNOFF PASS. The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2).
+Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 32.12 to 32.25 %. The cascode gate average stays within -1.19 to -0.57 mV of the divider level and drifts by at most 0.018 mV over the measured cycles, and the buffer input drifts by at most 0.32 mV. The cascode gate swing keeps only 0.23 mV of margin at ff_cold, after the predriver's duty trim (doc/failures.rst, note 26). All of these come from the extracted core. vdd_drv draws 16.4 mW at tt (buffer, trimmed predriver and final driver together), against 18.4 mW before the predriver was halved, and the overall efficiency meets its row at tt only. The pa_core configuration's own row, core_pout, gives 8.76 dBm at ss_hot (extracted, same CI run), and that configuration ended in SIGNOFF PASS. The drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run, 101,450 um2).
 
-Every packet now starts through the soft start (section 3, and the datasheet's section 7), which ramps the pulses at ff_cold and tt but not at ss_hot (below). The stress peaks from t = 0 are within 0.051 V of the steady peaks on the sg13_hv device at ff_cold, where the first cut's first pulses reached 3.53 V against 2.26 V steady, and the sg13_hv device now sees at most 2.34 V in the pa bench and 2.47 V across the release bench's packet starts and ends. The sg13_lv first-pulse peak stays 0.178 V over its steady peak with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa and the first gate edge lifts it (doc/failures.rst, note 22); it stays under its 1.5 V row at 1.424 V.
+Every packet now starts through the soft start (section 3, and the datasheet's section 7), which ramps the pulses at ff_cold and tt but not at ss_hot (below). The stress peaks from t = 0 are within 0.052 V of the steady peaks on the sg13_hv device at ff_cold, where the first cut's first pulses reached 3.53 V against 2.26 V steady, and the sg13_hv device now sees at most 2.34 V in the pa bench and 2.47 V across the release bench's packet starts and ends. The sg13_lv first-pulse peak stays 0.176 V over its steady peak with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa and the first gate edge lifts it (doc/failures.rst, note 22); it stays under its 1.5 V row at 1.422 V.
 
 The model (`powtank.model`, section 5) is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. The model meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.57 dB against the 4 dB goal.
 
 | Corner | Model output power, dBm | Transistor output power, dBm | Error, dB | Model drain eff., % | Transistor drain eff., % |
 |---|---|---|---|---|---|
 | tt | 10.76 | 10.93 | 0.17 | 26.0 | 32.2 |
-| ss_hot | 8.98 | 8.75 | 0.23 | 23.4 | 27.9 |
+| ss_hot | 8.98 | 8.74 | 0.24 | 23.4 | 27.8 |
 | ss_cold | 9.68 | 9.38 | 0.30 | 26.4 | 31.4 |
 | ff_cold | 11.54 | 11.82 | 0.28 | 25.8 | 32.0 |
-| ff_hot | 11.12 | 11.40 | 0.29 | 24.0 | 29.6 |
+| ff_hot | 11.12 | 11.41 | 0.29 | 24.0 | 29.6 |
 
 The model reads drain efficiency 5 to 6 points low, because its cascode drain law leaves out the coupling of the drawn drain-to-mid wiring and the finite gate edge (doc/failures.rst, note 19). It holds the stage at its steady state and has no packet start, so the stress rows are judged on the transistors only.
 
@@ -63,7 +63,7 @@ Two circuit faults and one layout fault are planted in copies of the project by 
 
 The datasheet (doc/datasheet.rst) gives the pins and modes, every row with its least, typical and greatest figure, the design point and network, the loss split, the packet start, stress, start-up, the waveforms and the layout. powtank has no logic (en and pd are plain transistor gates), so it has no logic testbench, Icarus reset test or OpenROAD flow.
 
-The benches were also run at four crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-24, extracted core, written to doc/crossings.csv with every figure). Each takes the tt deck that signoff writes and changes only its model corners, temperature and rails. The table below gives the main figures, with those that miss their row in bold.
+The benches were also run at four crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-24, extracted core, with the benches' earlier 2 ps step cap, written to doc/crossings.csv with every figure). Each takes the tt deck that signoff writes and changes only its model corners, temperature and rails. The table below gives the main figures, with those that miss their row in bold.
 
 | Crossing | Process, passives, temperature, rails | Output power, dBm | Drain eff., % | Overall eff., % | Peak VDS lv / hv, V | Packet peak lv / hv, V | Gate rise / fall, ps | Last pulse after en falls, ns | Phase margin, deg |
 |---|---|---|---|---|---|---|---|---|---|
@@ -74,11 +74,11 @@ The benches were also run at four crossings of the specification's ranges, outsi
 
 The start-up bench was not run at the crossings on this design: its five runs take about an hour of core time, and were left out of this crossing run (`python3 -m powtank.crossings --benches pa release idle stability`); the start-up figures at the crossings in earlier records were taken before the soft start. Every block keeps working at the crossings. The rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges). The stress peaks stay under 1.5 V and 3.6 V at every crossing (at most 1.439 V and 2.688 V, at ss_cold_1v32, where the drain also swings highest, to 3.93 V in the release bench). At ss_bcs_hot, as at ss_hot, the packet starts without a ramp (see below), and its first pulses put 0.78 V more on the sg13_hv device than in steady state, at 2.07 V in all. The slowest last pulse after en falls is 0.352 ns, at ss_bcs_hot.
 
-The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`make plots`, 2026-12-24, doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -49 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 126 ps after the gate falls, and it is still at 1.45 V and falling at 21 V/ns when the gate turns on again, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.15 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.1 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 53 ps edges, and reaches 1.132 V and -58 mV. The cascode gate moves 27 mV around 1.919 V.
+The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`make plots`, 2026-12-24, with the benches' earlier 2 ps step cap, doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -49 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 126 ps after the gate falls, and it is still at 1.45 V and falling at 21 V/ns when the gate turns on again, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.15 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.1 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 53 ps edges, and reaches 1.132 V and -58 mV. The cascode gate moves 27 mV around 1.919 V.
 
-Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.24 mV.
+Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.23 mV of margin in the CI run of commit 4702550.
 
-The schematic core now holds one instance per drawn switch finger, with the extracted diffusions and strap loads (doc/failures.rst, note 25). At tt it gave 11.02 dBm and 31.94 % drain efficiency against 11.03 dBm and 31.89 % with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-24, on the soft-started predriver before the duty trim of note 26), where the schematic switch of 14 instances had read 29.4 % against 32.2 %. After the duty trim the schematic core gives 10.92 dBm and 32.23 % at tt against 10.93 dBm and 32.19 % extracted (`signoff sim --schematic` of the pa bench at tt with no mismatch samples, 2026-12-24, against the CI run above). One pa run at tt on the extracted core took 178 s of ngspice on one thread with nothing else running (hand run of the deck that signoff writes, 2026-12-24, before its probe and settling were shortened, which took a sixth of the cycles out of a run), and about four minutes with eight runs side by side; a schematic pa run at tt takes about 2 minutes since the switch is drawn finger by finger.
+The schematic core now holds one instance per drawn switch finger, with the extracted diffusions and strap loads (doc/failures.rst, note 25). At tt it gave 11.02 dBm and 31.94 % drain efficiency against 11.03 dBm and 31.89 % with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-24, on the soft-started predriver before the duty trim of note 26), where the schematic switch of 14 instances had read 29.4 % against 32.2 %. After the duty trim the schematic core gives 10.92 dBm and 32.23 % at tt against 10.93 dBm and 32.19 % extracted (`signoff sim --schematic` of the pa bench at tt with no mismatch samples, 2026-12-24, against the CI run of commit 68b0f7d; both with the benches' earlier 2 ps step cap, and the schematic run was not repeated after the step change of doc/failures.rst, note 27, which moved the extracted figures at tt by 0.001 dB and 0.01 points). One pa run at tt on the extracted core now takes 143 s of ngspice on one thread with nothing else running (the tt deck of the CI run of commit 4702550, run by hand, 2026-12-24), against 178 s before the probe, the settling and the step were shortened, and about three and a half minutes with eight runs side by side in CI; a schematic pa run at tt took about 2 minutes with the earlier step, since the switch is drawn finger by finger.
 
 ## 3. Pins
 
@@ -123,7 +123,7 @@ Run the tests, which is what CI calls:
 make test
 ```
 
-CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. signoff times every bench by the clock, so nothing in CI runs at a lower priority. The fresh-clone run of commit 68b0f7d (2026-12-24) took 35 min 29 s on 8 cores and ended with exit status 0: its tests gave 273 passed and 1 expected failure, pa_core ended in SIGNOFF PASS, and powtank ended in SIGNOFF OPEN with every failure on the pending list, the goals met and both planted circuit faults caught. The fresh-clone run of commit 213c036 (2026-12-24), with the start-up carrier started just before the release and the pa probe at a looser tolerance, ended the same way with the same figures to the printed digits, but took 38 min 25 s; the limit of 30 minutes is missed and stands on signoff/pending (row ci:time). A first `signoff run` of the powtank configuration alone on the soft-started design took 41 minutes (2026-12-24), with every start-up run past its then 15-minute limit. The pa bench's probe pass now starts with en already high and averages cycles 4 to 10, six cycles settle after the ramp rather than eleven, and the start-up bench's carrier case ends 140 ns after the release rather than 200; these moved the pa figures by at most 0.006 dB and 0.002 points (benches/pa.sp) and leave the buffer's settling, about 65 ns, inside the 140 ns with its 50 ns hold; the start-up bench's limit is now 20 minutes.
+CI (.ci/run) installs what it needs, builds the netlists and the drawn core, and runs `make test` beside `signoff run` of both configurations, on a fresh clone with an empty HOME. The three run side by side to keep CI within 30 minutes on 8 cores, and their logs are printed in order after. signoff times every bench by the clock, so nothing in CI runs at a lower priority. The fresh-clone run of commit 4702550 (2026-12-24) took 27 min 1 s on 8 cores and ended with exit status 0: its tests gave 273 passed and 1 expected failure, pa_core ended in SIGNOFF PASS, and powtank ended in SIGNOFF OPEN with every failure on the pending list, the goals met and both planted circuit faults caught. With the soft start the runs of commits 68b0f7d and 213c036 had taken 35 min 29 s and 38 min 25 s. The switching passes of the pa and release benches and the core bench now run at a truncation-error factor of 14 with a 3 ps step cap, the pa probe at a 4 ps cap and the start-up bench's carrier case at a reltol of 1e-3, each against a finer setting in doc/failures.rst, note 27, and the datasheet's section 3 gives how far the figures moved. The release bench's four runs of eight to nine minutes start after every run of the locked rows, and with the planted faults' three pa runs they set the end of the run; the pa bench's probe pass starts with en already high and averages cycles 4 to 10, and six cycles settle after the ramp.
 
 Other targets: `make size` (the sizing sweep, section 5), `make search` (the ideal-drive transistor search of the stage, an analysis on which no row is judged, written to doc/search.csv), `make crossings` (the benches at the crossings of the ranges, outside CI, written to doc/crossings.csv), `make layout` and `make picture` (the drawn core and doc/pa_core_layout.png), `make model CORNER=tt` (the model bench at one corner), `make plots` (the datasheet's plots and doc/model_sweep.csv, about 25 minutes), `make signoff` and `make netlists`.
 
