@@ -74,9 +74,9 @@ The benches were also run at four crossings of the specification's ranges, outsi
 
 The start-up bench was not run at the crossings on this design: its five runs take about an hour of core time, and were left out of this crossing run (`python3 -m powtank.crossings --benches pa release idle stability`); the start-up figures at the crossings in earlier records were taken before the soft start. Every block keeps working at the crossings. The rows that miss there are those that already miss at the locked corners (drain and overall efficiency, and the edges). The stress peaks stay under 1.5 V and 3.6 V at every crossing (at most 1.439 V and 2.688 V, at ss_cold_1v32, where the drain also swings highest, to 3.93 V in the release bench). At ss_bcs_hot, as at ss_hot, the packet starts without a ramp (see below), and its first pulses put 0.78 V more on the sg13_hv device than in steady state, at 2.07 V in all. The slowest last pulse after en falls is 0.352 ns, at ss_bcs_hot.
 
-The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`make plots`, 2026-12-24, with the benches' earlier 2 ps step cap, doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -49 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 126 ps after the gate falls, and it is still at 1.45 V and falling at 21 V/ns when the gate turns on again, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.15 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.1 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 53 ps edges, and reaches 1.132 V and -58 mV. The cascode gate moves 27 mV around 1.919 V.
+The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`python3 -m powtank.plots waves` and `python3 -m powtank.plots waves packet --corner ss_hot`, the parts of `make plots` that run the pa bench, 2026-12-24, on commit c5001c2; the model plot was not run again; doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -48 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 125 ps after the gate falls, and it is still at 1.45 V and falling at 20 V/ns when the gate crosses half its rail on the way up, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.14 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.0 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 54 ps edges, and reaches 1.132 V and -57 mV. The cascode gate moves 27 mV around 1.919 V.
 
-Over the first 30 periods after en rises (doc/packet_start.png), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 45 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 29 V/ns when the gate turns on, and the gate reaches 1.366 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.23 mV of margin in the CI run of commit 4702550.
+Over the first 30 periods after en rises (doc/packet_start.png, same runs), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 48 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 27 V/ns when the gate turns on, and the gate reaches 1.365 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.23 mV of margin in the CI run of commit 4702550.
 
 The schematic core now holds one instance per drawn switch finger, with the extracted diffusions and strap loads (doc/failures.rst, note 25). At tt it gave 11.02 dBm and 31.94 % drain efficiency against 11.03 dBm and 31.89 % with the extracted core (`signoff sim` of the pa bench at tt, both ways, 2026-12-24, on the soft-started predriver before the duty trim of note 26), where the schematic switch of 14 instances had read 29.4 % against 32.2 %. After the duty trim the schematic core gives 10.92 dBm and 32.23 % at tt against 10.93 dBm and 32.19 % extracted (`signoff sim --schematic` of the pa bench at tt with no mismatch samples, 2026-12-24, against the CI run of commit 68b0f7d; both with the benches' earlier 2 ps step cap, and the schematic run was not repeated after the step change of doc/failures.rst, note 27, which moved the extracted figures at tt by 0.001 dB and 0.01 points). One pa run at tt on the extracted core now takes 143 s of ngspice on one thread with nothing else running (the tt deck of the CI run of commit 4702550, run by hand, 2026-12-24), against 178 s before the probe, the settling and the step were shortened, and about three and a half minutes with eight runs side by side in CI; a schematic pa run at tt took about 2 minutes with the earlier step, since the switch is drawn finger by finger.
 
@@ -97,7 +97,7 @@ The IP has the pins below. Both 1.2 V pins are tied to one rail on the chip and 
 
 The supplies may come up in any order with en low or pd high. en may rise, with pd low, only from 1 us after vdd25 has reached 2.4 V, because the cascode gate settles within about 700 ns of the release at the slowest corner (startup bench).
 
-A packet starts through a soft start. en reaches the predriver's gating stage through an RC of an rppd (about 43 kohm) and a cap_cmim (en_slow), which opens a weak gating path first, so that at ff_cold and tt the switch-gate pulses grow over several carrier periods before the full-strength path is switched in by en_slow regenerated through two inverters (at ss_hot the first pulse already has 45 % duty; section 2). The rules that follow keep every packet on that start:
+A packet starts through a soft start. en reaches the predriver's gating stage through an RC of an rppd (about 43 kohm) and a cap_cmim (en_slow), which opens a weak gating path first, so that at ff_cold and tt the switch-gate pulses grow over several carrier periods before the full-strength path is switched in by en_slow regenerated through two inverters (at ss_hot the first pulse already has 48 % duty; section 2). The rules that follow keep every packet on that start:
 
 - The carrier runs before en rises and before pd is released.
 - The carrier does not stop or pause while en is high. en high without a carrier is a static state only: the switch gate then stays low (row gate_idle, idle bench), but a carrier that appears under a settled en starts the stage without the ramp.
