@@ -75,10 +75,11 @@ alterparam vcas0 = $vdiv
 alterparam en0 = 1
 reset
 * The probe gives only an average, so it runs at a looser tolerance and
-* a 4 ps step cap: against 1e-4 and 2 ps, the probe's average moved by
-* 17 uV at tt (extracted core). The measured pass goes back to the
-* reltol of 1e-4 that signoff/powtank.toml sets under [spice]; change
-* both together. At 1e-3 the first-pulse peaks read 6 to 9 mV low.
+* a 4 ps step cap: against 2 ps at the same tolerance, the probe's
+* average moved by 17 uV at tt (extracted core). The measured pass goes
+* back to the reltol of 1e-4 that signoff/powtank.toml sets under
+* [spice]; change both together. At 1e-3 the first-pulse peaks read 6 to
+* 9 mV low.
 option reltol=1e-3
 tran 1p $&tprobe 0 4p
 option reltol=1e-4
