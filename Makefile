@@ -93,8 +93,9 @@ size: netlists
 	    --cascode $(CASCODE) --jobs $(JOBS)
 
 # Analyses outside CI and sign-off; both write a small CSV into doc/.
+# The search runs the whole IP on schematics, about 35 minutes on 6 cores.
 search: netlists
-	$(PYTHON) -m powtank.search
+	$(PYTHON) -m powtank.search --workers 6
 
 crossings: netlists layout
 	$(PYTHON) -m powtank.crossings

@@ -421,19 +421,22 @@ the final driver.
 4. Design point and network
 ---------------------------
 
-The switch and the network come from the ideal-drive transistor search
-of the stage (`make search`, doc/search.csv), which takes the driver's
-power into the total DC power row. That search ran on the schematic
-switch of 14 sg13_hv instances, before the schematic switch was matched
-to the drawn one (doc/failures.rst, note 25); `make search` and
-`make size` now take the matched switch, and the search is run again
-with the re-centring of the stage. `make size` solves the class-E
-equations with finite switch-on resistance and finite DC-feed inductance
-at 11.2 mW at the port with an inductor Q of 10. No exact class-E point
-reaches that power with this cascode, so it asks for the best periodic
-point of conditions (8), (9) and (11) by name, and prints it as such.
-The devices and values are given below (schematic, which matches the
-drawn core device for device).
+The switch, the cascode tap, the network and the final driver's scale
+come from the transistor search of the stage (`make search`,
+doc/search.csv, 146 points of seven runs each, 2026-12-24). Each point
+is the whole IP on schematics, with the trimmed predriver, the final
+driver scaled from 0.6 to 1.2, the matched switch with its strap loads
+scaled to the point and the soft-started packet, at the five corners and
+at ff_cold and ff_hot with vdd25 at 2.4 V for the stress peaks. The
+search keeps the point of best worst-corner drain efficiency that holds
+at least 30.5 % there, 10.3 dBm at tt, 8.3 dBm at ss_hot, both stress
+rows from the first pulse on and the total DC power row, and among the
+points within 0.3 points of the best it takes the one of best
+worst-corner overall efficiency. It chose 30.53 % and 19.43 % (both at
+ss_hot, schematic), at the final driver's size of the previous design,
+against 30.79 % and 18.84 % at the best drain efficiency with the driver
+at 1.2. The devices and values are given below (schematic, which
+matches the drawn core device for device).
 
 .. list-table::
    :header-rows: 1
@@ -445,11 +448,11 @@ drawn core device for device).
      - 600 um, l 0.13 um
      - 120 instances of 5 um, one per drawn finger
    * - Switch, sg13_hv
-     - 1237 um, l 0.45 um
-     - 252 instances of 4.91 um, one per drawn finger, so that the
+     - 1116 um, l 0.45 um
+     - 252 instances of 4.43 um, one per drawn finger, so that the
        model's gate resistance per instance adds up as drawn
    * - Switch straps
-     - 8 capacitances, 30 to 414 fF
+     - 8 capacitances, 30 to 409 fF
      - taken from the extraction, ignored by LVS
    * - Predriver, gating NAND
      - 36 / 12 um (p / n), full en device 36 um
@@ -478,41 +481,43 @@ drawn core device for device).
    * - L1, DC feed
      - 2.525 nH
      - Q 10
-   * - CSH, drain shunt
-     - 75 fF
-     - cap_cmim 7.02 um; the drawn drain adds its own
+   * - Drain shunt
+     - none
+     - the drawn drain's own wiring, 350 fF in the extraction, is all
+       the shunt that the point needs
    * - L2, series
-     - 9.458 nH
+     - 14.02 nH
      - Q 10, loaded Q 5 against R_L
    * - C2, series
-     - 441 fF
-     - cap_cmim 17.10 um
+     - 295 fF
+     - cap_cmim 13.96 um
    * - Lm, match
-     - 1.610 nH
+     - 1.132 nH
      - Q 10
    * - Lt, trap
-     - 1.278 nH
+     - 2.694 nH
      - Q 10
    * - Ct, trap
-     - 833 fF
-     - cap_cmim 23.51 um
+     - 395 fF
+     - cap_cmim 16.17 um
 
-The network is designed for a load resistance R_L of 29 ohm and a branch
-reactance of -2 ohm (search). With the series losses of L2 and the match,
-the model sees 45.8 - 2.0j ohm at the drain at tt. The model puts Rs at
-3.0 ohm at the drain current and the drain capacitance at 4109 fF below
-the cascode's knee (1.27 V) and 907 fF above it (model bench at tt,
-extracted core, 2026-12-23; the core has not changed since).
+The network is designed for a load resistance R_L of 43 ohm and a branch
+reactance of -6 ohm (search). With the series losses of L2 and the match,
+the model sees 65.8 - 6.1j ohm at the drain at tt. The model puts Rs at
+3.2 ohm at the drain current and the drain capacitance at 3720 fF below
+the cascode's knee (1.27 V) and 756 fF above it (model bench at tt,
+extracted core, ``signoff sim`` on the design of this section,
+2026-12-24).
 
 5. Loss split
 -------------
 
 The rail powers come from the pa bench at tt (CI run of commit
-4702550, extracted core), and the split of the stage's own power from
-the model at tt (model bench of `make plots`, 2026-12-23, on the same
-core and network). The model draws 45.7 mW from vdd_pa where the
-transistors draw 38.5 mW, so its split is a guide to where the
-power goes rather than a measure.
+CIREF, extracted core), and the split of the stage's own power from
+the model at tt (model bench at tt, ``signoff sim``, 2026-12-24, on the
+same core and network). The model draws 37.0 mW from vdd_pa where the
+transistors draw 31.5 mW, so its split is a guide to where the power
+goes rather than a measure.
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +526,7 @@ power goes rather than a measure.
      - Power, mW
      - Source
    * - vdd_pa, stage
-     - 38.5
+     - 31.5
      - extracted
    * - vdd_drv, buffer, predriver and driver
      - 16.4
@@ -530,33 +535,33 @@ power goes rather than a measure.
      - 0.75
      - extracted
    * - Port
-     - 12.4
+     - 10.7
      - extracted
    * - Switch (conduction and the drain left charged at turn-on)
-     - 18.3
+     - 14.7
      - model
    * - L1 series loss
-     - 8.0
+     - 6.5
      - model
    * - L2 series loss
-     - 6.2
+     - 5.2
      - model
    * - Match and trap inductors
-     - 1.4
+     - 0.6
      - model
    * - Port
-     - 11.9
+     - 10.1
      - model
 
-Halving the predriver took vdd_drv at tt from 18.4 mW (CI run of commit
-9a90e4b) to 16.4 mW. The model reads drain efficiency 5 to 6
-points low at every corner (26.0 % against
-32.2 % at tt). Its drain is 1.90 V at turn-on where the
-transistor drain is about 1.4 V, because it holds the mid node behind
-the sg13_hv channel without the coupling of the drawn drain-to-mid
-wiring (about 0.18 pF) and switches at an ideal edge. The output power
-still agrees within 0.30 dB, the row that the model
-is held to.
+The drive chain takes a third of the DC power at tt, so overall
+efficiency misses its row where drain efficiency holds
+(doc/failures.rst, note 29). The model reads drain efficiency 5 to 7
+points low (27.3 % against 33.9 % at tt). Its drain is 1.57 V at
+turn-on where the transistor drain is 1.10 V, because it holds the mid
+node behind the sg13_hv channel without the coupling of the drawn
+drain-to-mid wiring (0.16 pF) and switches at an ideal edge. The output
+power still agrees within 1 dB, the row that the model is held to
+(section 3).
 
 6. Device stress
 ----------------

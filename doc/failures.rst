@@ -534,3 +534,113 @@ moved as the datasheet's section 3 gives. One pa run at tt took 143 s of
 ngspice on one thread with nothing else running (the CI run's tt deck,
 by hand). The release runs still start last and run alone for the last
 five minutes of the spec check, ahead of the faults' three pa runs.
+
+28. Larger final drivers starved at ss_hot
+------------------------------------------
+
+With the stage re-centred by ``make search`` (600 um under 1116 um, R_L
+43 ohm, no drain shunt) the switch-gate edges still missed their 30 ps
+rows at every corner but ff_cold. Three larger final drivers, both
+stages scaled by the same factor with the predriver unchanged, were
+drawn and extracted, and the pa bench was run at tt and ss_hot on each
+(``signoff sim`` in copies of the project, 2026-12-24, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scale, last stage n / p
+     - Rise / fall at tt, ps
+     - Rise / fall at ss_hot, ps
+     - Duty at ss_hot, %
+     - Total DC power at tt, mW
+     - Drain eff. tt / ss_hot, %
+     - Overall eff. tt / ss_hot, %
+   * - 1.0, 155 / 400 um (the design)
+     - 40.4 / 35.0
+     - 57.1 / 53.6
+     - 49.4
+     - 48.7
+     - 33.87 / 30.33
+     - 21.93 / 19.07
+   * - 1.2, 185 / 480 um
+     - 37.0 / 33.0
+     - 52.2 / 50.0
+     - 47.8
+     - 50.6
+     - 33.87 / 30.45
+     - 21.18 / 18.36
+   * - 1.5, 230 / 600 um
+     - 34.3 / 31.4
+     - 49.4 / 47.4
+     - 44.4
+     - 53.3
+     - 33.88 / 30.34
+     - 20.14 / 17.09
+   * - 1.8, 280 / 720 um
+     - 33.4 / 30.5
+     - 54.6 / 46.8
+     - 38.4
+     - 55.6
+     - 33.98 / 29.18
+     - 19.18 / 15.05
+
+The halved predriver drives the first stage of the final driver, so a
+larger driver loads it and its own edges set those of the chain. At
+ss_hot the duty fell under the 45 % row at 1.5 and the output power to
+7.99 dBm, under its 8 dBm row, and at 1.8 to 7.24 dBm. Edges under 30 ps
+would need the predriver scaled with the driver, which note 10 priced at
+23 mW from vdd_drv at tt. The drive stays at 1.0, and the edge rows stay
+on the pending list with the figures of the design.
+
+29. Overall efficiency at the slow corners
+------------------------------------------
+
+The re-centred stage meets the drain efficiency row at every corner, but
+the overall efficiency misses at every corner, 19.07 % at ss_hot and
+21.93 % at tt (``signoff sim`` of the pa bench, 2026-12-24, extracted
+core). At ss_hot the port takes 6.81 mW, the stage draws 22.45 mW from
+vdd_pa, the buffer, predriver and driver 12.63 mW from vdd_drv and the
+divider 0.62 mW. For 22 % the three rails may draw 30.96 mW, so with this
+drive the stage may draw 17.71 mW, a drain efficiency of 38.5 % against
+the 30.3 % reached. Three changes of the design were run on the drawn
+core at ss_hot and tt (same way, in copies of the project):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Port at ss_hot, mW
+     - Stage / drive / divider at ss_hot, mW
+     - Drain / overall eff. at ss_hot, %
+     - Drain eff. needed for 22 %, %
+     - Overall eff. at tt, %
+   * - final driver at 0.8 (125 / 320 um last stage), redrawn
+     - 6.79
+     - 22.53 / 11.33 / 0.62
+     - 30.14 / 19.69
+     - 35.9
+     - 22.72
+   * - R_L of 46 ohm, X of -6 ohm, network only
+     - 6.68
+     - 21.67 / 12.64 / 0.62
+     - 30.83 / 19.13
+     - 39.1
+     - 21.79
+   * - both
+     - 6.66
+     - 21.73 / 11.34 / 0.62
+     - 30.65 / 19.77
+     - 36.4
+     - 22.60
+
+The smaller driver saves 1.3 mW of drive at ss_hot but slows the edges
+to 65 / 60 ps, and the higher R_L takes less from the stage but also
+less to the port, so each gains under 0.7 points where 2.9 points are
+missing. The drive chain takes a third of the DC power at ss_hot, where
+the port takes 6.8 mW, so 22 % would need the stage at 36 to 39 %
+drain efficiency, 6 to 9 points over any point of the search
+(doc/search.csv, at most 31.2 % at the worst corner over 146 points).
+The row stays on the pending list with 19.07 % at ss_hot, the figure of
+the design; the 0.8 driver keeps only 0.14 points over the drain
+efficiency row at ss_hot, under the search's margin of 0.5 points, and
+was not taken.

@@ -21,7 +21,7 @@ set lv_l         0.13
 set lv_w         600
 set lv_nf        120
 set hv_count     14
-set hv_w         88.3
+set hv_w         79.74
 set hv_nf        18
 set hv_l         0.45
 

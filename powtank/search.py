@@ -1,19 +1,20 @@
 # ------------------------------------------------------------------
-#  search.py   ideal-drive transistor search of the stage
+#  search.py   transistor search of the stage and its drive
 # ------------------------------------------------------------------
 #
-# An analysis of the topology, on which no row is judged: the pa_switch
-# netlist scaled to a given size as make size scales it, pa_cascode_bias
-# and the Q = 10 network, switched by a pulse source with 20 ps edges
-# (10 to 90 %) in place of the driver.
-# Each point runs at tt, at ss_hot and at ff_cold with vdd25 at 2.4 V,
-# and the search keeps the point with the highest drain efficiency at
-# ss_hot among those that hold the power, stress and total DC power
-# bounds below.
+# An analysis of the design, on which no row is judged. Each point is the
+# whole IP on schematics: pa_buffer and the trimmed pa_predriver from a
+# 0 dBm sine, pa_driver_final scaled by the point's drive factor, the
+# pa_switch netlist scaled as make size scales it (with its strap loads),
+# pa_cascode_bias at the point's tap and the Q = 10 network. en rises
+# 1 ns into the run through the predriver's soft start, so the stress
+# peaks include the first pulses of a packet, and the drive chain's
+# power is read from the same run.
 
 import argparse
 import csv
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -30,20 +31,17 @@ Q         = 10.0
 CMIM_AREA   = 1.5e-15  # F/um2
 CMIM_EDGE   = 40e-18   # F/um
 
-# bounds a point must hold to count (ideal drive, so with margin)
-POUT_TT_DBM   = 10.6
-POUT_SS_DBM   = 8.4
-VDS_HV_MOST   = 3.45   # V, at ff_cold and 2.4 V
-VDS_LV_MOST   = 1.45   # V, at ff_cold and 2.4 V; 2.6 V added 15 mV on the first cut
+# bounds a point must hold to count
+DE_LEAST      = 30.5   # %, worst corner, half a point over the row
+POUT_TT_DBM   = 10.3
+POUT_SS_DBM   = 8.3
+VDS_HV_MOST   = 3.6    # V, from the first pulse on
+VDS_LV_MOST   = 1.5
+PDC_TT_MOST   = 60.0   # mW
 PENALTY       = 20.0   # % of efficiency per unit of violation
-
-# Total DC power at tt with the real drive chain, which the ideal drive
-# leaves out: the chain scales with the switch gate, 17.8 mW at 600 um
-# (pa bench at tt, schematic core with the drawn fingers and strap loads),
-# and the divider takes 0.75 mW.
-PDC_TT_MOST     = 58.0   # mW, 2 mW under the row
-DRIVE_PER_WIDTH = 17.8 / 600   # mW/um of sg13_lv at tt
-DIVIDER_POWER   = 0.75   # mW
+# points this close to the best worst-corner drain efficiency are ranked
+# by their worst-corner overall efficiency
+DE_WINDOW     = 0.3
 
 # divider taps that a row of equal rppd units can give
 TAPS = ((4, 5), (5, 6), (6, 7), (7, 8))
@@ -51,17 +49,23 @@ TAPS = ((4, 5), (5, 6), (6, 7), (7, 8))
 
 @dataclass(frozen=True)
 class Corner:
-    name:  str
-    model: ngspice.Corner
-    vdd:   float
-    vdd25: float
+    name:   str
+    model:  ngspice.Corner
+    vdd:    float
+    vdd25:  float
+    judged: bool = True   # False where a run gives only stress peaks
 
 
 CORNERS = (
-    Corner("tt",      ngspice.Corner("mos_tt", "res_typ", "cap_typ", 27.0),  1.20, 2.5),
-    Corner("ss_hot",  ngspice.Corner("mos_ss", "res_wcs", "cap_wcs", 85.0),  1.08, 2.4),
-    Corner("ff_cold", ngspice.Corner("mos_ff", "res_bcs", "cap_bcs", -20.0), 1.32, 2.4),
+    Corner("tt",          ngspice.Corner("mos_tt", "res_typ", "cap_typ", 27.0),  1.20, 2.5),
+    Corner("ss_hot",      ngspice.Corner("mos_ss", "res_wcs", "cap_wcs", 85.0),  1.08, 2.4),
+    Corner("ss_cold",     ngspice.Corner("mos_ss", "res_wcs", "cap_wcs", -20.0), 1.08, 2.4),
+    Corner("ff_cold",     ngspice.Corner("mos_ff", "res_bcs", "cap_bcs", -20.0), 1.32, 2.6),
+    Corner("ff_hot",      ngspice.Corner("mos_ff", "res_bcs", "cap_bcs", 85.0),  1.32, 2.6),
+    Corner("ff_cold_2v4", ngspice.Corner("mos_ff", "res_bcs", "cap_bcs", -20.0), 1.32, 2.4, False),
+    Corner("ff_hot_2v4",  ngspice.Corner("mos_ff", "res_bcs", "cap_bcs", 85.0),  1.32, 2.4, False),
 )
+JUDGED = tuple(c for c in CORNERS if c.judged)
 
 
 @dataclass(frozen=True)
@@ -69,10 +73,11 @@ class Point:
     width_lv:  float   # um
     ratio:     float   # sg13_hv over sg13_lv width
     l1:        float   # nH
-    shunt:     float   # fF
+    shunt:     float   # fF, 0 for none
     r_load:    float   # ohm
     reactance: float   # ohm, branch X at f0
     tap:       int     # index into TAPS
+    drive:     float   # pa_driver_final widths over the schematic's
 
     @property
     def level(self):
@@ -82,21 +87,22 @@ class Point:
 
 # step of each coordinate and its bounds
 STEPS = {
-    "width_lv":  (50.0,  250.0, 900.0),
-    "ratio":     (0.2,   1.0,   3.0),
-    "l1":        (0.3,   0.8,   8.0),
-    "shunt":     (80.0,  0.0,   2000.0),
-    "r_load":    (4.0,   8.0,   45.0),
-    "reactance": (4.0,   -20.0, 80.0),
+    "width_lv":  (50.0,  400.0, 900.0),
+    "ratio":     (0.2,   1.2,   3.0),
+    "l1":        (0.3,   1.0,   6.0),
+    "shunt":     (40.0,  0.0,   400.0),
+    "r_load":    (3.0,   20.0,  46.0),
+    "reactance": (4.0,   -20.0, 40.0),
     "tap":       (1,     0,     len(TAPS) - 1),
+    "drive":     (0.1,   0.6,   1.2),
 }
-# best point of a first pass of 205 points from 500 um under 830 um,
-# L1 2.9 nH, 370 fF, R_L 36 ohm, X 30 ohm and the 5/6 tap
-START = Point(650.0, 1.86, 2.6, 370.0, 28.0, 2.0, 0)
+# the drawn switch (600 um under 1237 um) and the network retune of the
+# third design review: R_L 40 ohm, X -2 ohm, L1 2.525 nH, no shunt
+START = Point(600.0, 1237.0 / 600.0, 2.525, 0.0, 40.0, -2.0, 0, 1.0)
 
 
 # ------------------------------------------------------------------
-#  Deck
+#  Netlists of a point
 # ------------------------------------------------------------------
 
 def cmim_side(capacitance):
@@ -128,27 +134,69 @@ def switch_netlist(point, text):
     return switch.merged_netlist(scaled)
 
 
-DECK = """stage with an ideal gate drive, one search point
+DRIVER_LINE = re.compile(r"^(x\S+\s.*?\s(?:sg13_lv_nmos|sg13_lv_pmos)\s)(.*)$", re.IGNORECASE)
+
+
+def driver_netlist(text, factor):
+    """pa_driver_final with every device's finger count scaled by factor
+    (rounded, at least one) and its width kept per finger."""
+    if not factor > 0:
+        raise switch.SwitchError(f"the driver scale must be positive, got {factor}")
+    lines, found = [], 0
+    for line in text.splitlines():
+        match = DRIVER_LINE.match(line.strip())
+        if match:
+            rest = match.group(2)
+            width = ngspice.parse_value(re.search(r"\bw=(\S+)", rest).group(1))
+            fingers = int(re.search(r"\bng=(\d+)", rest).group(1))
+            scaled = max(1, round(fingers * factor))
+            rest = re.sub(r"\bw=\S+", f"w={width * scaled / fingers * 1e6:.6g}u", rest)
+            rest = re.sub(r"\bng=\d+", f"ng={scaled}", rest)
+            line = match.group(1) + rest
+            found += 1
+        lines.append(line)
+    if not found:
+        raise switch.SwitchError("the pa_driver_final netlist has no sg13_lv device")
+    return "\n".join(lines) + "\n"
+
+
+def driver_widths(text):
+    """Total device width of pa_driver_final, um."""
+    return sum(ngspice.parse_value(re.search(r"\bw=(\S+)", m.group(2)).group(1)) * 1e6
+               for m in map(DRIVER_LINE.match, (l.strip() for l in text.splitlines())) if m)
+
+
+DECK = """stage with its drive chain, one search point
 
 {libs}
+.include pa_buffer.spice
+.include pa_predriver.spice
+.include pa_driver_final.spice
 .include pa_cascode_bias.spice
 .include pa_switch.spice
 
-.param vdd={vdd} vdd25={vdd25} tper={tper}
+.param vdd={vdd} vdd25={vdd25} f0={f0}
 
-vpa    vdd_pa  0  {{vdd}}
-v25    vdd25   0  {{vdd25}}
+vpa    vdd_pa   0  {{vdd}}
+vdrv   vdd_drv  0  {{vdd}}
+v25    vdd25    0  {{vdd25}}
 
-* 25 ps ramps give 20 ps from 10 to 90 %
-vgate  gsrc    0  pulse(0 {{vdd}} 1n 25p 25p {{tper/2 - 25p}} {{tper}})
-rgate  gsrc    gate  1
+* 0 dBm from 50 ohm, en through a gate-driver resistance
+vrf    src      0  sin(0 0.6325 {{f0}})
+rsrc   src      rf_in  50
+ven    en_src   0  pulse(0 {{vdd}} 1n 50p 50p 1 2)
+ren    en_src   en  200
+vpd    pd       0  0
 
-xswitch gate  cas  drain  0  mid  pa_switch
-xbias  vdd25  cas  0  pa_cascode_bias
+xbuffer rf_in  buf   pd   vdd_drv  0  pa_buffer
+xpre   buf    pre   en   pd  vdd_drv  0  pa_predriver
+xdrv   pre    gate  vdd_drv  0  pa_driver_final
+xswitch gate  cas   drain  0  mid  pa_switch
+xbias  vdd25  cas   0  pa_cascode_bias
 
 l1     vdd_pa  feed    {l1:.5g}n
 r1     feed    drain   {r1:.5g}
-xcsh   drain   0       cap_cmim w={csh:.4g}u l={csh:.4g}u
+{shunt}
 l2     drain   s1      {l2:.5g}n
 r2     s1      s2      {r2:.5g}
 xc2    s2      n2      cap_cmim w={c2:.4g}u l={c2:.4g}u
@@ -159,90 +207,126 @@ rt     t1      t2      {rt:.5g}
 xct    t2      0       cap_cmim w={ct:.4g}u l={ct:.4g}u
 rload  rf_out  0       50
 
+* the divider's own level; switching takes a few mV off it, which the
+* 300-cycle recovery of the decoupling does not restore within the run
 .ic v(cas)={vcas}
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-let tper = {tper}
-let t1   = 1n + 50*tper
+let tper = 1/{f0}
+let t1   = 1n + 27*tper
 let t2   = t1 + 10*tper
-save v(rf_out) v(drain) v(mid) i(vpa)
-tran 1p $&t2 0 2p
+save v(rf_out) v(drain) v(mid) v(gate) i(vpa) i(vdrv) i(v25)
+option trtol=14
+tran 1p $&t2 0 3p
 let wt = 2*pi*{f0}*time
 let c1 = v(rf_out)*cos(wt)
 let s1 = v(rf_out)*sin(wt)
 meas tran ic1 integ c1 from=$&t1 to=$&t2
 meas tran is1 integ s1 from=$&t1 to=$&t2
 let v1 = 2*sqrt(ic1^2 + is1^2)/(t2 - t1)
-let pout_dbm = 10*log10(v1^2/100/1e-3)
-let ppa_t = -{vdd}*i(vpa)
+let pout = v1^2/100
+let pout_dbm = 10*log10(pout/1e-3)
+let ppa_t  = -{vdd}*i(vpa)
+let pdrv_t = -{vdd}*i(vdrv)
+let p25_t  = -{vdd25}*i(v25)
 meas tran ppa avg ppa_t from=$&t1 to=$&t2
-let de_pct = 100*v1^2/100/ppa
+meas tran pdrv avg pdrv_t from=$&t1 to=$&t2
+meas tran p25 avg p25_t from=$&t1 to=$&t2
+let de_pct  = 100*pout/ppa
+let eta_pct = 100*pout/(ppa + pdrv + p25)
+let pdc_mw  = 1e3*(ppa + pdrv + p25)
+let pdrv_mw = 1e3*pdrv
 let vds_hv = v(drain) - v(mid)
 meas tran vds_hv_v max vds_hv from=0 to=$&t2
 meas tran vds_lv_v max v(mid) from=0 to=$&t2
+meas tran rise_a when v(gate)={low} rise=1 td=$&t1
+meas tran rise_b when v(gate)={high} rise=1 td=$&rise_a
+meas tran fall_a when v(gate)={high} fall=1 td=$&t1
+meas tran fall_b when v(gate)={low} fall=1 td=$&fall_a
+let rise_ps = 1e12*(rise_b - rise_a)
+let fall_ps = 1e12*(fall_b - fall_a)
 echo "pout_dbm = $&pout_dbm"
 echo "de_pct = $&de_pct"
+echo "eta_pct = $&eta_pct"
+echo "pdc_mw = $&pdc_mw"
+echo "pdrv_mw = $&pdrv_mw"
 echo "vds_hv_v = $&vds_hv_v"
 echo "vds_lv_v = $&vds_lv_v"
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
 .endc
 .end
 """
 
-FIGURES = ["pout_dbm", "de_pct", "vds_hv_v", "vds_lv_v"]
+FIGURES = ["pout_dbm", "de_pct", "eta_pct", "pdc_mw", "pdrv_mw", "vds_hv_v", "vds_lv_v",
+           "rise_ps", "fall_ps"]
 
 
-def deck(point, corner, bias_level):
+def deck(point, corner):
     tail = elements(point)
 
     def loss(inductance):
         return network.series_loss(FREQUENCY, inductance, Q)
 
-    l1 = point.l1 * 1e-9
+    shunt = "* no drain shunt"
+    if point.shunt > 0:
+        side = cmim_side(point.shunt * 1e-15)
+        shunt = f"xcsh   drain   0       cap_cmim w={side:.4g}u l={side:.4g}u"
     return DECK.format(
-        libs=corner.model.lib_lines(), vdd=corner.vdd, vdd25=corner.vdd25 * bias_level,
-        tper=1 / FREQUENCY, f0=FREQUENCY,
-        l1=point.l1, r1=loss(l1), csh=cmim_side(point.shunt * 1e-15) if point.shunt > 1 else 7.0,
+        libs=corner.model.lib_lines(), vdd=corner.vdd, vdd25=corner.vdd25, f0=FREQUENCY,
+        l1=point.l1, r1=loss(point.l1 * 1e-9), shunt=shunt,
         l2=tail.l2 * 1e9, r2=loss(tail.l2), c2=cmim_side(tail.c2),
         lm=tail.lm * 1e9, rm=loss(tail.lm), lt=tail.lt * 1e9, rt=loss(tail.lt),
         ct=cmim_side(tail.ct), trap="rf_out" if tail.trap_at_port else "n2",
-        vcas=corner.vdd25 * point.level)
+        vcas=corner.vdd25 * point.level, low=0.1 * corner.vdd, high=0.9 * corner.vdd)
 
 
 # ------------------------------------------------------------------
 #  Evaluation
 # ------------------------------------------------------------------
 
-def bias_scale(point, divider_ratio):
-    """vdd25 scale that puts the divider of pa_cascode_bias at the tap."""
-    return point.level / divider_ratio
+def worst(figures, name):
+    return min(figures[c.name][name] for c in JUDGED)
 
 
-def total_power(point, tt):
-    """Estimated total DC power at tt, mW, with the real drive chain."""
-    stage = 10 ** (tt["pout_dbm"] / 10) / (tt["de_pct"] / 100)
-    return stage + DRIVE_PER_WIDTH * point.width_lv + DIVIDER_POWER
+def shortfall(figures):
+    """Sum of every bound's violation, each in its own unit."""
+    tt, ss = figures["tt"], figures["ss_hot"]
+    peak_hv = max(f["vds_hv_v"] for f in figures.values())
+    peak_lv = max(f["vds_lv_v"] for f in figures.values())
+    return (max(0.0, POUT_TT_DBM - tt["pout_dbm"]) + max(0.0, POUT_SS_DBM - ss["pout_dbm"])
+            + max(0.0, peak_hv - VDS_HV_MOST) + max(0.0, peak_lv - VDS_LV_MOST)
+            + max(0.0, tt["pdc_mw"] - PDC_TT_MOST) + max(0.0, DE_LEAST - worst(figures, "de_pct")))
 
 
-def score(point, figures):
-    """Drain efficiency at ss_hot, less a penalty for every bound missed."""
-    tt, ss, ff = (figures[c.name] for c in CORNERS)
-    short = (max(0.0, POUT_TT_DBM - tt["pout_dbm"]) + max(0.0, POUT_SS_DBM - ss["pout_dbm"])
-             + max(0.0, ff["vds_hv_v"] - VDS_HV_MOST) + max(0.0, ff["vds_lv_v"] - VDS_LV_MOST)
-             + max(0.0, total_power(point, tt) - PDC_TT_MOST))
-    return ss["de_pct"] - PENALTY * short, short == 0
+def score(figures):
+    """Worst-corner drain efficiency, less a penalty for every bound missed."""
+    short = shortfall(figures)
+    return worst(figures, "de_pct") - PENALTY * short, short == 0
+
+
+def choose(rows):
+    """The valid point of best worst-corner drain efficiency, or among those
+    within DE_WINDOW of it the one of best worst-corner overall efficiency.
+    None where no point holds every bound."""
+    valid = [row for row in rows if row[4]]
+    if not valid:
+        return None
+    best = max(worst(row[2], "de_pct") for row in valid)
+    near = [row for row in valid if worst(row[2], "de_pct") >= best - DE_WINDOW]
+    return max(near, key=lambda row: worst(row[2], "eta_pct"))
 
 
 class Search:
-    def __init__(self, folder, bias_netlist, switch_netlist, divider_ratio, workers):
+    def __init__(self, folder, netlists, workers):
         self.folder = Path(folder)
-        self.bias_text = Path(bias_netlist).read_text()
-        self.switch_text = Path(switch_netlist).read_text()
-        switch.schematic_widths(self.switch_text)
-        channel = switch.channel_netlist(self.switch_text)
-        self.hv_instances = sum(1 for line in channel.splitlines() if line.lower().startswith("x"))
-        self.divider_ratio = divider_ratio
+        self.texts = {name: Path(path).read_text() for name, path in netlists.items()}
+        switch.schematic_widths(self.texts["pa_switch"])
+        switch.channel_netlist(self.texts["pa_switch"])
+        switch.divider_chain(self.texts["pa_cascode_bias"])
+        driver_netlist(self.texts["pa_driver_final"], 1.0)
         self.pool = ThreadPoolExecutor(max_workers=workers)
         self.known = {}
         self.rows = []
@@ -250,10 +334,17 @@ class Search:
     def _run(self, index, point, corner):
         folder = self.folder / f"p{index:04d}_{corner.name}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "pa_cascode_bias.spice").write_text(self.bias_text)
-        (folder / "pa_switch.spice").write_text(switch_netlist(point, self.switch_text))
-        text = deck(point, corner, bias_scale(point, self.divider_ratio))
-        return ngspice.run(text, folder, FIGURES, name="point.sp")
+        above, units = TAPS[point.tap]
+        files = {
+            "pa_buffer": self.texts["pa_buffer"],
+            "pa_predriver": self.texts["pa_predriver"],
+            "pa_driver_final": driver_netlist(self.texts["pa_driver_final"], point.drive),
+            "pa_cascode_bias": switch.divider_netlist(self.texts["pa_cascode_bias"], above, units),
+            "pa_switch": switch_netlist(point, self.texts["pa_switch"]),
+        }
+        for name, text in files.items():
+            (folder / f"{name}.spice").write_text(text)
+        return ngspice.run(deck(point, corner), folder, FIGURES, name="point.sp")
 
     def evaluate(self, points):
         fresh = [p for p in dict.fromkeys(points) if p not in self.known]
@@ -275,7 +366,7 @@ class Search:
                 print(f"  point {index}: {error}", file=sys.stderr)
                 self.known[point] = (-math.inf, False, None)
                 continue
-            value, valid = score(point, figures)
+            value, valid = score(figures)
             self.known[point] = (value, valid, figures)
             self.rows.append((index, point, figures, value, valid))
         return [self.known[p] for p in points]
@@ -289,6 +380,8 @@ def neighbours(point, steps):
             value = getattr(point, name) + sign * step
             if name == "tap":
                 value = int(value)
+            else:
+                value = round(value, 6)
             if low <= value <= high:
                 out.append(replace(point, **{name: value}))
     return out
@@ -306,9 +399,8 @@ def pattern_search(search, start, runs, shrink_limit):
         values = search.evaluate(candidates)
         index = max(range(len(candidates)), key=lambda k: values[k][0])
         if values[index][0] > best_value:
-            # one more step in the same direction
             best, best_value = candidates[index], values[index][0]
-            print(f"  {len(search.rows):4d} runs  {best_value:6.2f}  {best}")
+            print(f"  {len(search.rows):4d} points  {best_value:6.2f}  {best}", flush=True)
         else:
             steps = {name: (s if name == "tap" else s / 2) for name, s in steps.items()}
             shrinks += 1
@@ -319,38 +411,53 @@ def pattern_search(search, start, runs, shrink_limit):
 #  Command line
 # ------------------------------------------------------------------
 
-COLUMNS = ["index", "width_lv_um", "width_hv_um", "hv_instances", "l1_nh", "shunt_ff",
-           "r_load_ohm", "reactance_ohm", "cas_tap"] + [
-           f"{c.name}_{f}" for c in CORNERS for f in FIGURES] + ["score", "valid"]
+POINT_COLUMNS = ["index", "width_lv_um", "width_hv_um", "l1_nh", "shunt_ff", "r_load_ohm",
+                 "reactance_ohm", "cas_tap", "drive", "driver_um"]
+CORNER_FIGURES = {c.name: (FIGURES if c.judged else ["vds_hv_v", "vds_lv_v"]) for c in CORNERS}
+COLUMNS = POINT_COLUMNS + [f"{c.name}_{f}" for c in CORNERS for f in CORNER_FIGURES[c.name]] \
+    + ["worst_de_pct", "worst_eta_pct", "score", "valid"]
+
+HEADER = """\
+# generated by python3 -m powtank.search (make search): transistor search of
+# the stage, an analysis on which no row is judged. Drive: pa_buffer and the
+# trimmed pa_predriver from a 0 dBm 50 ohm sine, with pa_driver_final scaled
+# by the drive column, all schematic; its power is read from each run.
+# Packet start: en rises at 1 ns through 200 ohm with the predriver's soft
+# start, peaks are taken from t = 0, and the other figures over cycles 28
+# to 37. Schematic switch with its strap loads, scaled; repeated instances
+# merged (no mismatch). The cascode gate starts at its divider's level.
+"""
 
 
-def write_csv(path, rows, hv_instances):
+def write_csv(path, rows, driver_text):
     with open(path, "w", newline="") as handle:
-        handle.write("# generated by python3 -m powtank.search (make search): ideal-drive\n"
-                     "# transistor search of the stage, an analysis on which no row is judged\n")
+        handle.write(HEADER)
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for index, point, figures, value, valid in sorted(rows, key=lambda r: r[0]):
             above, units = TAPS[point.tap]
+            driver = driver_widths(driver_netlist(driver_text, point.drive))
             writer.writerow([index, f"{point.width_lv:.1f}", f"{point.width_lv * point.ratio:.1f}",
-                             hv_instances, f"{point.l1:.3f}", f"{point.shunt:.0f}",
-                             f"{point.r_load:.2f}", f"{point.reactance:.2f}", f"{above}/{units}"]
-                            + [f"{figures[c.name][f]:.4g}" for c in CORNERS for f in FIGURES]
-                            + [f"{value:.3f}", int(valid)])
+                             f"{point.l1:.3f}", f"{point.shunt:.0f}", f"{point.r_load:.2f}",
+                             f"{point.reactance:.2f}", f"{above}/{units}", f"{point.drive:.3f}",
+                             f"{driver:.0f}"]
+                            + [f"{figures[c.name][f]:.4g}" for c in CORNERS
+                               for f in CORNER_FIGURES[c.name]]
+                            + [f"{worst(figures, 'de_pct'):.3f}", f"{worst(figures, 'eta_pct'):.3f}",
+                               f"{value:.3f}", int(valid)])
+
+
+NETLISTS = ("pa_buffer", "pa_predriver", "pa_driver_final", "pa_cascode_bias", "pa_switch")
 
 
 def parser():
     parse = argparse.ArgumentParser(prog="python3 -m powtank.search",
-                                    description="Ideal-drive transistor search of the stage.")
-    parse.add_argument("--runs", type=int, default=160, help="most points evaluated")
-    parse.add_argument("--shrinks", type=int, default=4, help="most step halvings")
-    parse.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
-    parse.add_argument("--bias-netlist", type=Path,
-                       default=ROOT / "build" / "netlist" / "pa_cascode_bias.spice")
-    parse.add_argument("--switch-netlist", type=Path,
-                       default=ROOT / "build" / "netlist" / "pa_switch.spice")
-    parse.add_argument("--divider", type=float, default=0.8,
-                       help="tap ratio of the pa_cascode_bias netlist")
+                                    description="Transistor search of the stage and its drive.")
+    parse.add_argument("--runs", type=int, default=300, help="most points evaluated")
+    parse.add_argument("--shrinks", type=int, default=3, help="most step halvings")
+    parse.add_argument("--workers", type=int, default=7, help="ngspice runs at once")
+    parse.add_argument("--netlists", type=Path, default=ROOT / "build" / "netlist",
+                       help="folder of the leaf netlists")
     parse.add_argument("--folder", type=Path, default=ROOT / "build" / "search")
     parse.add_argument("--csv", type=Path, default=ROOT / "doc" / "search.csv")
     return parse
@@ -361,26 +468,31 @@ def main(argv=None):
     if args.runs < 1 or args.workers < 1:
         print("error: --runs and --workers must be at least 1", file=sys.stderr)
         return 2
-    for netlist in (args.bias_netlist, args.switch_netlist):
-        if not netlist.is_file():
-            print(f"error: {netlist} not found, run make netlists first", file=sys.stderr)
+    netlists = {name: args.netlists / f"{name}.spice" for name in NETLISTS}
+    for path in netlists.values():
+        if not path.is_file():
+            print(f"error: {path} not found, run make netlists first", file=sys.stderr)
             return 2
     try:
-        search = Search(args.folder, args.bias_netlist, args.switch_netlist, args.divider,
-                        args.workers)
+        search = Search(args.folder, netlists, args.workers)
     except switch.SwitchError as error:
-        print(f"error: {args.switch_netlist}: {error}", file=sys.stderr)
+        print(f"error: {args.netlists}: {error}", file=sys.stderr)
         return 2
-    print(f"ideal-drive search from {START}, at most {args.runs} points")
-    best = pattern_search(search, START, args.runs, args.shrinks)
-    write_csv(args.csv, search.rows, search.hv_instances)
-    value, valid, figures = search.known[best]
-    print(f"best after {len(search.rows)} points: {best}")
-    print("  " + ("holds every bound" if valid else "MISSES a bound (score has a penalty)"))
+    print(f"search from {START}, at most {args.runs} points of {len(CORNERS)} runs", flush=True)
+    pattern_search(search, START, args.runs, args.shrinks)
+    write_csv(args.csv, search.rows, search.texts["pa_driver_final"])
+    chosen = choose(search.rows)
+    if chosen is None:
+        print(f"NO POINT of {len(search.rows)} holds every bound; {args.csv} lists them all")
+        return 1
+    index, point, figures, _, _ = chosen
+    print(f"chosen after {len(search.rows)} points: point {index}, {point}")
+    print(f"  worst drain efficiency {worst(figures, 'de_pct'):.2f} %, "
+          f"worst overall efficiency {worst(figures, 'eta_pct'):.2f} %")
     for corner in CORNERS:
-        print(f"  {corner.name:8s} " + "  ".join(f"{f} {figures[corner.name][f]:.4g}"
-                                               for f in FIGURES))
-    return 0 if valid else 1
+        print(f"  {corner.name:12s} " + "  ".join(f"{f} {figures[corner.name][f]:.4g}"
+                                                  for f in CORNER_FIGURES[corner.name]))
+    return 0
 
 
 if __name__ == "__main__":

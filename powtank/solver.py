@@ -265,72 +265,80 @@ def port_power(state, load=None):
     return state.p_branch * load(state.r_branch)
 
 
-def _best_point(vdd, frequency, power, c, rs, q, load, start=None, iterations=100):
-    """Periodic state of (8), (9) and (11) with the highest drain efficiency
-    (port power over DC power) at the given port power.
+class _BestSearch:
+    """State shared by the steps of _best_point: the circuit's inputs, the
+    last periodic start, the highest power reached with the drain above
+    0 V, and the points of the current simplex search."""
 
-    At each L1 and phase the output current Io is set for the power, at
-    the lower of its two roots, where the power still rises with Io. The
-    efficiency is then maximised over L1 and the phase by Nelder-Mead,
-    because the banded sg13_hv channel puts kinks into it that defeat a
-    gradient search. A point whose drain falls below 0 V in the off half
-    counts as no solution, because the switch's body diode would clamp it
-    there. A start that gives no point at the power, or a search that
-    fails, is followed by the next start."""
-    omega = 2 * math.pi * frequency
-    nominal = nominal_capacitance(c, vdd)
-    resonant = 1 / (omega ** 2 * nominal)
-    memory, reached = {}, [0.0]
+    def __init__(self, vdd, frequency, power, c, rs, q, load, iterations):
+        self.vdd, self.frequency, self.power = vdd, frequency, power
+        self.c, self.rs, self.q, self.load = c, rs, q, load
+        self.iterations = iterations
+        omega = 2 * math.pi * frequency
+        self.nominal = nominal_capacitance(c, vdd)
+        self.resonant = 1 / (omega ** 2 * self.nominal)
+        self.start = None
+        self.io = None
+        self.reached = 0.0
+        self.points = {}
 
-    def delivered(circuit, io, phi):
+    def delivered(self, circuit, io, phi):
         try:
-            state = periodic_state(circuit, io, phi, memory.get("start"), light=True)
-            value = port_power(state, load)
+            state = periodic_state(circuit, io, phi, self.start, light=True)
+            value = port_power(state, self.load)
         except (ClassEError, np.linalg.LinAlgError, ValueError):
             return None
         if not (math.isfinite(value) and state.p_dc > 0):
             return None
-        memory["start"] = state.start
-        if state.trough >= -1e-6 * vdd:
-            reached[0] = max(reached[0], value)
+        self.start = state.start
+        if state.trough >= -1e-6 * self.vdd:
+            self.reached = max(self.reached, value)
         return value, state
 
-    # Lower root in Io of the port power, and the slope of the power there,
-    # or None. Secant steps first, from the slope of a nearby point, then
-    # a bracket walk from the guess.
-    def at_power(x, guess, slope=None, tolerance=ROOT_TOLERANCE):
-        circuit = circuit_at(vdd, frequency, c, rs, q, resonant * math.exp(x[0]))
+    def at_power(self, x, guess, slope=None, tolerance=ROOT_TOLERANCE):
+        """Lower root in Io of the port power at x = (log L1 ratio, phase),
+        and the slope of the power there, or None. Secant steps first, from
+        the slope of a nearby point, then a bracket walk from the guess."""
+        circuit = circuit_at(self.vdd, self.frequency, self.c, self.rs, self.q,
+                             self.resonant * math.exp(x[0]))
         known = {}
 
         def excess(io):
             if io not in known:
-                found = delivered(circuit, io, x[1])
-                known[io] = (-power, None) if found is None else (found[0] - power, found[1])
+                found = self.delivered(circuit, io, x[1])
+                known[io] = ((-self.power, None) if found is None
+                             else (found[0] - self.power, found[1]))
             return known[io][0]
 
         def accepted(io, rise):
             state = known[io][1]
-            if rise > 0 and state is not None and state.trough >= -1e-6 * vdd:
+            if rise > 0 and state is not None and state.trough >= -1e-6 * self.vdd:
                 return state, rise
             return None
 
+        found = self._secant_root(excess, accepted, guess, slope, tolerance)
+        if found:
+            return found
+        return self._bracket_root(excess, accepted, guess, tolerance)
+
+    def _secant_root(self, excess, accepted, guess, slope, tolerance):
         a, value_a = guess, excess(guess)
         b = a - value_a / slope if slope and slope > 0 else a * (1 + ROOT_SECANT)
         b = b if b > 0 else a * (1 + ROOT_SECANT)
         value_b = excess(b)
         for _ in range(ROOT_STEPS):
-            if abs(value_b) <= tolerance * power or value_b == value_a:
+            if abs(value_b) <= tolerance * self.power or value_b == value_a:
                 break
             step = value_b * (b - a) / (value_b - value_a)
             if not 0 < b - step:
                 break
             a, value_a, b = b, value_b, b - step
             value_b = excess(b)
-        if abs(value_b) <= tolerance * power and a != b:
-            found = accepted(b, (value_b - value_a) / (b - a))
-            if found:
-                return found
+        if abs(value_b) <= tolerance * self.power and a != b:
+            return accepted(b, (value_b - value_a) / (b - a))
+        return None
 
+    def _bracket_root(self, excess, accepted, guess, tolerance):
         io, value = guess, excess(guess)
         bracket = None
         for _ in range(ROOT_STEPS):
@@ -354,66 +362,83 @@ def _best_point(vdd, frequency, power, c, rs, q, load, start=None, iterations=10
             io = optimize.brentq(excess, *bracket, xtol=1e-15, rtol=tolerance / 10, maxiter=100)
         except (ValueError, RuntimeError):
             return None
-        if abs(excess(io)) > tolerance * power:
+        if abs(excess(io)) > tolerance * self.power:
             return None
         low, high = bracket
         return accepted(io, (excess(high) - excess(low)) / (high - low))
 
-    # efficiency at the power, 0 where there is no point
-    points = {}
-
-    def loss(x):
+    def loss(self, x):
+        """Efficiency at the power, negated, 0 where there is no point."""
         key = (float(x[0]), float(x[1]))
-        if key not in points:
-            known = [k for k in points if points[k]]
+        if key not in self.points:
+            known = [k for k in self.points if self.points[k]]
             if known:
-                nearest = points[min(known, key=lambda k: abs(k[0] - key[0]) + abs(k[1] - key[1]))]
-                points[key] = at_power(key, nearest[0].io, nearest[1])
+                nearest = self.points[min(known, key=lambda k: abs(k[0] - key[0])
+                                          + abs(k[1] - key[1]))]
+                self.points[key] = self.at_power(key, nearest[0].io, nearest[1])
             else:
-                points[key] = at_power(key, memory["io"])
-        found = points[key]
-        return 0.0 if found is None else -port_power(found[0], load) / found[0].p_dc
+                self.points[key] = self.at_power(key, self.io)
+        found = self.points[key]
+        return 0.0 if found is None else -port_power(found[0], self.load) / found[0].p_dc
 
-    def search(x0, io, steps):
-        points.clear()
-        memory["io"] = io
-        simplex = [x0, x0 + [steps[0], 0.0], x0 + [0.0, steps[1]]]
-        if all(loss(x) == 0.0 for x in simplex):
+    def simplex(self, x0, io, steps):
+        """Nelder-Mead over the log L1 ratio and the phase from x0."""
+        self.points.clear()
+        self.io = io
+        corners = [x0, x0 + [steps[0], 0.0], x0 + [0.0, steps[1]]]
+        if all(self.loss(x) == 0.0 for x in corners):
             return None
         result = optimize.minimize(
-            loss, x0, method="Nelder-Mead",
-            options={"initial_simplex": simplex, "xatol": BEST_L1_TOLERANCE,
-                     "fatol": BEST_TOLERANCE, "maxiter": iterations,
-                     "maxfev": 3 * iterations})
-        found = points.get((float(result.x[0]), float(result.x[1])))
+            self.loss, x0, method="Nelder-Mead",
+            options={"initial_simplex": corners, "xatol": BEST_L1_TOLERANCE,
+                     "fatol": BEST_TOLERANCE, "maxiter": self.iterations,
+                     "maxfev": 3 * self.iterations})
+        found = self.points.get((float(result.x[0]), float(result.x[1])))
         if not result.success or found is None:
             return None
-        found = at_power(result.x, found[0].io, found[1], BEST_POWER_TOLERANCE)
+        found = self.at_power(result.x, found[0].io, found[1], BEST_POWER_TOLERANCE)
         if found is None:
             return None
         state = found[0]
         return periodic_state(state.circuit, state.io, state.phi, state.start)
 
-    def seed(state):
-        return np.array([math.log(state.circuit.l1 / resonant), state.phi]), state.io
+    def seed(self, state):
+        return np.array([math.log(state.circuit.l1 / self.resonant), state.phi]), state.io
 
-    # the exact point of the highest power first, then a drive that meets
-    # (10a) and (10b) with the constant-C stand-in at a few L1
-    def cold():
+    def cold_starts(self):
+        """The exact point of the highest power first, then a drive that
+        meets (10a) and (10b) with the constant-C stand-in at a few L1."""
+        vdd, frequency, c, rs, q = self.vdd, self.frequency, self.c, self.rs, self.q
         try:
-            top = branch(vdd, frequency, c, rs, q, load).l1_high
-            yield seed(class_e_state(circuit_at(vdd, frequency, c, rs, q, top)))
+            top = branch(vdd, frequency, c, rs, q, self.load).l1_high
+            yield self.seed(class_e_state(circuit_at(vdd, frequency, c, rs, q, top)))
         except (ClassEError, np.linalg.LinAlgError):
             pass
         for q_feed in BEST_STARTS:
-            l1 = resonant / q_feed ** 2
-            stand_in = Circuit(vdd, frequency, l1, nominal, rs, feed_resistance(frequency, l1, q))
+            l1 = self.resonant / q_feed ** 2
+            stand_in = Circuit(vdd, frequency, l1, self.nominal, rs,
+                               feed_resistance(frequency, l1, q))
             try:
                 sine, cosine = linear_class_e_drive(stand_in)
             except (ClassEError, np.linalg.LinAlgError):
                 continue
-            yield np.array([math.log(l1 / resonant), math.atan2(sine, cosine)]), math.hypot(
+            yield np.array([math.log(l1 / self.resonant), math.atan2(sine, cosine)]), math.hypot(
                 sine, cosine)
+
+
+def _best_point(vdd, frequency, power, c, rs, q, load, start=None, iterations=100):
+    """Periodic state of (8), (9) and (11) with the highest drain efficiency
+    (port power over DC power) at the given port power.
+
+    At each L1 and phase the output current Io is set for the power, at
+    the lower of its two roots, where the power still rises with Io. The
+    efficiency is then maximised over L1 and the phase by Nelder-Mead,
+    because the banded sg13_hv channel puts kinks into it that defeat a
+    gradient search. A point whose drain falls below 0 V in the off half
+    counts as no solution, because the switch's body diode would clamp it
+    there. A start that gives no point at the power, or a search that
+    fails, is followed by the next start."""
+    search = _BestSearch(vdd, frequency, power, c, rs, q, load, iterations)
 
     # The optimum is flat to 1e-5 in efficiency over about 1 % of L1, so a
     # wide simplex from nearly the same circuit lands anywhere in it, and
@@ -421,21 +446,22 @@ def _best_point(vdd, frequency, power, c, rs, q, load, start=None, iterations=10
     found = None
     if start is not None:
         shift = max(abs(start.circuit.rs / rs - 1),
-                    abs(nominal_capacitance(start.circuit.c, vdd) / nominal - 1))
-        found = search(*seed(start), BEST_SAME if shift < BEST_SAME_SHIFT else BEST_NEAR)
+                    abs(nominal_capacitance(start.circuit.c, vdd) / search.nominal - 1))
+        found = search.simplex(*search.seed(start),
+                               BEST_SAME if shift < BEST_SAME_SHIFT else BEST_NEAR)
     if found is None:
-        for x0, io in cold():
-            found = search(x0, io, BEST_SIMPLEX)
+        for x0, io in search.cold_starts():
+            found = search.simplex(x0, io, BEST_SIMPLEX)
             if found is not None:
                 break
 
-    if found is None and reached[0] >= power:
+    if found is None and search.reached >= power:
         raise ConvergenceError(f"the best periodic point did not converge for "
                                f"{power * 1e3:.3g} mW, {describe(c)} (Rs = {rs:.3g} ohm)")
     if found is None:
         raise ClassEError(
             f"{describe(c)} is too small for {power * 1e3:.3g} mW: no periodic point of (8), "
-            f"(9) and (11) reaches it, the search found at most {reached[0] * 1e3:.3g} mW "
+            f"(9) and (11) reaches it, the search found at most {search.reached * 1e3:.3g} mW "
             f"with the drain above 0 V (Rs = {rs:.3g} ohm)")
     return found
 

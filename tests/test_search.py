@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-#  test_search.py   switch and deck of the ideal-drive search
+#  test_search.py   netlists, deck and choice of the search
 # ------------------------------------------------------------------
 
 from dataclasses import replace
@@ -32,35 +32,124 @@ def test_point_switch_merges_repeated_instances():
     text = (CASES / "pa_switch_repeated.spice").read_text()
     scaled = search.switch_netlist(search.START, text)
     assert scaled.count("sg13_hv_nmos") == 1 and "m=4" in scaled
-    assert switch.schematic_widths(scaled) == pytest.approx((650e-6, 650e-6 * 1.86))
+    assert switch.schematic_widths(scaled) == pytest.approx((600e-6, 1237e-6))
 
 
-def test_deck_instantiates_the_switch():
-    text = search.deck(search.START, search.CORNERS[0], 1.0)
+def test_deck_holds_the_chain_and_the_switch():
+    text = search.deck(search.START, search.CORNERS[0])
     assert ".include pa_switch.spice" in text
-    assert "xswitch gate  cas  drain  0  mid  pa_switch" in text
+    assert "xswitch gate  cas   drain  0  mid  pa_switch" in text
+    assert "xdrv   pre    gate  vdd_drv  0  pa_driver_final" in text
     assert "sg13_hv_nmos" not in text
 
 
-def test_search_counts_the_sg13_hv_instances(tmp_path):
-    found = search.Search(tmp_path, CASES / "pa_switch_fingers.spice",
-                          CASES / "pa_switch_fingers.spice", 0.8, 1)
-    assert found.hv_instances == 2
+def test_deck_draws_the_shunt_only_where_asked():
+    assert "xcsh" not in search.deck(replace(search.START, shunt=0.0), search.CORNERS[0])
+    assert "xcsh" in search.deck(replace(search.START, shunt=120.0), search.CORNERS[0])
+
+
+def test_deck_puts_the_cascode_gate_at_the_tap():
+    corner = search.CORNERS[1]
+    text = search.deck(replace(search.START, tap=1), corner)
+    assert f".ic v(cas)={corner.vdd25 * 5 / 6}" in text
+
+
+# ------------------------------------------------------------------
+#  Driver of a point
+# ------------------------------------------------------------------
+
+def test_driver_scales_fingers_and_keeps_their_width():
+    text = (CASES / "pa_driver_final_stages.spice").read_text()
+    scaled = search.driver_netlist(text, 0.6)
+    assert "w=30u l=0.13u ng=6" in scaled
+    assert "w=10u l=0.13u ng=2" in scaled
+    assert "w=60u l=0.13u ng=12" in scaled
+    # one finger stays one finger
+    assert "w=3u l=0.13u ng=1" in scaled
+    assert search.driver_widths(scaled) == pytest.approx(103.0)
+    assert search.driver_widths(text) == pytest.approx(173.0)
+
+
+def test_driver_refuses_a_bad_scale_or_netlist():
+    text = (CASES / "pa_driver_final_stages.spice").read_text()
+    with pytest.raises(switch.SwitchError):
+        search.driver_netlist(text, 0.0)
+    with pytest.raises(switch.SwitchError):
+        search.driver_netlist(".subckt pa_driver_final in out vdd_drv vss\n.ends\n", 1.0)
+
+
+# ------------------------------------------------------------------
+#  Choice of the point
+# ------------------------------------------------------------------
+
+def _row(index, de, eta, valid=True):
+    figures = {c.name: {"de_pct": de + (2.0 if c.name == "tt" else 0.0),
+                        "eta_pct": eta + (2.0 if c.name == "tt" else 0.0)}
+               for c in search.JUDGED}
+    return (index, search.START, figures, 0.0, valid)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_best_overall_efficiency_near_the_best_drain(order):
+    rows = [_row(0, 31.0, 19.0), _row(1, 30.8, 20.0), _row(2, 30.6, 21.0)][::order]
+    assert search.choose(rows)[0] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_best_drain_where_none_is_near(order):
+    rows = [_row(0, 31.0, 19.0), _row(1, 30.6, 21.0)][::order]
+    assert search.choose(rows)[0] == 0
+
+
+def test_choice_skips_invalid_points_and_may_find_none():
+    rows = [_row(0, 33.0, 25.0, valid=False), _row(1, 30.9, 19.0)]
+    assert search.choose(rows)[0] == 1
+    assert search.choose(rows[:1]) is None
+
+
+def test_shortfall_counts_a_missed_bound():
+    figures = {c.name: {"pout_dbm": 11.0, "de_pct": 31.0, "eta_pct": 20.0, "pdc_mw": 50.0,
+                        "vds_hv_v": 2.5, "vds_lv_v": 1.4} for c in search.CORNERS}
+    assert search.shortfall(figures) == 0.0
+    figures["ff_cold_2v4"]["vds_hv_v"] = 3.7
+    assert search.shortfall(figures) == pytest.approx(0.1)
+    figures["ss_hot"]["de_pct"] = 30.0
+    assert search.shortfall(figures) == pytest.approx(0.6)
 
 
 # ------------------------------------------------------------------
 #  Refusals
 # ------------------------------------------------------------------
 
-def test_main_needs_the_switch_netlist(tmp_path, capsys):
-    missing = tmp_path / "pa_switch.spice"
-    assert search.main(["--switch-netlist", str(missing), "--folder", str(tmp_path)]) == 2
-    assert "not found" in capsys.readouterr().err
+def _netlists(folder):
+    sources = {"pa_switch": CASES / "pa_switch_fingers.spice",
+               "pa_cascode_bias": CASES / "pa_cascode_bias_divider.spice",
+               "pa_driver_final": CASES / "pa_driver_final_stages.spice",
+               "pa_buffer": CASES / "pa_driver_final_stages.spice",
+               "pa_predriver": CASES / "pa_driver_final_stages.spice"}
+    for name, source in sources.items():
+        (folder / f"{name}.spice").write_text(source.read_text())
+
+
+def test_main_needs_every_netlist(tmp_path, capsys):
+    _netlists(tmp_path)
+    (tmp_path / "pa_predriver.spice").unlink()
+    assert search.main(["--netlists", str(tmp_path), "--folder", str(tmp_path)]) == 2
+    assert "pa_predriver.spice not found" in capsys.readouterr().err
 
 
 def test_main_refuses_a_switch_without_the_mid_port(tmp_path, capsys):
+    _netlists(tmp_path)
     netlist = tmp_path / "pa_switch.spice"
-    text = (CASES / "pa_switch_fingers.spice").read_text()
+    text = netlist.read_text()
     netlist.write_text(text.replace("gate cas drain vss mid\n", "gate cas drain vss\n", 1))
-    assert search.main(["--switch-netlist", str(netlist), "--folder", str(tmp_path)]) == 2
+    assert search.main(["--netlists", str(tmp_path), "--folder", str(tmp_path)]) == 2
     assert "ports" in capsys.readouterr().err
+
+
+def test_main_refuses_a_driver_without_devices(tmp_path, capsys):
+    _netlists(tmp_path)
+    (tmp_path / "pa_driver_final.spice").write_text(
+        ".subckt pa_driver_final in out vdd_drv vss\n.ends\n")
+    assert search.main(["--netlists", str(tmp_path), "--folder", str(tmp_path)]) == 2
+    assert "no sg13_lv device" in capsys.readouterr().err

@@ -8,7 +8,7 @@ T {------------------------------------------------------------
  pa_network.sch   class-E feed, series branch, match and trap
 ------------------------------------------------------------} 0 -300 0 0 0.3 0.3 {}
 T {Every inductor is an ideal L with its series loss 2 pi f0 L / Q (Q = 10, f0 = 2.44 GHz),
-frequency independent, so L1 also drops it at DC. Values from the ideal-drive search (make search), R_L = 29 ohm.} 0 -190 0 0 0.2 0.2 {}
+frequency independent, so L1 also drops it at DC. Values from the transistor search (make search), R_L = 43 ohm.} 0 -190 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -100 0 0 {name=p1 lab=drain}
 C {iopin.sym} 140 -100 0 0 {name=p2 lab=vdd_pa}
 C {opin.sym} 240 -100 0 0 {name=p3 lab=rf_out}
@@ -21,55 +21,52 @@ C {lab_pin.sym} 100 170 0 1 {name=l3 lab=feed}
 C {lab_pin.sym} 100 230 0 1 {name=l4 lab=drain}
 T {L1 2.525 nH finite DC feed,
 loss 3.87 ohm, also at DC} 20 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 150 0 0 {name=CSH model=cap_cmim w=7.02e-6 l=7.02e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 120 0 1 {name=l5 lab=drain}
-C {lab_pin.sym} 260 180 0 1 {name=l6 lab=vss}
-T {CSH 75 fF, 7.02 um square:
-the search's 330 fF shunt less
-the drawn drain strap (about
-370 fF extracted, 110 fF in
-the search)} 200 200 0 0 0.2 0.2 {}
+T {No drain shunt: the switch and
+its drawn drain strap (about
+370 fF of wiring) are all the
+drain capacitance that the
+search's point needs} 200 200 0 0 0.2 0.2 {}
 C {ind.sym} 460 100 0 0 {name=L2 value=\{l_series\} m=1}
 C {lab_pin.sym} 460 70 0 1 {name=l7 lab=drain}
 C {lab_pin.sym} 460 130 0 1 {name=l8 lab=series1}
 C {res.sym} 460 200 0 0 {name=RL2 value=\{omega_design*l_series/q_inductor\} m=1}
 C {lab_pin.sym} 460 170 0 1 {name=l9 lab=series1}
 C {lab_pin.sym} 460 230 0 1 {name=l10 lab=series2}
-C {sg13g2_pr/cap_cmim.sym} 460 350 0 0 {name=C2 model=cap_cmim w=17.10e-6 l=17.10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 350 0 0 {name=C2 model=cap_cmim w=13.96e-6 l=13.96e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 320 0 1 {name=l11 lab=series2}
 C {lab_pin.sym} 460 380 0 1 {name=l12 lab=n2}
-T {L2 = 5 R_L / w0 = 9.46 nH,
-loss R_L / 2 = 14.5 ohm.
-C2 441 fF, 17.10 um square,
-leaves X = -2 ohm at f0} 400 400 0 0 0.2 0.2 {}
+T {L2 = 5 R_L / w0 = 14.02 nH,
+loss R_L / 2 = 21.5 ohm.
+C2 295 fF, 13.96 um square,
+leaves X = -6 ohm at f0} 400 400 0 0 0.2 0.2 {}
 C {ind.sym} 700 100 0 0 {name=LM value=\{l_match\} m=1}
 C {lab_pin.sym} 700 70 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 700 130 0 1 {name=l14 lab=match}
 C {res.sym} 700 200 0 0 {name=RLM value=\{omega_design*l_match/q_inductor\} m=1}
 C {lab_pin.sym} 700 170 0 1 {name=l15 lab=match}
 C {lab_pin.sym} 700 230 0 1 {name=l16 lab=rf_out}
-T {LM 1.61 nH, series arm
-of the L-match 29 to 50 ohm} 640 340 0 0 0.2 0.2 {}
+T {LM 1.13 nH, series arm
+of the L-match 43 to 50 ohm} 640 340 0 0 0.2 0.2 {}
 C {ind.sym} 940 100 0 0 {name=LT value=\{l_trap\} m=1}
 C {lab_pin.sym} 940 70 0 1 {name=l17 lab=rf_out}
 C {lab_pin.sym} 940 130 0 1 {name=l18 lab=trap1}
 C {res.sym} 940 200 0 0 {name=RLT value=\{omega_design*l_trap/q_inductor\} m=1}
 C {lab_pin.sym} 940 170 0 1 {name=l19 lab=trap1}
 C {lab_pin.sym} 940 230 0 1 {name=l20 lab=trap2}
-C {sg13g2_pr/cap_cmim.sym} 940 350 0 0 {name=CT model=cap_cmim w=23.51e-6 l=23.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 350 0 0 {name=CT model=cap_cmim w=16.17e-6 l=16.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 320 0 1 {name=l21 lab=trap2}
 C {lab_pin.sym} 940 380 0 1 {name=l22 lab=vss}
-T {LT 1.28 nH, CT 833 fF, 23.51 um
+T {LT 2.69 nH, CT 395 fF, 16.17 um
 square: trap at 2 f0 whose -3 w0 LT
-= -59 ohm at f0 is the match's shunt
+= -124 ohm at f0 is the match's shunt
 arm. It sits at rf_out while R_L is
 below 50 ohm. For R_L above 50 ohm
 relabel the LT top pin to n2.} 880 400 0 0 0.2 0.2 {}
 C {code_shown.sym} 0 560 0 0 {name=s1 only_toplevel=false value="
 .param l_feed       = 2.525n
-.param l_series     = 9.458n
-.param l_match      = 1.610n
-.param l_trap       = 1.278n
+.param l_series     = 14.02n
+.param l_match      = 1.132n
+.param l_trap       = 2.694n
 .param q_inductor   = 10
 .param omega_design = '2*3.14159265*2.44e9'
 "}

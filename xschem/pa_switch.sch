@@ -7,9 +7,9 @@ E {}
 T {------------------------------------------------------------
  pa_switch.sch   cascode switch of the class-E stage
 ------------------------------------------------------------} 0 -220 0 0 0.3 0.3 {}
-T {Sizes from the ideal-drive search (make search): 600 um of sg13_lv under
-1236 um of sg13_hv, the best drain efficiency at ss_hot that still gives
-8.4 dBm there. Every device is its own instance, so that each draws
+T {Sizes from the transistor search (make search): 600 um of sg13_lv under
+1116 um of sg13_hv, with the drive chain and network, the best worst-corner
+drain efficiency that still gives 10.3 dBm at tt and 8.3 dBm at ss_hot. Every device is its own instance, so that each draws
 its own mismatch.} 0 -120 0 0 0.2 0.2 {}
 C {ipin.sym} 40 20 0 0 {name=p1 lab=gate}
 C {ipin.sym} 40 60 0 0 {name=p2 lab=cas}
@@ -20,21 +20,21 @@ T {Each instance below is one finger of pa_core as drawn, with the diffusions
 and pre_layout=0 that the extraction gives it. The kit's formula for ng=1
 shares neither diffusion, and its pre-layout overlap estimate would count
 the strap loads twice.} 300 0 0 0 0.2 0.2 {}
-T {sg13_hv 1237 um: 252 fingers of 4.91 um, as drawn (14 x 18).
+T {sg13_hv 1116 um: 252 fingers of 4.43 um, as drawn (14 x 18).
 The kit adds rgo = 35 ohm of gate resistance per instance, so
 one instance per finger gives the drawn 0.22 ohm in all, where
 14 instances of 18 fingers gave 2.58 ohm.
 MH[251:224] are the outer fingers, whose drains are not shared.} 300 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MH[223:0] l=0.45u w=4.91u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MH[223:0] l=0.45u w=4.43u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps pre_layout=@pre_layout"
-ad=0.9329p as=0.9329p pd=5.29u ps=5.29u pre_layout=0}
+ad=0.8417p as=0.8417p pd=4.81u ps=4.81u pre_layout=0}
 C {lab_pin.sym} 320 270 0 1 {name=lh0d lab=drain}
 C {lab_pin.sym} 280 300 0 0 {name=lh0g lab=cas}
 C {lab_pin.sym} 320 330 0 1 {name=lh0s lab=mid}
 C {lab_pin.sym} 320 300 0 1 {name=lh0b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MH[251:224] l=0.45u w=4.91u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MH[251:224] l=0.45u w=4.43u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps pre_layout=@pre_layout"
-ad=1.6694p as=0.9329p pd=10.5u ps=5.29u pre_layout=0}
+ad=1.5062p as=0.8417p pd=9.54u ps=4.81u pre_layout=0}
 C {lab_pin.sym} 620 270 0 1 {name=lh1d lab=drain}
 C {lab_pin.sym} 580 300 0 0 {name=lh1g lab=cas}
 C {lab_pin.sym} 620 330 0 1 {name=lh1s lab=mid}
@@ -73,27 +73,27 @@ C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CW2 model=cparasitic C=30.2f spice
 C {lab_pin.sym} 600 870 0 1 {name=lw2a lab=gate}
 C {lab_pin.sym} 600 930 0 1 {name=lw2b lab=mid}
 T {gate ring to mid strap} 620 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CW3 model=cparasitic C=212.9f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CW3 model=cparasitic C=213.0f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 870 0 1 {name=lw3a lab=mid}
 C {lab_pin.sym} 900 930 0 1 {name=lw3b lab=vss}
 T {mid strap} 920 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=CW4 model=cparasitic C=179.1f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=CW4 model=cparasitic C=163.1f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 870 0 1 {name=lw4a lab=drain}
 C {lab_pin.sym} 1200 930 0 1 {name=lw4b lab=mid}
 T {drain bands to mid strap} 1220 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1060 0 0 {name=CW5 model=cparasitic C=95.3f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 300 1060 0 0 {name=CW5 model=cparasitic C=93.7f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 300 1030 0 1 {name=lw5a lab=drain}
 C {lab_pin.sym} 300 1090 0 1 {name=lw5b lab=vss}
 T {drain strap} 320 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1060 0 0 {name=CW6 model=cparasitic C=97.6f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 600 1060 0 0 {name=CW6 model=cparasitic C=93.5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 1030 0 1 {name=lw6a lab=drain}
 C {lab_pin.sym} 600 1090 0 1 {name=lw6b lab=cas}
 T {drain bands to cascode gate band} 620 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1060 0 0 {name=CW7 model=cparasitic C=150.1f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 900 1060 0 0 {name=CW7 model=cparasitic C=142.2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 1030 0 1 {name=lw7a lab=cas}
 C {lab_pin.sym} 900 1090 0 1 {name=lw7b lab=mid}
 T {cascode gate band to mid strap} 920 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1060 0 0 {name=CW8 model=cparasitic C=414.2f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1200 1060 0 0 {name=CW8 model=cparasitic C=409.0f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 1030 0 1 {name=lw8a lab=cas}
 C {lab_pin.sym} 1200 1090 0 1 {name=lw8b lab=vss}
 T {cascode gate band} 1220 1100 0 0 0.2 0.2 {}

@@ -1,0 +1,85 @@
+..
+   ------------------------------------------------------------------
+    runs.rst   record of the CI runs of powtank
+   ------------------------------------------------------------------
+
+=====================
+powtank CI run record
+=====================
+
+Every run below is a fresh-clone ``.ci/run`` on 8 cores with an empty
+HOME: the netlists and the drawn core built from source, ``make test``,
+and ``signoff run`` of signoff/pa_core.toml and signoff/powtank.toml side
+by side. The README gives the figures of the last run only. The
+release run of section 2 is the only ``--release`` run so far.
+
+1. CI runs
+==========
+
+The table lists each run with its commit, its time by the clock and its
+outcome. Figures of earlier designs are in the commits named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Date
+     - Time
+     - Outcome and change
+   * - 1e8abbd
+     - 2026-12-23
+     - 30 min 24 s
+     - exit 0, pa_core PASS, powtank OPEN; the model, the measure tests
+       and the circuit faults added; the three parts one after another
+   * - f3b871e
+     - 2026-12-23
+     - 29 min 27 s
+     - same outcome, with the three parts side by side
+   * - e837f83
+     - 2026-12-23
+     - 30 min 50 s
+     - same outcome; powtank alone took 30 min 39 s
+   * - 76d111a
+     - 2026-12-23
+     - not kept
+     - pa_core FAIL: the tests and pa_core at nice 10 starved the core
+       bench past its 10-minute limit, because signoff times a bench by
+       the clock; the lower priority was dropped
+   * - 398832f
+     - 2026-12-23
+     - 26 min 14 s
+     - exit 0, 246 passed and 1 expected failure, pa_core PASS, powtank
+       OPEN (18 of 22 spec rows, goals met, faults 2 of 2); the pa bench
+       settles for 30 cycles in place of 50
+   * - d204b05
+     - 2026-12-23
+     - 24 min 7 s
+     - same outcome, after the waveform plots were redrawn
+   * - 68b0f7d
+     - 2026-12-24
+     - 35 min 29 s
+     - exit 0, but over 30 minutes with the soft start
+   * - 213c036
+     - 2026-12-24
+     - 38 min 25 s
+     - exit 0, over 30 minutes
+   * - 4702550
+     - 2026-12-24
+     - 27 min 1 s
+     - exit 0, 273 passed and 1 expected failure, pa_core PASS, powtank
+       OPEN (21 of 26 spec items, faults 2 of 2); the step settings of
+       doc/failures.rst, note 27
+   * - 520f219
+     - 2026-12-24
+     - 26 min 45 s
+     - same outcome and the same figures as 4702550
+
+2. Release run
+==============
+
+``signoff run signoff/powtank.toml --release`` was run once, on commit
+ad0e62d (2026-12-23, extracted core, 28 min on 8 cores). It ended in
+SIGNOFF FAIL with exit status 1 on the four rows then pending
+(drain_eff, overall_eff, gate_rise and gate_fall, at ss_hot), with the
+same figures as the CI run of that design. It has not been run on a
+later design.
