@@ -25,12 +25,12 @@ and network, unless a figure says otherwise.
 powtank has no logic. en and pd are plain transistor gates, so there is
 no logic testbench, no Icarus reset test and no OpenROAD flow.
 
-The IP is not released. Two rows of the specification (drain efficiency
-at ss_hot and ff_hot, and overall efficiency at every corner but tt) and
-the project's own rows on the sg13_lv first-pulse peak and the
-switch-gate rise and fall miss, and stand on the project's pending list.
-The last `signoff run --release`, on commit ad0e62d (2026-12-23, before
-the soft start), ended in SIGNOFF FAIL on the four rows then pending.
+The IP is not released. One row of the specification (overall
+efficiency, at every corner) and the project's own rows on the sg13_lv
+first-pulse peak and the switch-gate rise and fall miss, and stand on
+the project's pending list. The only `signoff run --release`, on commit
+ad0e62d (2026-12-23, an earlier design), ended in SIGNOFF FAIL on the
+four rows then pending.
 
 .. figure:: pa_core_layout.png
    :width: 60%
@@ -139,7 +139,7 @@ The table gives every row of the specification at the five locked
 corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 -20 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with vdd25 at
 2.5, 2.4, 2.4, 2.6 and 2.6 V. The transistor and model figures come from
-the fresh-clone CI run of commit 4702550 (`signoff run
+the fresh-clone CI run of commit 90454b3 (`signoff run
 signoff/powtank.toml`, 2026-12-24, extracted core). Rows that miss their
 limit stand on the project's pending list.
 
@@ -147,13 +147,8 @@ The switching passes of the pa and release benches run at a reltol of
 1e-4 with a truncation-error factor (trtol) of 14 and a 3 ps step cap.
 Against ngspice's factor of 7 and a 1 ps cap they read the stress peaks
 0.4 to 2.9 mV low at ff_cold, and output power within 0.006 dB (hand
-runs of the pa decks that signoff writes, extracted core;
-doc/failures.rst, note 27). Against the earlier runs' factor of 7 and 2
-ps cap, the figures of the tables below moved by at most 0.005 dB of
-output power, 0.02 points of efficiency or duty, 3.6 mV of stress, 0.02
-mV of cascode gate and 0.34 ps of edge; the second harmonic moved by up
-to 0.23 dB and the buffer input's drift, a difference of two averages,
-by up to 0.49 mV (CI runs of commits 213c036 and 4702550).
+runs of the pa decks that signoff writes, extracted core, on the
+previous design; doc/failures.rst, note 27).
 
 .. list-table::
    :header-rows: 1
@@ -168,70 +163,70 @@ by up to 0.49 mV (CI runs of commits 213c036 and 4702550).
    * - Output power, typical
      - at least 10
      - 
-     - 10.93
+     - 10.28
      - 
      - dBm
      - extracted
    * - Output power, every corner
      - at least 8
-     - 8.74 (ss_hot)
-     - 10.93
-     - 11.82 (ff_cold)
+     - 8.33 (ss_hot)
+     - 10.28
+     - 10.96 (ff_cold)
      - dBm
      - extracted
    * - Drain efficiency at the port
      - at least 30
-     - 27.8 (ss_hot), missed
-     - 32.2
-     - 32.2 (tt)
+     - 30.33 (ss_hot)
+     - 33.9
+     - 34.2 (ss_cold)
      - %
      - extracted
    * - Drain efficiency over 10 mismatch samples, tt
      - at least 30
-     - 32.12
+     - 33.81
      - 
-     - 32.25
+     - 33.94
      - %
      - extracted
    * - Overall efficiency
      - at least 22
-     - 18.7 (ss_hot), missed
-     - 22.3
-     - 22.3 (tt)
+     - 19.1 (ss_hot), missed
+     - 21.9, missed
+     - 21.9 (tt), missed
      - %
      - extracted
    * - Total DC power, typical
      - at most 60
      - 
-     - 55.6
+     - 48.7
      - 
      - mW
      - extracted
    * - Second harmonic at the port
      - at most -25
-     - -49.1 (tt)
-     - -49.1
-     - -39.6 (ff_cold)
+     - -42.7 (tt)
+     - -42.7
+     - -33.8 (ff_cold)
      - dBc
      - extracted
    * - Peak VDS, sg13_lv, fast corners, from t = 0
      - at most 1.5
-     - 1.391
+     - 1.397
      - 
-     - 1.422 (ff_cold, vdd25 2.4 V)
+     - 1.428 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
    * - Peak VDS, sg13_hv, fast corners, from t = 0
      - at most 3.6
-     - 2.072
+     - 2.445
      - 
-     - 2.339 (ff_cold, vdd25 2.4 V)
+     - 2.763 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
    * - Start-up settling after pd release
      - at most 1000
-     - 455 (ff_cold)
-     - 572
+     - 454 (ff_cold)
+     - 571
      - 696 (ss_hot)
      - ns
      - extracted
@@ -244,29 +239,29 @@ by up to 0.49 mV (CI runs of commits 213c036 and 4702550).
      - extracted
    * - Model output power against the transistors
      - at most 1
-     - 0.17
-     - 0.17
-     - 0.30
+     - 0.15
+     - 0.24
+     - 0.34
      - dB
      - model and extracted
    * - Output-power spread on the model, five corners
      - at most 4
      - 
-     - 2.57
+     - 2.15
      - 
      - dB
      - model
    * - Drain efficiency at typical, stretch
      - at least 50
      - 
-     - 32.2, missed
+     - 33.9, missed
      - 
      - %
      - extracted
    * - Output power at typical, stretch
      - at least 12
      - 
-     - 10.93, missed
+     - 10.28, missed
      - 
      - dBm
      - extracted
@@ -285,27 +280,27 @@ and the switch gate (same CI run, extracted core).
      - Unit
    * - First-pulse sg13_hv peak over the steady one, ff_cold
      - at most 0.2
-     - 0.045
+     - 0.021
      - 
-     - 0.052
+     - 0.022
      - V
    * - First-pulse sg13_lv peak over the steady one, ff_cold
      - at most 0.03
-     - 0.042, missed
+     - 0.022
      - 
-     - 0.176 (vdd25 2.4 V), missed
+     - 0.152 (vdd25 2.4 V), missed
      - V
    * - Peak VDS, sg13_lv, across a packet's start and end, fast corners
      - at most 1.5
-     - 1.395
+     - 1.399
      - 
-     - 1.421
+     - 1.426
      - V
    * - Peak VDS, sg13_hv, across a packet's start and end, fast corners
      - at most 3.6
-     - 2.200
+     - 2.535
      - 
-     - 2.469
+     - 2.808
      - V
    * - Switch gate with en high and no carrier
      - at most 0.1
@@ -321,44 +316,44 @@ and the switch gate (same CI run, extracted core).
      - ps
    * - Switch-gate duty
      - 45 to 55
-     - 49.1
+     - 49.0
      - 50.7
      - 51.3
      - %
    * - Cascode gate average less the divider level
      - -5 to 5
-     - -1.19
-     - -0.78
-     - -0.57
+     - -1.14
+     - -0.74
+     - -0.56
      - mV
    * - Cascode gate, peak to peak while switching
      - at most 50
-     - 27.0
-     - 37.1
-     - 49.77 (ff_cold)
+     - 26.1
+     - 35.6
+     - 47.4 (ff_cold)
      - mV
    * - Cascode gate drift over the measured cycles
      - -10 to 10
-     - -0.007
-     - 0.001
-     - 0.018
+     - -0.002
+     - -0.002
+     - 0.020
      - mV
    * - Buffer input drift over the measured cycles
      - -10 to 10
-     - -0.144
-     - 0.180
-     - 0.317
+     - 0.027
+     - 0.241
+     - 0.503
      - mV
    * - Switch-gate rise, 10 to 90 %
      - at most 30
-     - 27.9 (ff_cold)
-     - 39.3, missed
-     - 55.9 (ss_hot), missed
+     - 28.1 (ff_cold)
+     - 40.4, missed
+     - 57.1 (ss_hot), missed
      - ps
    * - Switch-gate fall, 90 to 10 %
      - at most 30
      - 25.4 (ff_cold)
-     - 35.1, missed
+     - 35.0, missed
      - 53.6 (ss_hot), missed
      - ps
 
@@ -378,45 +373,59 @@ the final driver.
      - H2, dBc
      - Model output power, dBm
    * - tt
-     - 10.93
-     - 32.2
-     - 22.3
-     - 55.6
+     - 10.28
+     - 33.9
+     - 21.9
+     - 48.7
      - 16.4
-     - -49.1
-     - 10.76
+     - -42.7
+     - 10.04
    * - ss_hot
-     - 8.74
-     - 27.8
-     - 18.7
-     - 40.1
+     - 8.33
+     - 30.3
+     - 19.1
+     - 35.7
      - 12.6
-     - -43.6
-     - 8.98
+     - -37.7
+     - 8.48
    * - ss_cold
-     - 9.38
-     - 31.4
-     - 21.2
-     - 41.0
+     - 8.90
+     - 34.2
+     - 21.5
+     - 36.0
      - 12.7
-     - -43.0
-     - 9.68
+     - -37.2
+     - 9.11
    * - ff_cold
-     - 11.82
-     - 32.0
-     - 22.0
-     - 69.3
+     - 10.96
+     - 33.0
+     - 21.0
+     - 59.4
      - 20.7
-     - -39.6
-     - 11.54
+     - -33.8
+     - 10.63
    * - ff_hot
-     - 11.41
-     - 29.6
-     - 20.1
-     - 68.7
+     - 10.60
+     - 30.6
+     - 19.3
+     - 59.4
      - 21.1
-     - -39.7
-     - 11.12
+     - -33.9
+     - 10.26
+
+The model bench was also run along the supply and the temperature at tt
+(`make plots`, 2026-12-24, on the design of commit 90454b3, record
+doc/model_sweep.csv). Over those 13 runs the model's output power lies
+from 8.48 to 11.05 dBm, a spread of 2.57 dB over corners, supplies and
+temperatures against the 4 dB of the specification, and it agrees with
+the transistors within 0.34 dB (ff_hot).
+
+.. figure:: model_curves.png
+   :width: 80%
+
+   Output power and drain efficiency against supply and temperature: the
+   model's curves and the transistor figures of the same model bench runs
+   (`make plots`, record doc/model_sweep.csv).
 
 4. Design point and network
 ---------------------------
@@ -425,7 +434,7 @@ The switch, the cascode tap, the network and the final driver's scale
 come from the transistor search of the stage (`make search`,
 doc/search.csv, 146 points of seven runs each, 2026-12-24). Each point
 is the whole IP on schematics, with the trimmed predriver, the final
-driver scaled from 0.6 to 1.2, the matched switch with its strap loads
+driver scaled within 0.6 to 1.2 (the search ran 0.9 to 1.2), the matched switch with its strap loads
 scaled to the point and the soft-started packet, at the five corners and
 at ff_cold and ff_hot with vdd25 at 2.4 V for the stress peaks. The
 search keeps the point of best worst-corner drain efficiency that holds
@@ -513,7 +522,7 @@ extracted core, ``signoff sim`` on the design of this section,
 -------------
 
 The rail powers come from the pa bench at tt (CI run of commit
-CIREF, extracted core), and the split of the stage's own power from
+90454b3, extracted core), and the split of the stage's own power from
 the model at tt (model bench at tt, ``signoff sim``, 2026-12-24, on the
 same core and network). The model draws 37.0 mW from vdd_pa where the
 transistors draw 31.5 mW, so its split is a guide to where the power
@@ -572,7 +581,7 @@ after en rises count, and prints the steady peaks over its measured
 window beside them. The release bench measures across a pd release with
 en high, an en gap with the carrier on, a packet whose carrier stops at
 the last-pulse delay after en falls, and pd asserted in the middle of a
-packet (CI run of commit 4702550, extracted core).
+packet (CI run of commit 90454b3, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -581,53 +590,53 @@ packet (CI run of commit 4702550, extracted core).
      - sg13_lv, V
      - sg13_hv, V
    * - pa bench from t = 0, ff_cold, vdd25 2.4 V
-     - 1.422
-     - 2.339
+     - 1.428
+     - 2.763
    * - same, steady
-     - 1.247
-     - 2.294
+     - 1.276
+     - 2.740
    * - pa bench from t = 0, ff_cold, vdd25 2.6 V
-     - 1.419
-     - 2.204
+     - 1.425
+     - 2.589
    * - same, steady
-     - 1.377
-     - 2.152
+     - 1.402
+     - 2.567
    * - pa bench from t = 0, ff_hot, vdd25 2.4 V
-     - 1.400
-     - 2.248
+     - 1.404
+     - 2.610
    * - pa bench from t = 0, ff_hot, vdd25 2.6 V
-     - 1.391
-     - 2.072
+     - 1.397
+     - 2.445
    * - release bench, ff_cold, vdd25 2.4 V
-     - 1.421
-     - 2.469
+     - 1.426
+     - 2.808
    * - release bench, ff_cold, vdd25 2.6 V
-     - 1.420
-     - 2.298
+     - 1.426
+     - 2.642
    * - release bench, ff_hot, vdd25 2.4 V
-     - 1.398
-     - 2.369
+     - 1.402
+     - 2.695
    * - release bench, ff_hot, vdd25 2.6 V
-     - 1.395
-     - 2.200
+     - 1.399
+     - 2.535
    * - Limit
      - 1.5
      - 3.6
 
-Before the soft start the first pulses put 3.53 V across the sg13_hv
-device at ff_cold against 2.26 V in steady state. The lower vdd25 gives
-the larger sg13_hv peak, because the mid node sits lower. The sg13_lv
-peak from t = 0 is set by the idle mid node, which sits at vdd_pa, and
-by the first gate edge that lifts it (doc/failures.rst, note 22), so it
-stays 0.176 V over the steady peak with vdd25 at
-2.4 V, against the project's 0.03 V row, while the peak itself stays
-under its 1.5 V row. The release bench reads up to
-2.47 V on the sg13_hv device, in the packet
-that starts as en rises from the operating point with en and pd low, at
-a quarter of a carrier cycle: 0.175 V over the pa bench's steady
-peak at ff_cold with vdd25 at 2.4 V, inside the 0.2 V first-pulse
-budget. Its sg13_lv peaks carry the same idle-mid-node excess as the pa
-bench's. At the crossings of the ranges (`make crossings` run on the pa, release, idle and stability benches, 2026-12-24, with the earlier 2 ps step cap, doc/crossings.csv) the peaks stay at or under 1.439 V and 2.688 V (ss_cold_1v32).
+Without a drain shunt and with R_L at 43 ohm the drain swings higher
+than in the previous design (3.97 V at ff_cold against 3.53 V), so the
+sg13_hv device now sees up to 2.76 V in the pa bench, with 0.84 V of
+margin. The lower vdd25 gives the larger sg13_hv peak, because the mid
+node sits lower. The soft start keeps the first pulses within 0.022 V of
+the steady peak on the sg13_hv device at ff_cold. The sg13_lv peak from
+t = 0 is set by the idle mid node, which sits at vdd_pa, and by the first
+gate edge that lifts it (doc/failures.rst, note 22), so it stays 0.152 V
+over the steady peak with vdd25 at 2.4 V, against the project's 0.03 V
+row, while the peak itself stays under its 1.5 V row. The release bench
+reads up to 2.81 V on the sg13_hv device and 4.07 V on the drain at
+ff_cold with vdd25 at 2.4 V, 0.07 V over the pa bench's steady peak.
+At the crossings of the ranges the peaks stay at or under 1.444 V and
+3.067 V, at ss_cold_1v32 (section 11).
 
 7. Packet start
 ---------------
@@ -636,7 +645,7 @@ en reaches the predriver's gating stage through an rppd and cap_cmim RC
 (en_slow). A weak gating device (16 um) in parallel with the
 full-strength one (36 um) opens as en_slow rises, and at ff_cold and tt
 the switch-gate pulses grow from short ones to full width over several
-carrier periods; at ss_hot the first pulse, in period 20 after en
+carrier periods; at ss_hot the first pulse, in period 21 after en
 rises, already has 48 % duty (below).
 en_slow, regenerated by two inverters that trip at about 0.67 vdd_drv,
 then switches in the full-strength device, so the ramp has a defined
@@ -646,7 +655,20 @@ with en high runs the same ramp, and a second nMOS, gated by en inverted,
 empties en_slow as en falls, so that every packet starts from the bottom
 of the ramp.
 
-Over the first 30 periods after en rises (doc/packet_start.png, the plot runs of section 9), the soft start ramps at ff_cold: the first switch-gate pulse comes in period 7 at 24 % duty, the pulses pass 45 % from period 12 and reach their steady 51 % in period 16, nine periods after the first (at tt the pulses run from 10 % in period 11 to 49 % in period 17, same plots run). The drain peaks at 3.53 V in period 8 and at 3.58 V in period 17, as the full-strength path comes in, against 3.53 V steady; the mid node, which idles at vdd_pa (1.32 V), is lifted to 1.42 V by the first gate edge and settles at 1.38 V peak. At ss_hot there is no ramp: no pulse reaches the switch gate before period 20, and the first, in period 20, already has 48 % duty and puts 3.14 V on the drain against 2.62 V steady (2.06 V across the sg13_hv device, 0.48 V over its steady peak; the stress rows are judged at the fast corners only). No gate pulse stays between 0.3 and 0.8 V for longer than 28 ps in either ramp. At ff_cold in steady state the drain is still at 2.59 V and falling at 27 V/ns when the gate turns on, and the gate reaches 1.365 V; the cascode gate moves 49.8 mV around 2.079 V, the corner that holds the cascode swing row to 0.23 mV of margin in the CI run of commit 4702550.
+Over the first 30 periods after en rises (doc/packet_start.png, the plot
+runs of section 9), the soft start ramps at ff_cold: the first
+switch-gate pulse comes in period 8 at 24 % duty, the pulses pass 45 % in
+period 13 and reach 50.7 % in period 17. The drain peaks at 3.87 V in
+period 9 and at 3.99 V in period 18, as the full-strength path comes in,
+against 3.97 V steady. The mid node, which idles at vdd_pa (1.32 V), is
+lifted to 1.42 V by the first gate edge and settles at 1.40 V peak. At tt
+the pulses run from 11 % in period 12 to 50 % in period 18. At ss_hot
+there is no ramp: the first pulse, in period 21, already has 48 % duty
+and puts 3.48 V on the drain against 2.93 V steady (2.38 V across the
+sg13_hv device, 0.50 V over its steady peak; the stress rows are judged
+at the fast corners only). In steady state at ff_cold the drain is still
+at 2.20 V and falling at 42 V/ns when the gate turns on, and the cascode
+gate moves 47 mV around 2.079 V.
 
 .. figure:: packet_start.png
    :width: 80%
@@ -656,7 +678,7 @@ Over the first 30 periods after en rises (doc/packet_start.png, the plot runs of
    `make plots`).
 
 The release bench gives the delay from en's falling edge to the last
-switch-gate pulse: 0.150 ns at ff_cold and 0.157 ns at ff_hot (CI run of commit 4702550, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
+switch-gate pulse: 0.150 ns at ff_cold and 0.157 ns at ff_hot (CI run of commit 90454b3, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
 gives 0.352 ns (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V, `make crossings`), which sets the
 rule of section 2 that the carrier runs on for that delay plus 1.4 ns.
 pd asserted in the middle of a packet stops the pulses at once: the
@@ -670,17 +692,35 @@ last pulse starts 0.13 ns before pd rises. No switch-gate pulse stays between 0.
 The start-up bench ramps the supplies with pd high, releases pd at the
 end of the ramp with en low, and also brings vdd25 up last. The settling
 row takes the later of the cascode gate and the buffer input to settle.
-The cascode gate sets it at every corner, at 455 to
+The cascode gate sets it at every corner, at 454 to
 696 ns, and the buffer settles within
 65 ns with the carrier on (CI run of
-commit 4702550, extracted core). During the ramp the switch gate
+commit 90454b3, extracted core). During the ramp the switch gate
 stays under 0.21 V and the sg13_hv device sees at
-most 1.24 V with vdd25 last.
+most 1.25 V with vdd25 last.
 
 9. Waveforms
 ------------
 
-The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and over the first 30 after en rises (`python3 -m powtank.plots waves` and `python3 -m powtank.plots waves packet --corner ss_hot`, the parts of `make plots` that run the pa bench, 2026-12-24, on commit c5001c2; the model plot was not run again; the figures below and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period, with edges of 39 and 35 ps; it reaches 1.249 V, 49 mV over its rail, before its fall and -48 mV before its rise. When the switch opens the drain rises to a 3.02 V peak about 125 ps after the gate falls, and it is still at 1.45 V and falling at 20 V/ns when the gate crosses half its rail on the way up, so the stage switches hard rather than at zero voltage: this is the best periodic point of the search, not a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.20 V while the switch is off and is at 1.14 V at turn-on. The cascode gate moves 37 mV peak to peak around 1.999 V, and its average drifts by under 0.02 mV over the measured cycles. At ss_hot, the worst corner, the drain peaks at 2.62 V about 106 ps after the gate falls and is at 0.84 V at turn-on, falling at only 2.0 V/ns; the mid node peaks at 1.04 V and is at 1.00 V at turn-on, above the drain, so the sg13_hv device conducts from the mid node back into the drain just before the sg13_lv device turns on. The gate is high for 49.6 % of the period, with 56 and 54 ps edges, and reaches 1.132 V and -57 mV. The cascode gate moves 27 mV around 1.919 V.
+The waveforms of the pa bench with the extracted core were read over the
+last ten carrier periods and over the first 30 after en rises (`make
+plots`, 2026-12-24, on the design of commit 90454b3, read from the runs'
+waveform files). At tt the switch gate is high for 50.7 % of the period,
+with edges of 40 and 35 ps, and reaches 1.249 V before its fall and
+-51 mV before its rise. When the switch opens the drain rises to a
+3.44 V peak about 125 ps after the gate falls, and it is still at 1.10 V
+and falling at 18 V/ns when the gate crosses half its rail on the way
+up, so the stage switches hard: this is the best periodic point of the
+search, not a class-E point, which the cascode cannot reach at this
+power. The mid node peaks at 1.22 V while the switch is off and is at
+1.12 V at turn-on. The cascode gate moves 36 mV peak to peak around
+2.000 V. At ss_hot, the corner of least drain efficiency, the drain
+peaks at 2.93 V about 106 ps after the gate falls and is at 0.76 V at
+turn-on, falling at only 1.5 V/ns. The mid node is then at 0.93 V, above
+the drain, so the sg13_hv device conducts from the mid node back into
+the drain just before the sg13_lv device turns on. The gate is high for
+49.4 % of the period, with 57 and 54 ps edges, and reaches 1.132 V and
+-59 mV. The cascode gate moves 26 mV around 1.920 V.
 
 .. figure:: waves_tt.png
    :width: 80%
@@ -699,7 +739,81 @@ pa_core is drawn by one Magic Tcl script (layout/pa_core.tcl) with the
 kit's device procedures. It measures 101,450 um2, passes DRC with zero
 errors in the kit's KLayout deck, matches its schematic in LVS, and is
 extracted with capacitance only (`signoff run signoff/pa_core.toml`,
-fresh-clone CI run of commit 4702550). The sg13_lv fingers sit beside the
+fresh-clone CI run of commit 90454b3). The sg13_lv fingers sit beside the
 sg13_hv instances on a wide mid-node strap, the switch gate is strapped
 from both ends, the divider is a row of equal rppd units with dummies at
-both ends, and the decoupling array sits beside the sg13_hv devices.
+both ends, and the decoupling array sits beside the sg13_hv devices. The
+redraw for the re-centred switch narrowed the 252 sg13_hv fingers from
+4.91 to 4.43 um and left the rest of the floorplan as it was. Its drain
+wiring is 350 fF (163 fF to the mid node, 94 fF to vss and 94 fF to the
+cascode gate), which pa_switch carries as strap loads, and the core
+bench gives 8.35 dBm at ss_hot and 10.965 dBm at most over its three
+corners (same CI run). The planted cut of the mid-node strap fails LVS
+in the same run.
+
+11. Crossings of the ranges
+---------------------------
+
+Outside CI the pa, release, idle, stability and start-up benches were
+run at four crossings of the specification's ranges (`make crossings`,
+2026-12-24, on commit 90454b3, extracted core, doc/crossings.csv). Each
+takes the tt deck that signoff writes and changes only its model
+corners, temperature and rails. The table gives the main figures, with
+those that miss a row in bold; the rows bind at the locked corners, and
+the misses stand on the project's pending list as crossing cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Output power, dBm
+     - Drain / overall eff., %
+     - Peak VDS lv / hv, V
+     - Packet peak lv / hv, V
+     - Gate rise / fall, ps
+     - Last pulse after en falls, ns
+     - Settling, ns
+   * - ss_cold_1v32: ss, wcs, -20 C, 1.32 and 2.6 V
+     - 11.43
+     - 36.3 / 23.8
+     - 1.440 / 3.013
+     - 1.444 / 3.067
+     - **37.4** / **33.0**
+     - 0.227
+     - 683
+   * - ff_hot_1v08: ff, bcs, 85 C, 1.08 and 2.4 V
+     - 8.45
+     - **27.9** / **17.7**
+     - 1.210 / 1.774
+     - 1.199 / 1.863
+     - **40.4** / **38.5**
+     - 0.221
+     - 466
+   * - ff_wcs_cold: ff, wcs, -20 C, 1.32 and 2.6 V
+     - 11.56
+     - 35.4 / 23.2
+     - 1.425 / 2.872
+     - 1.427 / 2.883
+     - 28.4 / 25.6
+     - 0.153
+     - 684
+   * - ss_bcs_hot: ss, bcs, 85 C, 1.08 and 2.4 V
+     - **7.91**
+     - 30.4 / **18.3**
+     - 1.171 / 2.383
+     - 1.173 / 2.142
+     - **57.2** / **52.6**
+     - 0.352
+     - 463
+
+Every block keeps working at the crossings. Two rows miss there that
+hold at the locked corners: drain efficiency at ff_hot_1v08, 27.9 %
+with fast transistors, bcs passives, 85 C and both rails low, and output power at
+ss_bcs_hot, 7.91 dBm against the 8 dBm floor, where the locked ss_hot
+corner with wcs passives gives 8.33 dBm. The stress peaks stay under
+1.5 V and 3.6 V at every crossing, highest at ss_cold_1v32, where the
+drain swings to 4.34 V in the release bench. At ss_bcs_hot, as at
+ss_hot, the packet starts without a ramp and its first pulses put
+0.73 V more on the sg13_hv device than in steady state, 2.38 V in all.
+The slowest last pulse after en falls is 0.352 ns, at ss_bcs_hot, and
+the buffer loop keeps 81.5 to 90.2 degrees of phase margin.

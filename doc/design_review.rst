@@ -300,8 +300,12 @@ section 2.
        what the freed stress gains.
      - major
      - Only the predriver is trimmed, to half its widths. The last two
-       stages keep their size.
-     - pa bench, rows gate_duty, gate_rise, gate_fall and overall_eff
+       stages keep their size: the transistor search, with the chain's
+       own edges and scales of 0.6 to 1.2 open to it, ran 0.9 to 1.2
+       and chose 1.0.
+     - `make search` (doc/search.csv); pa bench, rows gate_duty,
+       gate_rise, gate_fall and overall_eff; doc/failures.rst, notes 28
+       and 29
    * - C9
      - The schematic switch carried 2.58 ohm of sg13_hv gate resistance
        against 0.22 ohm drawn, and read 29.4 % drain efficiency at tt

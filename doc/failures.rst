@@ -644,3 +644,18 @@ The row stays on the pending list with 19.07 % at ss_hot, the figure of
 the design; the 0.8 driver keeps only 0.14 points over the drain
 efficiency row at ss_hot, under the search's margin of 0.5 points, and
 was not taken.
+
+30. The re-centred stage misses two rows at the crossings
+---------------------------------------------------------
+
+The search ran the five locked corners only. At the crossings of the
+ranges (``make crossings``, 2026-12-24, on commit 90454b3, extracted
+core) the stage gives 27.88 % drain efficiency at ff_hot_1v08 (fast
+transistors, bcs passives, 85 C, 1.08 V and vdd25 2.4 V) and 7.91 dBm at
+ss_bcs_hot (slow transistors, bcs passives, 85 C, 1.08 V), where the
+earlier design gave 27.0 % and 8.54 dBm. The ss_hot corner, with wcs
+passives, gives 8.33 dBm, so the search's 8.3 dBm bound at ss_hot left
+no room for the bcs passives at the same rails. No change was made in
+this step. Both cases stand on the pending list; a search that also runs
+the two crossings would hold them as bounds.
+

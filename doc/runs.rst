@@ -73,6 +73,13 @@ outcome. Figures of earlier designs are in the commits named.
      - 2026-12-24
      - 26 min 45 s
      - same outcome and the same figures as 4702550
+   * - 90454b3
+     - 2026-12-24
+     - 26 min 27 s
+     - exit 0, 283 passed and 1 expected failure, pa_core PASS (core_pout
+       8.35 dBm at ss_hot), powtank OPEN (22 of 26 spec items, goals met,
+       faults 2 of 2); the stage re-centred by the transistor search and
+       the core redrawn; drain efficiency met at every corner
 
 2. Release run
 ==============
