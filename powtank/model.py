@@ -17,9 +17,7 @@
 # the drain.
 
 import argparse
-import ast
 import math
-import operator
 import os
 import re
 import sys
@@ -49,59 +47,8 @@ class ModelError(ValueError):
 
 
 # ------------------------------------------------------------------
-#  SPICE values and parameters
+#  Netlist text
 # ------------------------------------------------------------------
-
-NUMBER = re.compile(r"(?<![A-Za-z_0-9.])((?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?"
-                    r"(?![A-Za-z_0-9])", re.IGNORECASE)
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
-             ast.Div: operator.truediv, ast.Pow: operator.pow, ast.USub: operator.neg,
-             ast.UAdd: operator.pos}
-
-
-def _arithmetic(node, parameters, text):
-    if isinstance(node, ast.Expression):
-        return _arithmetic(node.body, parameters, text)
-    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-        return float(node.value)
-    if isinstance(node, ast.Name):
-        if node.id.lower() not in parameters:
-            raise ModelError(f"unknown parameter {node.id!r} in {text!r}")
-        return parameters[node.id.lower()]
-    if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-        return OPERATORS[type(node.op)](_arithmetic(node.left, parameters, text),
-                                        _arithmetic(node.right, parameters, text))
-    if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-        return OPERATORS[type(node.op)](_arithmetic(node.operand, parameters, text))
-    raise ModelError(f"not plain arithmetic: {text!r}")
-
-
-def spice_value(text, parameters=None):
-    """A number with an optional SPICE suffix, or an expression in braces
-    or quotes over numbers and known parameters."""
-    parameters = parameters or {}
-    body = text.strip()
-    if body[:1] in "{'" and body[-1:] in "}'":
-        body = body[1:-1]
-    else:
-        try:
-            return parse_value(body)
-        except ValueError:
-            raise ModelError(f"not a value: {text!r}") from None
-
-    def number(match):
-        exponent = ngspice.SUFFIX[(match.group(2) or "").lower()]
-        return f"({match.group(1)}*1e{exponent})" if exponent else match.group(1)
-
-    try:
-        tree = ast.parse(NUMBER.sub(number, body), mode="eval")
-        value = _arithmetic(tree, parameters, text)
-    except (SyntaxError, ZeroDivisionError, OverflowError):
-        raise ModelError(f"not a value: {text!r}") from None
-    if not math.isfinite(value):
-        raise ModelError(f"not a finite value: {text!r}")
-    return value
-
 
 def _joined(text):
     lines = []
@@ -181,19 +128,6 @@ def _expanded(cells, name, above):
     return lines
 
 
-def _parameters(lines):
-    parameters = {}
-    for line in lines:
-        if not line.lower().startswith(".param"):
-            continue
-        pairs = re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", line[len(".param"):])
-        if not pairs:
-            raise ModelError(f"garbled .param line: {line!r}")
-        for name, value in pairs:
-            parameters[name.lower()] = spice_value(value, parameters)
-    return parameters
-
-
 # ------------------------------------------------------------------
 #  Network netlist
 # ------------------------------------------------------------------
@@ -204,24 +138,67 @@ ELEMENT = re.compile(r"^([lr]\S*)\s+(\S+)\s+(\S+)\s+('[^']*'|\{[^}]*\}|\S+)(.*)$
 CAP_CMIM = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.IGNORECASE)
 
 
-def _keywords(text, parameters, line):
+def _keywords(text, line):
     pairs = dict((name.lower(), value) for name, value in
                  re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", text))
     rest = re.sub(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", "", text).strip()
     if rest:
         raise ModelError(f"garbled element line: {line!r}")
-    return {name: spice_value(value, parameters) for name, value in pairs.items()}
+    try:
+        return {name: parse_value(value) for name, value in pairs.items()}
+    except ValueError:
+        raise ModelError(f"{line!r}: w, l and m must be plain numbers") from None
 
 
-def read_elements(text, cell="pa_network"):
-    """Inductors, resistors and cap_cmim units of the network cell. Any
-    other line, or an element without a positive value, is an error."""
+VALUE_DECK = """pa_network element values
+
+.include network.spice
+
+* cap_cmim is read from its w and l, so a stand-in without the kit's
+* libraries is enough here
+.subckt cap_cmim plus minus w=1 l=1 m=1
+.ends
+
+xnet {ports} {cell}
+
+* batch mode wants an analysis, and rshunt gives every node a DC path
+.options rshunt=1k
+.control
+set num_threads=1
+set numdgt=16
+op
+{lines}
+.endc
+.end
+"""
+PARAMETER = {"L": "inductance", "R": "resistance"}
+
+
+def element_values(text, names, folder, cell="pa_network"):
+    """Values of the named inductors and resistors of the cell, as ngspice
+    reads them, parameters and expressions included."""
+    lines = []
+    for index, (name, kind) in enumerate(names):
+        lines += [f"let value_{index} = @{kind.lower()}.xnet.{name.lower()}[{PARAMETER[kind]}]",
+                  f"print value_{index}"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "network.spice").write_text(text)
+    deck = VALUE_DECK.format(ports=" ".join(PORTS), cell=cell, lines="\n".join(lines))
+    found = ngspice.run(deck, folder, [f"value_{n}" for n in range(len(names))],
+                        name="values.sp")
+    return [found[f"value_{n}"] for n in range(len(names))]
+
+
+def read_elements(text, folder, cell="pa_network"):
+    """Inductors, resistors and cap_cmim units of the network cell, with the
+    inductor and resistor values from ngspice (run in folder). Any other
+    line, or an element without a positive value, is an error."""
     ports, body = subcircuit(text, cell)
     if ports != PORTS:
         raise ModelError(f".subckt {cell} must have the ports {' '.join(PORTS)}, "
                          f"got {' '.join(ports)}")
-    parameters = _parameters(body)
-    elements = []
+    parsed = []
     for line in body:
         if line.lower().startswith(".param"):
             continue
@@ -230,28 +207,35 @@ def read_elements(text, cell="pa_network"):
         if plain:
             kind = plain.group(1)[0].upper()
             nodes = (plain.group(2).lower(), plain.group(3).lower())
-            value = spice_value(plain.group(4), parameters)
-            copies = _keywords(plain.group(5), parameters, line).get("m", 1.0)
+            copies = _keywords(plain.group(5), line).get("m", 1.0)
             if not copies > 0:
                 raise ModelError(f"{cell}: element {line.split()[0]} needs a positive m")
-            value = value / copies
+            value = copies
         elif cap:
             kind = "C"
             nodes = (cap.group(2).lower(), cap.group(3).lower())
-            keys = _keywords(cap.group(4), parameters, line)
+            keys = _keywords(cap.group(4), line)
             if "w" not in keys or "l" not in keys:
                 raise ModelError(f"cap_cmim without w and l: {line!r}")
             value = (keys["w"], keys["l"], keys.get("m", 1.0))
         else:
             raise ModelError(f"{cell}: not an inductor, resistor or cap_cmim line: {line!r}")
-        sizes = value if kind == "C" else (value,)
-        if not all(v > 0 for v in sizes):
-            raise ModelError(f"{cell}: element {line.split()[0]} needs positive values")
         if nodes[0] == nodes[1]:
             raise ModelError(f"{cell}: element {line.split()[0]} is shorted")
-        elements.append(Element(line.split()[0], kind, nodes, value))
-    if not elements:
+        parsed.append((line.split()[0], kind, nodes, value))
+    if not parsed:
         raise ModelError(f".subckt {cell} holds no element")
+
+    plain = [(name, kind) for name, kind, _, _ in parsed if kind != "C"]
+    values = iter(element_values(text, plain, folder, cell))
+    elements = []
+    for name, kind, nodes, value in parsed:
+        if kind != "C":
+            value = next(values) / value
+        sizes = value if kind == "C" else (value,)
+        if not all(v > 0 for v in sizes):
+            raise ModelError(f"{cell}: element {name} needs positive values")
+        elements.append(Element(name, kind, nodes, value))
     return elements
 
 
@@ -925,7 +909,7 @@ def main(argv=None):
     started = time.monotonic()
 
     try:
-        elements = read_elements(args.netlist.read_text())
+        elements = read_elements(args.netlist.read_text(), args.folder / "network")
         data, capacitances = core_data(args.header.resolve(), args.netlist.resolve(),
                                        args.folder / "core", args.vdd, args.vdd25,
                                        cap_cmim_units(elements), args.frequency)

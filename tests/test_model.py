@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+import tempfile
 from dataclasses import replace
 
 # powtank first, so that its BLAS thread setting precedes numpy
@@ -59,38 +60,12 @@ def network_netlist(l1, shunt, tail, q=None):
     return "\n".join(lines) + "\n"
 
 
+def elements_of(text):
+    return model.read_elements(text, tempfile.mkdtemp(prefix="network_"))
+
+
 def values_of(text):
-    return model.network_values(model.read_elements(text), area_capacitance)
-
-
-# ------------------------------------------------------------------
-#  SPICE values
-# ------------------------------------------------------------------
-
-@pytest.mark.parametrize("text, expected", [
-    ("2.525n", 2.525e-9),
-    ("7.02e-6", 7.02e-6),
-    ("{l_feed}", 2.5e-9),
-    ("{omega*l_feed/q}", 2 * math.pi * F0 * 2.5e-9 / 10),
-    ("'2*3.14159265*2.44e9'", 2 * 3.14159265 * 2.44e9),
-    ("{2.5n*2 - 1n}", 4e-9),
-    ("{-(1meg)/4}", -2.5e5),
-])
-def test_spice_value(text, expected):
-    parameters = {"l_feed": 2.5e-9, "omega": 2 * math.pi * F0, "q": 10.0}
-    assert model.spice_value(text, parameters) == pytest.approx(expected, rel=1e-12)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("2.5x", "not a value"),
-    ("{2*}", "not a value"),
-    ("{l_other*2}", "unknown parameter"),
-    ("{1/0}", "not a value"),
-    ("{__import__('os')}", "not plain arithmetic|unknown parameter"),
-])
-def test_bad_spice_value(text, message):
-    with pytest.raises(ModelError, match=message):
-        model.spice_value(text, {"l_feed": 2.5e-9})
+    return model.network_values(elements_of(text), area_capacitance)
 
 
 # ------------------------------------------------------------------
@@ -135,7 +110,7 @@ def test_read_lossless_network():
 
 def test_unit_sizes(drawn):
     _, text = drawn
-    units = model.cap_cmim_units(model.read_elements(text))
+    units = model.cap_cmim_units(elements_of(text))
     assert len(units) == 3
     assert all(w == l for w, l in units)
 
@@ -154,8 +129,6 @@ def edited(text, old, new):
 @pytest.mark.parametrize("change, message", [
     (("XCT trap vss", "* XCT trap vss"), "fit no part|lacks"),
     (("LT rf_out", "* LT rf_out"), "lacks its trap|fit no part"),
-    (("L2 drain inner2 {l_series}", "L2 drain inner2 {l_series*}"), "not a value"),
-    (("L2 drain inner2 {l_series}", "L2 drain inner2 {l_serial}"), "unknown parameter"),
     (("L2 drain inner2 {l_series}", "L2 drain inner2 -1n"), "positive values"),
     (("L2 drain inner2 {l_series} m=1", "L2 drain inner2 {l_series} m=1 x"), "garbled"),
     (("XCSH drain vss cap_cmim w=", "XCSH drain vss cap_cmim v="), "without w and l"),
@@ -165,12 +138,30 @@ def edited(text, old, new):
      "must have the ports"),
     ((".subckt pa_network", ".subckt pa_other"), "no .subckt pa_network"),
     ((".ends", ""), "has no .ends"),
-    ((".param l_trap ", ".param l_trap = \n* "), "garbled .param|not a value"),
+    (("XCSH drain vss cap_cmim w=", "XCSH drain vss cap_cmim w={2*"), "plain numbers"),
 ])
 def test_bad_network(drawn, change, message):
     _, text = drawn
     with pytest.raises(ModelError, match=message):
         values_of(edited(text, *change))
+
+
+# values that ngspice cannot read stop the reading
+@pytest.mark.parametrize("change", [
+    ("L2 drain inner2 {l_series}", "L2 drain inner2 {l_series*}"),
+    ("L2 drain inner2 {l_series}", "L2 drain inner2 {l_serial}"),
+    (".param l_trap ", ".param l_trap = \n* "),
+])
+def test_values_that_ngspice_refuses(drawn, change):
+    _, text = drawn
+    with pytest.raises(ngspice.NgspiceError):
+        values_of(edited(text, *change))
+
+
+def test_values_follow_their_parameters(drawn):
+    _, text = drawn
+    doubled = edited(text, ".param l_feed       = ", ".param l_feed       = 2*")
+    assert values_of(doubled).l1 == pytest.approx(2 * values_of(text).l1, rel=1e-12)
 
 
 def test_missing_series_resistor(drawn):
@@ -184,7 +175,7 @@ def test_missing_series_resistor(drawn):
 def test_capacitance_must_be_positive(drawn):
     _, text = drawn
     with pytest.raises(ModelError, match="no positive capacitance"):
-        model.network_values(model.read_elements(text), lambda w, l: float("nan"))
+        model.network_values(elements_of(text), lambda w, l: float("nan"))
 
 
 # ------------------------------------------------------------------

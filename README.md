@@ -47,7 +47,7 @@ Figures in bold miss their row, and each stands on signoff/pending with its reas
 
 The drain efficiency row now holds at every corner, with 0.33 points of margin at ss_hot, after the re-centring by the transistor search (datasheet section 4). The overall efficiency misses at every corner, because the drive chain takes a third of the DC power: at ss_hot 22 % would need 38.5 % drain efficiency with this drive, and three recorded attempts (a smaller final driver, a higher R_L, both) reached at most 19.77 % (doc/failures.rst, note 29). The switch-gate rise misses 30 ps at every corner but ff_cold, and the fall at tt and the slow corners. Three larger final drivers made them at best 34 and 49 ps at tt and ss_hot while the duty at ss_hot collapsed, because the halved predriver sets the chain's edges (note 28). The sg13_lv first-pulse row misses with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa (note 22). Outside CI, the benches at four crossings of the ranges (`make crossings`, 2026-12-24, on commit 90454b3, datasheet section 11) miss drain efficiency at ff_hot_1v08 (27.9 %) and the 8 dBm floor at ss_bcs_hot (7.91 dBm), both listed on the pending list; every block keeps working there, and the stress peaks stay under their rows (at most 1.444 V and 3.067 V).
 
-The model (`powtank.model`) is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. It meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.15 dB against the 4 dB goal.
+The model (`powtank.model`) holds the stage and network fixed and solves their periodic steady state at a corner with conditions (8), (9) and (15) of the finite-resistance reference, section II, without the class-E conditions (10), which hold only at a design point. L1's series loss sits in the feed equation, the losses of L2, the match and the trap in the branch impedance, and the drain voltage left at turn-on discharges through the on-state channels inside the same solution. The switch is the two-region cascode drain law that `make size` uses, with Rs and the drain charge from ngspice runs of the drawn pa_core at the corner. The network's inductor and resistor values are read from the pa_network netlist by one short ngspice deck that prints them, and its cap_cmim units from their w and l; in place of the model's own SPICE expression reader, this left every figure that the model bench prints at tt unchanged (`signoff sim` of the model bench at tt before and after, 2026-12-24, extracted core) and model.py 16 lines shorter. The model is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. It meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.15 dB against the 4 dB goal.
 
 | Corner | Model output power, dBm | Transistor output power, dBm | Error, dB | Model drain eff., % | Transistor drain eff., % |
 |---|---|---|---|---|---|
