@@ -80,6 +80,13 @@ outcome. Figures of earlier designs are in the commits named.
        8.35 dBm at ss_hot), powtank OPEN (22 of 26 spec items, goals met,
        faults 2 of 2); the stage re-centred by the transistor search and
        the core redrawn; drain efficiency met at every corner
+   * - cde34e7
+     - 2026-12-24
+     - 25 min 52 s
+     - exit 0, 273 passed and 1 expected failure, pa_core PASS, powtank
+       OPEN (22 of 26 spec items, faults 2 of 2); the model reads the
+       network through ngspice; every figure of signoff's values equal to
+       those of 90454b3
 
 2. Release run
 ==============

@@ -20,7 +20,7 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from the fresh-clone `.ci/run` of commit 90454b3 (2026-12-24, empty HOME, 26 min 27 s on 8 cores), whose `signoff run signoff/powtank.toml` ended in SIGNOFF OPEN with every failure on the pending list, signoff/pending, and whose `signoff run signoff/pa_core.toml` ended in SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. signoff's own table marks every row of the powtank configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. `signoff run signoff/powtank.toml --release` has not been run on this design, and no pending row is granted out of reach in the locked file, so the IP is not released. The record of every CI run is doc/runs.rst.
+The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from the fresh-clone `.ci/run` of commit cde34e7 (2026-12-24, empty HOME, 25 min 52 s on 8 cores, 273 tests passed and 1 expected failure), whose figures are those of the run of commit 90454b3 to every digit that signoff records, whose `signoff run signoff/powtank.toml` ended in SIGNOFF OPEN with every failure on the pending list, signoff/pending, and whose `signoff run signoff/pa_core.toml` ended in SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. signoff's own table marks every row of the powtank configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. `signoff run signoff/powtank.toml --release` has not been run on this design, and no pending row is granted out of reach in the locked file, so the IP is not released. The record of every CI run is doc/runs.rst.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The core (final driver, switch pair, divider and decoupling) is drawn and extrac
 
 Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 33.81 to 33.94 %. The cascode gate average stays within -1.14 to -0.56 mV of the divider level and drifts by at most 0.02 mV over the measured cycles, and the buffer input drifts by at most 0.50 mV. The cascode gate swing has 2.6 mV of margin at ff_cold. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.35 dBm at ss_hot, and the drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run).
 
-The drain efficiency row now holds at every corner, with 0.33 points of margin at ss_hot, after the re-centring by the transistor search (datasheet section 4). The overall efficiency misses at every corner, because the drive chain takes a third of the DC power: at ss_hot 22 % would need 38.5 % drain efficiency with this drive, and three recorded attempts (a smaller final driver, a higher R_L, both) reached at most 19.77 % (doc/failures.rst, note 29). The switch-gate rise misses 30 ps at every corner but ff_cold, and the fall at tt and the slow corners. Three larger final drivers made them at best 34 and 49 ps at tt and ss_hot while the duty at ss_hot collapsed, because the halved predriver sets the chain's edges (note 28). The sg13_lv first-pulse row misses with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa (note 22). Outside CI, the benches at four crossings of the ranges (`make crossings`, 2026-12-24, on commit 90454b3, datasheet section 11) miss drain efficiency at ff_hot_1v08 (27.9 %) and the 8 dBm floor at ss_bcs_hot (7.91 dBm), both listed on the pending list; every block keeps working there, and the stress peaks stay under their rows (at most 1.444 V and 3.067 V).
+The drain efficiency row now holds at every corner, with 0.33 points of margin at ss_hot, after the re-centring by the transistor search (datasheet section 4). The overall efficiency misses at every corner, because the drive chain takes a third of the DC power: at ss_hot 22 % would need 38.5 % drain efficiency with this drive, and three recorded attempts (a smaller final driver, a higher R_L, both) reached at most 19.77 % (doc/failures.rst, note 29). The switch-gate rise misses 30 ps at every corner but ff_cold, and the fall at tt and the slow corners. Three larger final drivers made the rise at best 33 ps at tt and 49 ps at ss_hot while the duty at ss_hot collapsed, because the halved predriver sets the chain's edges (note 28). The sg13_lv first-pulse row misses with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa (note 22). Outside CI, the benches at four crossings of the ranges (`make crossings`, 2026-12-24, on commit 90454b3, datasheet section 11) miss drain efficiency at ff_hot_1v08 (27.9 %) and the 8 dBm floor at ss_bcs_hot (7.91 dBm), both listed on the pending list; every block keeps working there, and the stress peaks stay under their rows (at most 1.444 V and 3.067 V).
 
 The model (`powtank.model`) holds the stage and network fixed and solves their periodic steady state at a corner with conditions (8), (9) and (15) of the finite-resistance reference, section II, without the class-E conditions (10), which hold only at a design point. L1's series loss sits in the feed equation, the losses of L2, the match and the trap in the branch impedance, and the drain voltage left at turn-on discharges through the on-state channels inside the same solution. The switch is the two-region cascode drain law that `make size` uses, with Rs and the drain charge from ngspice runs of the drawn pa_core at the corner. The network's inductor and resistor values are read from the pa_network netlist by one short ngspice deck that prints them, and its cap_cmim units from their w and l; in place of the model's own SPICE expression reader, this left every figure that the model bench prints at tt unchanged (`signoff sim` of the model bench at tt before and after, 2026-12-24, extracted core) and model.py 16 lines shorter. The model is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. It meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.15 dB against the 4 dB goal.
 
@@ -59,7 +59,7 @@ The model (`powtank.model`) holds the stage and network fixed and solves their p
 
 The model reads drain efficiency 5 to 7 points low, because its cascode drain law leaves out the coupling of the drawn drain-to-mid wiring and the finite gate edge (doc/failures.rst, note 19). It holds the stage at its steady state and has no packet start, so the stress rows are judged on the transistors only.
 
-Two circuit faults and one layout fault are planted in copies of the project by `signoff run`, and each must be caught. C2 drawn with its decimal point one place off (tests/faults/c2_decimal_slip.patch, 1.396 um in place of 13.96 um) must fail the typical output power row, and moves the model, which reads C2 from the network netlist. R2 of the soft start drawn with its width and length swapped (tests/faults/en_rc_swapped.patch) takes the ramp away and must fail the first-pulse row start_excess_hv. The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core. All three were caught in the CI run above: the C2 slip put -37.9 dBm at the port at tt, the swapped R2 1.15 V more across the sg13_hv device in the first pulses than in steady state at ff_cold, and the strap cut failed LVS.
+Two circuit faults and one layout fault are planted in copies of the project by `signoff run`, and each must be caught. C2 drawn with its decimal point one place off (tests/faults/c2_decimal_slip.patch, 1.396 um in place of 13.96 um) must fail the typical output power row, and moves the model, which reads C2 from the network netlist: the model bench at tt on the patched copy gives -38.15 dBm from the model against 10.04 dBm unpatched (`signoff sim`, 2026-12-24, extracted core). R2 of the soft start drawn with its width and length swapped (tests/faults/en_rc_swapped.patch) takes the ramp away and must fail the first-pulse row start_excess_hv. The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core. All three were caught in the CI run above: the C2 slip put -37.9 dBm at the port at tt, the swapped R2 1.15 V more across the sg13_hv device in the first pulses than in steady state at ff_cold, and the strap cut failed LVS.
 
 The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and the first 30 after en rises (`make plots`, 2026-12-24, on the design of commit 90454b3; doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period with 40 and 35 ps edges, and reaches 1.249 V before its fall and -51 mV before its rise. The drain peaks at 3.44 V about 125 ps after the gate falls and is still at 1.10 V, falling at 18 V/ns, when the gate crosses half its rail on the way up, so the stage switches hard: it sits at the search's best periodic point, not at a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.22 V and is at 1.12 V at turn-on, and the cascode gate moves 36 mV peak to peak around 2.000 V. At ss_hot, the corner of least drain efficiency, the drain peaks at 2.93 V and is at 0.76 V at turn-on, falling at only 1.5 V/ns, while the mid node is at 0.93 V, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 49.4 % with 57 and 54 ps edges, and the cascode gate moves 26 mV around 1.920 V. At ff_cold the drain peaks at 3.97 V and is at 2.20 V at turn-on, and the cascode gate moves 47 mV around 2.079 V.
 
