@@ -331,17 +331,19 @@ class Search:
         self.known = {}
         self.rows = []
 
-    def _run(self, index, point, corner):
-        folder = self.folder / f"p{index:04d}_{corner.name}"
-        folder.mkdir(parents=True, exist_ok=True)
+    def _netlists(self, point):
         above, units = TAPS[point.tap]
-        files = {
+        return {
             "pa_buffer": self.texts["pa_buffer"],
             "pa_predriver": self.texts["pa_predriver"],
             "pa_driver_final": driver_netlist(self.texts["pa_driver_final"], point.drive),
             "pa_cascode_bias": switch.divider_netlist(self.texts["pa_cascode_bias"], above, units),
             "pa_switch": switch_netlist(point, self.texts["pa_switch"]),
         }
+
+    def _run(self, index, point, corner, files):
+        folder = self.folder / f"p{index:04d}_{corner.name}"
+        folder.mkdir(parents=True, exist_ok=True)
         for name, text in files.items():
             (folder / f"{name}.spice").write_text(text)
         return ngspice.run(deck(point, corner), folder, FIGURES, name="point.sp")
@@ -356,7 +358,9 @@ class Search:
             except (ValueError, network.NetworkError):
                 self.known[point] = (-math.inf, False, None)
                 continue
-            jobs[point] = (index, [self.pool.submit(self._run, index, point, c) for c in CORNERS])
+            files = self._netlists(point)
+            jobs[point] = (index, [self.pool.submit(self._run, index, point, c, files)
+                                   for c in CORNERS])
         for point, (index, futures) in jobs.items():
             figures = {}
             try:
