@@ -444,7 +444,14 @@ points within 0.3 points of the best it takes the one of best
 worst-corner overall efficiency. It chose 30.53 % and 19.43 % (both at
 ss_hot, schematic), at the final driver's size of the previous design,
 against 30.79 % and 18.84 % at the best drain efficiency with the driver
-at 1.2. The devices and values are given below (schematic, which
+at 1.2. The search ran on the switch netlist as drawn before the redraw
+for this point (252 sg13_hv fingers of 4.91 um and that extraction's
+strap loads, each scaled to the point). Its start point, run again on
+the redrawn switch netlist, reads 0.11 to 0.34 points less drain
+efficiency and 0.02 to 0.03 dB less output power at the five corners
+(`python3 -m powtank.search --runs 1`, 2026-12-24), and the point was
+not searched again; the extracted core is the reference for every row
+(section 3). The devices and values are given below (schematic, which
 matches the drawn core device for device).
 
 .. list-table::
