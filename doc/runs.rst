@@ -87,6 +87,14 @@ outcome. Figures of earlier designs are in the commits named.
        OPEN (22 of 26 spec items, faults 2 of 2); the model reads the
        network through ngspice; every figure of signoff's values equal to
        those of 90454b3
+   * - 74139d4
+     - 2026-12-24
+     - 31 min 31 s
+     - exit 0, pa_core PASS, powtank OPEN, every figure of signoff's
+       values equal to those of cde34e7, but over 30 minutes: every check
+       ran slower than in the run of cde34e7 (DRC 70 against 52 s, the
+       powtank spec check 1647 against 1338 s) with the same decks and
+       nothing else of the project running
 
 2. Release run
 ==============
