@@ -95,6 +95,11 @@ outcome. Figures of earlier designs are in the commits named.
        ran slower than in the run of cde34e7 (DRC 70 against 52 s, the
        powtank spec check 1647 against 1338 s) with the same decks and
        nothing else of the project running
+   * - 74139d4, again
+     - 2026-12-24
+     - 25 min 50 s
+     - exit 0, pa_core PASS, powtank OPEN, the same figures; the same
+       commit in time on a second fresh clone
 
 2. Release run
 ==============
