@@ -15,10 +15,16 @@ pa_core transient, buffer and predriver ahead, output network and 50 ohm load be
 * carrier and timing
 .param f0=2.44e9 ten=1n
 
-* supplies
-vpa    vdd_pa   0  {vdd}
-vdrv   vdd_drv  0  {vdd}
-v25    vdd25    0  {vdd25}
+* supplies through the chip's routing, metered at the pins
+vpa    vpa_src   0        {vdd}
+lpa    vpa_src   vpa_l    1n
+rpa    vpa_l     vdd_pa   0.1
+vdrv   vdrv_src  0        {vdd}
+ldrv   vdrv_src  vdrv_l   1n
+rdrv   vdrv_l    vdd_drv  0.1
+v25    v25_src   0        {vdd25}
+l25    v25_src   v25_l    1n
+r25    v25_l     vdd25    0.1
 
 * 0 dBm available from a 50 ohm source
 vrf    src      0  sin(0 0.6325 {f0})

@@ -9,9 +9,17 @@ powtank_pa with en high and no carrier, from settled biases
 * defaults for a run by hand; the corner sets both
 .param vdd=1.2 vdd25=2.5
 
-vpa    vdd_pa   0  {vdd}
-vdrv   vdd_drv  0  {vdd}
-v25    vdd25    0  {vdd25}
+* supplies through the chip's routing, metered at the pins
+vpa    vpa_src   0        {vdd}
+lpa    vpa_src   vpa_l    1n
+rpa    vpa_l     vdd_pa   0.1
+vdrv   vdrv_src  0        {vdd}
+ldrv   vdrv_src  vdrv_l   1n
+rdrv   vdrv_l    vdd_drv  0.1
+v25    v25_src   0        {vdd25}
+l25    v25_src   v25_l    1n
+r25    v25_l     vdd25    0.1
+
 vpd    pd       0  0
 ven    en_src   0  {vdd}
 ren    en_src   en  200

@@ -14,10 +14,16 @@ powtank_pa transient, 0 dBm from 50 ohm into 50 ohm
 * starting level of the cascode gate, set in .control below
 .param vcas0=2.0
 
-* supplies, metered apart
-vpa    vdd_pa   0  {vdd}
-vdrv   vdd_drv  0  {vdd}
-v25    vdd25    0  {vdd25}
+* supplies through the chip's routing, metered at the pins
+vpa    vpa_src   0        {vdd}
+lpa    vpa_src   vpa_l    1n
+rpa    vpa_l     vdd_pa   0.1
+vdrv   vdrv_src  0        {vdd}
+ldrv   vdrv_src  vdrv_l   1n
+rdrv   vdrv_l    vdd_drv  0.1
+v25    v25_src   0        {vdd25}
+l25    v25_src   v25_l    1n
+r25    v25_l     vdd25    0.1
 
 * 0 dBm available from a 50 ohm source
 vrf    src      0  sin(0 0.6325 {f0})
@@ -172,6 +178,14 @@ set peak_kind   = pp
 set peak_from   = t1
 set peak_name   = cas_pp_v
 set peak_vector = "v(xpa.xcore.cas)"
+source $ROOT/benches/measure/peak.sp
+
+* ripple on the pins, behind the chip's routing
+set peak_name   = ripple_pa_v
+set peak_vector = "v(vdd_pa)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = ripple_drv_v
+set peak_vector = "v(vdd_drv)"
 source $ROOT/benches/measure/peak.sp
 
 * switch-gate edges, 10 to 90 % of vdd_drv, and duty over nine pulses

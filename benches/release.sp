@@ -80,9 +80,17 @@ powtank_pa packet start and end from pd and en, from settled biases
 * ------------------------------------------------------------------
 *  Supplies, controls and carrier
 * ------------------------------------------------------------------
-vpa    vdd_pa   0  {vdd}
-vdrv   vdd_drv  0  {vdd}
-v25    vdd25    0  {vdd25}
+
+* supplies through the chip's routing, metered at the pins
+vpa    vpa_src   0        {vdd}
+lpa    vpa_src   vpa_l    1n
+rpa    vpa_l     vdd_pa   0.1
+vdrv   vdrv_src  0        {vdd}
+ldrv   vdrv_src  vdrv_l   1n
+rdrv   vdrv_l    vdd_drv  0.1
+v25    v25_src   0        {vdd25}
+l25    v25_src   v25_l    1n
+r25    v25_l     vdd25    0.1
 
 * release case
 vpda   pd_src   pd_b  pwl(0 {case_release*vdd}  {trel-tedge/2} {case_release*vdd}  {trel+tedge/2} 0)

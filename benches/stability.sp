@@ -7,9 +7,15 @@ pa_buffer Rf loop gain and phase margin, loaded by the drive chain
 * defaults for a run by hand; the corner sets both
 .param vdd=1.2 vdd25=2.5
 
-* supplies and control pins, en high and pd low
-vdrv   vdd_drv  0  {vdd}
-v25    vdd25    0  {vdd25}
+* supplies through the chip's routing, control pins with en high and
+* pd low; the switch drain is held at the rail by an ideal source,
+* because this bench has no network and only biases the switch
+vdrv   vdrv_src  0        {vdd}
+ldrv   vdrv_src  vdrv_l   1n
+rdrv   vdrv_l    vdd_drv  0.1
+v25    v25_src   0        {vdd25}
+l25    v25_src   v25_l    1n
+r25    v25_l     vdd25    0.1
 vpa    drain    0  {vdd}
 ven    en       0  {vdd}
 vpd    pd       0  0

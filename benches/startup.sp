@@ -14,10 +14,18 @@ powtank_pa start-up, supply ramp with the stage idle
 
 * The 1.2 V rails ramp from 0, vdd25 from tlate. pd is held high
 * through the ramp and released at the end of the last one; en stays
-* low, so the stage must stay idle.
-vpa    vdd_pa   0  pwl(0 0 {tramp} {vdd})
-vdrv   vdd_drv  0  pwl(0 0 {tramp} {vdd})
-v25    vdd25    0  pwl(0 0 {tlate} 0 {tlate+tramp} {vdd25})
+* low, so the stage must stay idle. Each rail reaches its pin through
+* the chip's routing.
+vpa    vpa_src   0        pwl(0 0 {tramp} {vdd})
+lpa    vpa_src   vpa_l    1n
+rpa    vpa_l     vdd_pa   0.1
+vdrv   vdrv_src  0        pwl(0 0 {tramp} {vdd})
+ldrv   vdrv_src  vdrv_l   1n
+rdrv   vdrv_l    vdd_drv  0.1
+v25    v25_src   0        pwl(0 0 {tlate} 0 {tlate+tramp} {vdd25})
+l25    v25_src   v25_l    1n
+r25    v25_l     vdd25    0.1
+
 vpd    pd_src   0  pwl(0 0 {tramp} {vdd} {tlate+tramp} {vdd} {tlate+tramp+50p} 0)
 rpd    pd_src   pd  200
 ven    en       0  0

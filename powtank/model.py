@@ -132,10 +132,12 @@ def _expanded(cells, name, above):
 #  Network netlist
 # ------------------------------------------------------------------
 
-Element = namedtuple("Element", "name kind nodes value")   # kind L, R or C; C holds (w, l, m)
+# kind L, R, C or D (an rppd damping resistor); C holds (w, l, m), D (w, l)
+Element = namedtuple("Element", "name kind nodes value")
 
 ELEMENT = re.compile(r"^([lr]\S*)\s+(\S+)\s+(\S+)\s+('[^']*'|\{[^}]*\}|\S+)(.*)$", re.IGNORECASE)
 CAP_CMIM = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.IGNORECASE)
+RPPD = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+\S+\s+rppd\b(.*)$", re.IGNORECASE)
 
 
 def _keywords(text, line):
@@ -157,6 +159,8 @@ VALUE_DECK = """pa_network element values
 * cap_cmim is read from its w and l, so a stand-in without the kit's
 * libraries is enough here
 .subckt cap_cmim plus minus w=1 l=1 m=1
+.ends
+.subckt rppd plus minus body w=1 l=1 m=1
 .ends
 
 xnet {ports} {cell}
@@ -191,9 +195,10 @@ def element_values(text, names, folder, cell="pa_network"):
 
 
 def read_elements(text, folder, cell="pa_network"):
-    """Inductors, resistors and cap_cmim units of the network cell, with the
-    inductor and resistor values from ngspice (run in folder). Any other
-    line, or an element without a positive value, is an error."""
+    """Inductors, resistors, cap_cmim units and rppd resistors of the
+    network cell, with the inductor and resistor values from ngspice (run
+    in folder). Any other line, or an element without a positive value,
+    is an error."""
     ports, body = subcircuit(text, cell)
     if ports != PORTS:
         raise ModelError(f".subckt {cell} must have the ports {' '.join(PORTS)}, "
@@ -204,6 +209,7 @@ def read_elements(text, folder, cell="pa_network"):
             continue
         plain = ELEMENT.match(line)
         cap = CAP_CMIM.match(line)
+        damping = RPPD.match(line)
         if plain:
             kind = plain.group(1)[0].upper()
             nodes = (plain.group(2).lower(), plain.group(3).lower())
@@ -218,21 +224,29 @@ def read_elements(text, folder, cell="pa_network"):
             if "w" not in keys or "l" not in keys:
                 raise ModelError(f"cap_cmim without w and l: {line!r}")
             value = (keys["w"], keys["l"], keys.get("m", 1.0))
+        elif damping:
+            kind = "D"
+            nodes = (damping.group(2).lower(), damping.group(3).lower())
+            keys = _keywords(damping.group(4), line)
+            if "w" not in keys or "l" not in keys:
+                raise ModelError(f"rppd without w and l: {line!r}")
+            value = (keys["w"], keys["l"])
         else:
-            raise ModelError(f"{cell}: not an inductor, resistor or cap_cmim line: {line!r}")
+            raise ModelError(f"{cell}: not an inductor, resistor, cap_cmim or rppd line: "
+                             f"{line!r}")
         if nodes[0] == nodes[1]:
             raise ModelError(f"{cell}: element {line.split()[0]} is shorted")
         parsed.append((line.split()[0], kind, nodes, value))
     if not parsed:
         raise ModelError(f".subckt {cell} holds no element")
 
-    plain = [(name, kind) for name, kind, _, _ in parsed if kind != "C"]
+    plain = [(name, kind) for name, kind, _, _ in parsed if kind in "LR"]
     values = iter(element_values(text, plain, folder, cell))
     elements = []
     for name, kind, nodes, value in parsed:
-        if kind != "C":
+        if kind in "LR":
             value = next(values) / value
-        sizes = value if kind == "C" else (value,)
+        sizes = value if kind in "CD" else (value,)
         if not all(v > 0 for v in sizes):
             raise ModelError(f"{cell}: element {name} needs positive values")
         elements.append(Element(name, kind, nodes, value))
@@ -302,13 +316,46 @@ def _one(members, kind, part, most=1, least=1):
     return found[0] if found else None
 
 
+def _rail_decoupling(paths):
+    """The paths of capacitors and rppd damping resistors that hang from
+    vdd_pa and end at vss, and the paths left. Their inner nodes may meet
+    nothing else."""
+    def passive(path):
+        start, end, members = path
+        return set(_kinds(members)) <= {"C", "D"} and not {start, end} & {"drain", "rf_out"}
+
+    taken, nodes, grown = [], {"vdd_pa"}, True
+    while grown:
+        grown = False
+        for path in paths:
+            if path not in taken and passive(path) and {path[0], path[1]} & nodes:
+                taken.append(path)
+                nodes |= {path[0], path[1]} - {"vss"}
+                grown = True
+    rest = [path for path in paths if path not in taken]
+    for start, end, members in rest:
+        if (nodes - {"vdd_pa"}) & {start, end}:
+            raise ModelError(f"the rail decoupling meets {_names(members)}")
+        if _kinds(members)["D"]:
+            raise ModelError(f"the rppd {_names(members)} sits outside the rail decoupling")
+    ends = Counter(node for path in taken for node in path[:2])
+    for node in nodes | {"vss"}:
+        if taken and ends[node] < (1 if node in ("vdd_pa", "vss") else 2):
+            raise ModelError(f"the rail decoupling "
+                             f"{_names([m for path in taken for m in path[2]])} "
+                             f"leads nowhere at {node}")
+    return taken, rest
+
+
 def _parts(elements):
     """The network's parts, each a list of elements: feed, drain shunt
     (which may be empty), series (L2, C2), match and trap, and whether
-    the trap sits at rf_out."""
+    the trap sits at rf_out. The rail decoupling holds vdd_pa, which the
+    model takes as an ideal rail, so it is set aside."""
     parts = {"shunt": []}
     trap_end, match_end = None, None
-    for start, end, members in _paths(elements):
+    _, paths = _rail_decoupling(_paths(elements))
+    for start, end, members in paths:
         ends = {start, end}
         kinds = _kinds(members)
         if ends == {"vdd_pa", "drain"} and not kinds["C"]:

@@ -121,6 +121,41 @@ def test_no_drain_shunt(drawn):
     assert values_of("\n".join(lines)).shunt == 0.0
 
 
+# vdd_pa decoupling and its damping leave the stage's network as it was
+DECOUPLING = ("XCD[1] vdd_pa vss cap_cmim w=75e-6 l=75e-6 m=1\n"
+              "XCD[2] vdd_pa vss cap_cmim w=75e-6 l=75e-6 m=1\n"
+              "XCS[1] vdd_pa damp cap_cmim w=75e-6 l=75e-6 m=1\n"
+              "XCS[2] vdd_pa damp cap_cmim w=75e-6 l=75e-6 m=1\n"
+              "XRS damp vss vss rppd w=60e-6 l=0.5e-6 m=1\n")
+
+
+def test_rail_decoupling_is_set_aside(drawn):
+    _, text = drawn
+    decoupled = text.replace(".ends", DECOUPLING + ".ends")
+    assert decoupled != text
+    assert values_of(decoupled) == values_of(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XRS damp vss vss", "XRS damp drain vss"), "meets"),
+    (("XRS damp vss vss", "XRS damp open vss"), "leads nowhere"),
+    (("XRS damp vss vss", "XRS damp vss vss rppd w=60e-6 l=0.5e-6 m=1\nXRD drain vss vss"),
+     "outside the rail decoupling"),
+])
+def test_rail_decoupling_bad(drawn, change, message):
+    _, text = drawn
+    decoupled = text.replace(".ends", DECOUPLING + ".ends")
+    with pytest.raises(ModelError, match=message):
+        values_of(edited(decoupled, *change))
+
+
+def test_rail_decoupling_must_be_capacitors(drawn):
+    _, text = drawn
+    lines = "LD vdd_pa dd 1n m=1\nXCD dd vss cap_cmim w=75e-6 l=75e-6 m=1\n"
+    with pytest.raises(ModelError, match="fit no part"):
+        values_of(text.replace(".ends", lines + ".ends"))
+
+
 def edited(text, old, new):
     assert old in text
     return text.replace(old, new)

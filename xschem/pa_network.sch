@@ -62,6 +62,20 @@ square: trap at 2 f0 whose -3 w0 LT
 arm. It sits at rf_out while R_L is
 below 50 ohm. For R_L above 50 ohm
 relabel the LT top pin to n2.} 880 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 470 0 0 {name=CD[1:20] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 140 440 0 1 {name=l23 lab=vdd_pa}
+C {lab_pin.sym} 140 500 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 340 470 0 0 {name=CS[1:12] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 440 0 1 {name=l25 lab=vdd_pa}
+C {lab_pin.sym} 340 500 0 1 {name=l26 lab=damp}
+C {sg13g2_pr/rppd.sym} 340 570 0 0 {name=RS w=80e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 540 0 1 {name=l27 lab=damp}
+C {lab_pin.sym} 340 600 0 1 {name=l28 lab=vss}
+T {vdd_pa decoupling at the top of L1. CD, 20 units of 75 um square
+(169 pF), holds the f0 ripple of L1's current under 60 mV peak to
+peak behind the chip's routing. The routing's 1 nH rings with CD near
+400 MHz at every packet start, so CS (101 pF) through RS (about
+2.5 ohm, near sqrt(1 nH / 169 pF)) damps it.} 20 640 0 0 0.2 0.2 {}
 C {code_shown.sym} 0 560 0 0 {name=s1 only_toplevel=false value="
 .param l_feed       = 2.525n
 .param l_series     = 14.02n
