@@ -33,21 +33,26 @@ set div_l        25.4
 set mim_count    20
 set mim_side     57.68
 
+# vdd_drv decoupling, MIM units at the kit's area limit
+set decap_count  8
+set decap_side   75
+
 # ------------------------------------------------------------------
 #  Floorplan (um)
 # ------------------------------------------------------------------
 
-set lv_parts     4
-set mim_columns  10
-set gap          1.2
-set clear        0.8
-set riser_w      2
-set vdd_h        5
-set out_h        5
-set vss_h        8
-set mid_h        6
-set drain_h      10
-set tower_h      2.5
+set lv_parts      4
+set mim_columns   10
+set decap_columns 8
+set gap           1.2
+set clear         0.8
+set riser_w       2
+set vdd_h         5
+set out_h         5
+set vss_h         8
+set mid_h         6
+set drain_h       10
+set tower_h       2.5
 
 # Generator geometry: contact centre beyond the gate, gate contact row
 # and guard ring beyond the channel, rppd contact row beyond the body.
@@ -80,6 +85,36 @@ proc stack {layers x1 y1 x2 y2} {
         if {![dict exists $metals $layer]} continue
         set inset [expr {$layer eq "via5" ? 0.35 : 0.1}]
         rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# A wide strap over empty ground is drawn as strips of at most 30 um,
+# 3 um apart, because wider metal off a MIM needs slits.
+proc strips {layers x1 y1 x2 y2} {
+    set count [expr {int(ceil(($x2 - $x1 + 3.0) / 33.0))}]
+    set width [expr {($x2 - $x1 - 3.0 * ($count - 1)) / $count}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x1 + $i * ($width + 3.0)}]
+        stack $layers $x $y1 [expr {$x + $width}] $y2
+    }
+}
+
+# Bottom plates are joined across each gap into one plane and top
+# plates are bridged. Metal5 stays off the empty places of the array,
+# where it would need slits.
+proc join_plates {devs columns} {
+    set count [llength $devs]
+    for {set k 0} {$k < $count} {incr k} {
+        set dev [lindex $devs $k]
+        dict with dev {}
+        if {$k % $columns < $columns - 1 && $k + 1 < $count} {
+            rect m5 $x1 $y1 [expr {$x2 + 0.6}] $y2
+            rect m6 [expr {$x2 - 5.0}] [expr {$cy - 10.0}] [expr {$x2 + 5.6}] [expr {$cy + 10.0}]
+        }
+        if {$k + $columns < $count} {
+            rect m5 $x1 [expr {$y1 - 0.6}] $x2 $y2
+            rect m6 [expr {$cx - 10.0}] [expr {$y1 - 5.6}] [expr {$cx + 10.0}] [expr {$y1 + 5.0}]
+        }
     }
 }
 
@@ -230,6 +265,10 @@ set mim_devs {}
 for {set k 0} {$k < $mim_count} {incr k} {
     lappend mim_devs [make mim$k cap_cmim [list w $mim_side l $mim_side wmax 75 lmax 75 guard 0]]
 }
+set decap_devs {}
+for {set k 0} {$k < $decap_count} {incr k} {
+    lappend decap_devs [make decap$k cap_cmim [list w $decap_side l $decap_side wmax 75 lmax 75 guard 0]]
+}
 
 # ------------------------------------------------------------------
 #  Placement, bottom up
@@ -300,6 +339,17 @@ foreach dev $div_devs {
     lappend placed [put $dev [expr {$xr0 + [llength $placed] * $div_pitch}] $y_div]
 }
 set div_devs $placed
+
+# vdd_drv decoupling in rows under the core, from its left edge
+set decap_pitch [expr {[dict get [lindex $decap_devs 0] width] + 0.6}]
+set y_decap [expr {min([dict get [lindex $mim_devs end] y1], $y_div) - $gap}]
+set placed {}
+foreach dev $decap_devs {
+    set k [llength $placed]
+    lappend placed [put $dev [expr {($k % $decap_columns) * $decap_pitch}] \
+        [expr {$y_decap - (1 + $k / $decap_columns) * $decap_pitch + 0.6}]]
+}
+set decap_devs $placed
 
 # ------------------------------------------------------------------
 #  Straps
@@ -413,24 +463,10 @@ rect m6 [expr {$x_cas - 0.45}] [expr {$cas_band1 - 0.45}] \
     [expr {$xc0 + 10.0}] [expr {$cas_band2 + 0.45}]
 
 # ------------------------------------------------------------------
-#  Decoupling array
+#  Cascode gate decoupling
 # ------------------------------------------------------------------
 
-# Bottom plates are joined across each gap into one vss plane and top
-# plates are bridged. Metal5 stays off the empty places of the array,
-# where it would need slits.
-for {set k 0} {$k < $mim_count} {incr k} {
-    set dev [lindex $mim_devs $k]
-    dict with dev {}
-    if {$k % $mim_columns < $mim_columns - 1 && $k + 1 < $mim_count} {
-        rect m5 $x1 $y1 [expr {$x2 + 0.6}] $y2
-        rect m6 [expr {$x2 - 5.0}] [expr {$cy - 10.0}] [expr {$x2 + 5.6}] [expr {$cy + 10.0}]
-    }
-    if {$k + $mim_columns < $mim_count} {
-        rect m5 $x1 [expr {$y1 - 0.6}] $x2 $y2
-        rect m6 [expr {$cx - 10.0}] [expr {$y1 - 5.6}] [expr {$cx + 10.0}] [expr {$y1 + 5.0}]
-    }
-}
+join_plates $mim_devs $mim_columns
 
 # cascode gate spine along the array's left side
 set x_spine [expr {$xc0 - 0.9}]
@@ -484,6 +520,18 @@ stack {via2 via3 via4} [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [ex
 rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y_vss + 1.0}]
 
 rect m6 [expr {$x_spine - 2.0}] $y_spine0 $x_spine [expr {$cas_band2 + 0.45}]
+
+# ------------------------------------------------------------------
+#  vdd_drv decoupling
+# ------------------------------------------------------------------
+
+# bottom plates straight up to the vdd_drv strap, top plates up the
+# free left side to the vss strap
+join_plates $decap_devs $decap_columns
+strips m5 $x_drv0 [expr {$y_decap - 0.6}] $x_drv1 $vdd_h
+set x_path [expr {$x_drv0 - 2.0}]
+strips m6 0.8 [expr {$y_decap - 10.0}] $x_path $y_vss
+strips via5 0.8 $y_vss $x_path $y_vss1
 
 # ------------------------------------------------------------------
 #  Labels and ports

@@ -13,4 +13,15 @@ xswitch  gate   cas    drain    vss   mid   pa_switch
 * cascode gate divider and decoupling
 xbias    vdd25  cas    vss                  pa_cascode_bias
 
+* vdd_drv decoupling beside the final driver, so that its edge current
+* closes in the core
+xdecap1  vss    vdd_drv                     cap_cmim  w=75u l=75u
+xdecap2  vss    vdd_drv                     cap_cmim  w=75u l=75u
+xdecap3  vss    vdd_drv                     cap_cmim  w=75u l=75u
+xdecap4  vss    vdd_drv                     cap_cmim  w=75u l=75u
+xdecap5  vss    vdd_drv                     cap_cmim  w=75u l=75u
+xdecap6  vss    vdd_drv                     cap_cmim  w=75u l=75u
+xdecap7  vss    vdd_drv                     cap_cmim  w=75u l=75u
+xdecap8  vss    vdd_drv                     cap_cmim  w=75u l=75u
+
 .ends pa_core
