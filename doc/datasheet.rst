@@ -17,20 +17,26 @@ pd in a predriver, and sharpened by a two-stage driver into a cascode of
 an sg13_lv nMOS under an sg13_hv nMOS. A lumped DC-feed and output network
 with a trap at 4.88 GHz delivers the fundamental to the port.
 
-The final driver, the switch pair, the cascode divider and its decoupling
-form the drawn core, pa_core. Every transistor figure below comes from the
-whole IP with the extracted core beside the schematic buffer, predriver
-and network, unless a figure says otherwise.
+The final driver, the switch pair, the cascode divider, the cascode
+decoupling and the vdd_drv decoupling form the drawn core, pa_core.
+Every transistor figure below comes from the whole IP with the extracted
+core beside the schematic buffer, predriver and network, with each
+supply fed through the chip's routing (section 2), unless a figure says
+otherwise.
 
 powtank has no logic. en and pd are plain transistor gates, so there is
 no logic testbench, no Icarus reset test and no OpenROAD flow.
 
-The IP is not released. One row of the specification (overall
-efficiency, at every corner) and the project's own rows on the sg13_lv
-first-pulse peak and the switch-gate rise and fall miss, and stand on
-the project's pending list. The only `signoff run --release`, on commit
-ad0e62d (2026-12-23, an earlier design), ended in SIGNOFF FAIL on the
-four rows then pending.
+The IP is not released. One row of the specification, overall
+efficiency, misses at four of the five corners (met at tt), and the
+project's own rows on the sg13_lv first-pulse peak and the switch-gate
+rise and fall miss; all stand on the project's pending list, and the
+project's three rows are granted out of reach with their records. The
+locked overall-efficiency row is granted out of reach too, but signoff
+cannot read its records (section 3). Drain efficiency misses at two
+crossings of the ranges (section 11), and the power control, pa_supply
+and powtank_pc, is not built yet. The `--release` runs of this design
+are recorded in doc/runs.rst.
 
 .. figure:: pa_core_layout.png
    :width: 60%
@@ -84,6 +90,17 @@ apart.
      - 0 V
      - common ground and substrate
 
+Every supply pin is fed from the chip's rail through its routing,
+taken as 1 nH in series with 0.1 ohm per pin, and the IP carries its own
+decoupling. The drawn core holds 93 pF of cap_cmim between vdd_drv and
+vss beside the final driver, so that the driver's edge current closes
+inside the core. The network holds 169 pF between vdd_pa and vss at the
+top of L1, and a further 101 pF in series with a 2.5 ohm rppd that damps
+the resonance of the routing with that bank near 400 MHz. vdd25 draws
+only the divider's current and has no added decoupling. Every figure of
+this datasheet is taken at the pins behind that routing, and the supply
+powers are taken at the pins.
+
 The modes follow from en and pd as below. The divider draws about 0.3 mA
 from vdd25 in every mode.
 
@@ -121,7 +138,7 @@ and tt (section 7). The rules below keep every packet on that start:
 - After en falls the carrier runs on for the delay to the last
   switch-gate pulse plus 1.4 ns, because the switch gate stays high
   for about 1.4 ns after the carrier ends. That delay is at
-  most 0.352 ns at the slowest crossing of the ranges (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V,
+  most 0.359 ns at the slowest crossing of the ranges (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V,
   ``make crossings``), and en_slow is emptied as en falls, so a packet
   that follows any en gap starts from the bottom of the ramp.
 - pd may be released with en high and the carrier on. The predriver
@@ -139,9 +156,10 @@ The table gives every row of the specification at the five locked
 corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 -20 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with vdd25 at
 2.5, 2.4, 2.4, 2.6 and 2.6 V. The transistor and model figures come from
-the fresh-clone CI run of commit 90454b3 (`signoff run
-signoff/powtank.toml`, 2026-12-24, extracted core). Rows that miss their
-limit stand on the project's pending list.
+the fresh-clone CI run recorded last in doc/runs.rst (`signoff run
+signoff/powtank.toml`, extracted core), with every supply fed through
+the routing of section 2. Rows that miss their limit stand on the
+project's pending list.
 
 The switching passes of the pa and release benches run at a reltol of
 1e-4 with a truncation-error factor (trtol) of 14 and a 3 ps step cap.
@@ -163,64 +181,64 @@ previous design; doc/failures.rst, note 27).
    * - Output power, typical
      - at least 10
      - 
-     - 10.28
+     - 10.32
      - 
      - dBm
      - extracted
    * - Output power, every corner
      - at least 8
-     - 8.33 (ss_hot)
-     - 10.28
-     - 10.96 (ff_cold)
+     - 8.09 (ss_hot)
+     - 10.32
+     - 11.31 (ff_cold)
      - dBm
      - extracted
    * - Drain efficiency at the port
      - at least 30
-     - 30.33 (ss_hot)
-     - 33.9
-     - 34.2 (ss_cold)
+     - 31.35 (ss_hot)
+     - 34.2
+     - 34.2 (tt)
      - %
      - extracted
    * - Drain efficiency over 10 mismatch samples, tt
      - at least 30
-     - 33.81
+     - 34.17
      - 
-     - 33.94
+     - 34.32
      - %
      - extracted
    * - Overall efficiency
      - at least 22
      - 19.1 (ss_hot), missed
-     - 21.9, missed
-     - 21.9 (tt), missed
+     - 22.1
+     - 22.1 (tt)
      - %
      - extracted
    * - Total DC power, typical
      - at most 60
      - 
-     - 48.7
+     - 48.8
      - 
      - mW
      - extracted
    * - Second harmonic at the port
      - at most -25
-     - -42.7 (tt)
-     - -42.7
-     - -33.8 (ff_cold)
+     - -43.1 (tt)
+     - -43.1
+     - -34.3 (ff_cold)
      - dBc
      - extracted
    * - Peak VDS, sg13_lv, fast corners, from t = 0
      - at most 1.5
-     - 1.397
+     - 1.396
      - 
-     - 1.428 (ff_cold, vdd25 2.4 V)
+     - 1.426 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
    * - Peak VDS, sg13_hv, fast corners, from t = 0
      - at most 3.6
-     - 2.445
+     - 2.548
      - 
-     - 2.763 (ff_cold, vdd25 2.4 V)
+     - 2.925 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
    * - Start-up settling after pd release
@@ -232,42 +250,53 @@ previous design; doc/failures.rst, note 27).
      - extracted
    * - Buffer loop phase margin
      - at least 45
-     - 80.3 (ss_cold)
-     - 84.2
-     - 91.5 (ff_hot)
+     - 77.0 (ff_cold)
+     - 80.7
+     - 82.7 (ss_hot)
      - deg
      - extracted
    * - Model output power against the transistors
      - at most 1
-     - 0.15
-     - 0.24
-     - 0.34
+     - 0.21
+     - 0.22
+     - 0.32
      - dB
      - model and extracted
    * - Output-power spread on the model, five corners
      - at most 4
      - 
-     - 2.15
+     - 2.70
      - 
      - dB
      - model
    * - Drain efficiency at typical, stretch
      - at least 50
      - 
-     - 33.9, missed
+     - 34.2, missed
      - 
      - %
      - extracted
    * - Output power at typical, stretch
      - at least 12
      - 
-     - 10.28, missed
+     - 10.32, missed
      - 
      - dBm
      - extracted
 
-The project adds rows of its own, which hold the packet start, the bias
-and the switch gate (same CI run, extracted core).
+The locked overall-efficiency row is granted out of reach with the
+three attempts of doc/failures.rst, note 29, written as text. signoff
+reads each out_of_reach entry as the path of a record file, so it
+reports that row as one that it cannot judge ("there is no file ..."),
+and the row cannot stand at a release; its pending reason starts with
+'tool:'. At ss_hot 22 % would need about 40 % drain efficiency at this
+drive, against 31.35 %.
+
+The project adds rows of its own, which hold the packet start, the bias,
+the switch gate and the ripple on the supply pins (same CI run,
+extracted core). The rows on the switch-gate rise and fall and on the
+sg13_lv first-pulse excess are granted out of reach in
+signoff/powtank.toml, each with three records under doc/attempts/.
 
 .. list-table::
    :header-rows: 1
@@ -280,27 +309,27 @@ and the switch gate (same CI run, extracted core).
      - Unit
    * - First-pulse sg13_hv peak over the steady one, ff_cold
      - at most 0.2
-     - 0.021
+     - 0.080
      - 
-     - 0.022
+     - 0.082
      - V
    * - First-pulse sg13_lv peak over the steady one, ff_cold
      - at most 0.03
-     - 0.022
+     - 0.021
      - 
-     - 0.152 (vdd25 2.4 V), missed
+     - 0.148 (vdd25 2.4 V), missed
      - V
    * - Peak VDS, sg13_lv, across a packet's start and end, fast corners
      - at most 1.5
-     - 1.399
+     - 1.398
      - 
      - 1.426
      - V
    * - Peak VDS, sg13_hv, across a packet's start and end, fast corners
      - at most 3.6
-     - 2.535
+     - 2.565
      - 
-     - 2.808
+     - 2.939
      - V
    * - Switch gate with en high and no carrier
      - at most 0.1
@@ -310,51 +339,63 @@ and the switch gate (same CI run, extracted core).
      - V
    * - Longest stay of the switch gate between 0.3 and 0.8 V from en rising
      - at most 205
-     - 10.5
-     - 16.1
-     - 27.9
+     - 11.5
+     - 17.8
+     - 30.8
      - ps
    * - Switch-gate duty
      - 45 to 55
-     - 49.0
-     - 50.7
+     - 48.7
      - 51.3
+     - 51.6
      - %
    * - Cascode gate average less the divider level
      - -5 to 5
-     - -1.14
-     - -0.74
-     - -0.56
+     - -1.22
+     - -0.76
+     - -0.55
      - mV
    * - Cascode gate, peak to peak while switching
      - at most 50
-     - 26.1
-     - 35.6
-     - 47.4 (ff_cold)
+     - 27.0
+     - 36.2
+     - 47.5 (ff_cold)
      - mV
    * - Cascode gate drift over the measured cycles
      - -10 to 10
-     - -0.002
-     - -0.002
-     - 0.020
+     - -0.024
+     - 0.011
+     - 0.037
      - mV
    * - Buffer input drift over the measured cycles
      - -10 to 10
-     - 0.027
-     - 0.241
-     - 0.503
+     - 0.087
+     - 0.315
+     - 0.568
+     - mV
+   * - vdd_pa ripple at the pin while switching, peak to peak
+     - at most 60
+     - 36.0
+     - 36.0
+     - 47.2 (ff_cold)
+     - mV
+   * - vdd_drv ripple at the pin while switching, peak to peak
+     - at most 60
+     - 40.7
+     - 44.3
+     - 51.0 (ff_cold)
      - mV
    * - Switch-gate rise, 10 to 90 %
      - at most 30
-     - 28.1 (ff_cold)
-     - 40.4, missed
-     - 57.1 (ss_hot), missed
+     - 31.5 (ff_cold), missed
+     - 44.5, missed
+     - 63.4 (ss_hot), missed
      - ps
    * - Switch-gate fall, 90 to 10 %
      - at most 30
-     - 25.4 (ff_cold)
-     - 35.0, missed
-     - 53.6 (ss_hot), missed
+     - 26.4 (ff_cold)
+     - 36.7, missed
+     - 56.8 (ss_hot), missed
      - ps
 
 The main figures at each corner are below (same CI run, extracted core).
@@ -373,52 +414,52 @@ the final driver.
      - H2, dBc
      - Model output power, dBm
    * - tt
-     - 10.28
-     - 33.9
-     - 21.9
-     - 48.7
-     - 16.4
-     - -42.7
-     - 10.04
-   * - ss_hot
-     - 8.33
-     - 30.3
-     - 19.1
-     - 35.7
-     - 12.6
-     - -37.7
-     - 8.48
-   * - ss_cold
-     - 8.90
+     - 10.32
      - 34.2
-     - 21.5
-     - 36.0
-     - 12.7
-     - -37.2
-     - 9.11
-   * - ff_cold
-     - 10.96
+     - 22.1
+     - 48.8
+     - 16.6
+     - -43.1
+     - 10.10
+   * - ss_hot
+     - 8.09
+     - 31.4
+     - 19.1
+     - 33.8
+     - 12.6
+     - -36.9
+     - 8.31
+   * - ss_cold
+     - 8.66
      - 33.0
-     - 21.0
-     - 59.4
-     - 20.7
-     - -33.8
-     - 10.63
+     - 20.5
+     - 35.7
+     - 12.8
+     - -36.7
+     - 8.94
+   * - ff_cold
+     - 11.31
+     - 34.1
+     - 21.9
+     - 61.7
+     - 21.2
+     - -34.3
+     - 11.01
    * - ff_hot
+     - 10.93
+     - 32.0
+     - 20.3
+     - 60.9
+     - 21.3
+     - -34.6
      - 10.60
-     - 30.6
-     - 19.3
-     - 59.4
-     - 21.1
-     - -33.9
-     - 10.26
 
 The model bench was also run along the supply and the temperature at tt
-(`make plots`, 2026-12-24, on the design of commit 90454b3, record
+(`make plots`, 2026-12-25, on the design of this section, record
 doc/model_sweep.csv). Over those 13 runs the model's output power lies
-from 8.48 to 11.05 dBm, a spread of 2.57 dB over corners, supplies and
+from 8.31 to 11.11 dBm, a spread of 2.80 dB over corners, supplies and
 temperatures against the 4 dB of the specification, and it agrees with
-the transistors within 0.34 dB (ff_hot).
+the transistors within 0.32 dB (ff_hot).
 
 .. figure:: model_curves.png
    :width: 80%
@@ -505,8 +546,8 @@ matches the drawn core device for device).
      - 14.02 nH
      - Q 10, loaded Q 5 against R_L
    * - C2, series
-     - 295 fF
-     - cap_cmim 13.96 um
+     - 309 fF
+     - cap_cmim 14.29 um, X of +4 ohm (the search's 13.96 um gave -6 ohm)
    * - Lm, match
      - 1.132 nH
      - Q 10
@@ -518,22 +559,23 @@ matches the drawn core device for device).
      - cap_cmim 16.17 um
 
 The network is designed for a load resistance R_L of 43 ohm and a branch
-reactance of -6 ohm (search). With the series losses of L2 and the match,
-the model sees 65.8 - 6.1j ohm at the drain at tt. The model puts Rs at
-3.2 ohm at the drain current and the drain capacitance at 3720 fF below
-the cascode's knee (1.27 V) and 756 fF above it (model bench at tt,
-extracted core, ``signoff sim`` on the design of this section,
-2026-12-24).
+reactance of +4 ohm. The search chose -6 ohm; X was then raised by a
+larger C2 for the crossings of the ranges, in hand runs on the extracted
+core at the locked corners and at both crossings (section 11;
+doc/failures.rst, note 33), and the search was not run again. With the
+series losses of L2 and the match, the model sees 65.8 + 4.0j ohm at the
+drain at tt. The model puts Rs at 3.2 ohm at the drain current and the
+drain capacitance at 3720 fF below the cascode's knee (1.27 V) and
+754 fF above it (model bench at tt, extracted core, CI run recorded last in doc/runs.rst).
 
 5. Loss split
 -------------
 
-The rail powers come from the pa bench at tt (CI run of commit
-90454b3, extracted core), and the split of the stage's own power from
-the model at tt (model bench at tt, ``signoff sim``, 2026-12-24, on the
-same core and network). The model draws 37.0 mW from vdd_pa where the
-transistors draw 31.5 mW, so its split is a guide to where the power
-goes rather than a measure.
+The rail powers come from the pa bench at tt, and the split of the
+stage's own power from the model at tt (model bench at tt), both from
+the CI run recorded last in doc/runs.rst, extracted core. The model draws 36.8 mW from
+vdd_pa where the transistors draw 31.5 mW, so its split is a guide to
+where the power goes rather than a measure.
 
 .. list-table::
    :header-rows: 1
@@ -545,16 +587,16 @@ goes rather than a measure.
      - 31.5
      - extracted
    * - vdd_drv, buffer, predriver and driver
-     - 16.4
+     - 16.6
      - extracted
    * - vdd25, divider
      - 0.75
      - extracted
    * - Port
-     - 10.7
+     - 10.8
      - extracted
    * - Switch (conduction and the drain left charged at turn-on)
-     - 14.7
+     - 14.3
      - model
    * - L1 series loss
      - 6.5
@@ -566,14 +608,14 @@ goes rather than a measure.
      - 0.6
      - model
    * - Port
-     - 10.1
+     - 10.2
      - model
 
 The drive chain takes a third of the DC power at tt, so overall
 efficiency misses its row where drain efficiency holds
 (doc/failures.rst, note 29). The model reads drain efficiency 5 to 7
-points low (27.3 % against 33.9 % at tt). Its drain is 1.57 V at
-turn-on where the transistor drain is 1.10 V, because it holds the mid
+points low (27.8 % against 34.2 % at tt). Its drain is 1.26 V at
+turn-on where the transistor drain is 0.96 V, because it holds the mid
 node behind the sg13_hv channel without the coupling of the drawn
 drain-to-mid wiring (0.16 pF) and switches at an ideal edge. The output
 power still agrees within 1 dB, the row that the model is held to
@@ -588,7 +630,7 @@ after en rises count, and prints the steady peaks over its measured
 window beside them. The release bench measures across a pd release with
 en high, an en gap with the carrier on, a packet whose carrier stops at
 the last-pulse delay after en falls, and pd asserted in the middle of a
-packet (CI run of commit 90454b3, extracted core).
+packet (CI run recorded last in doc/runs.rst, extracted core, with the routing of section 2).
 
 .. list-table::
    :header-rows: 1
@@ -597,53 +639,54 @@ packet (CI run of commit 90454b3, extracted core).
      - sg13_lv, V
      - sg13_hv, V
    * - pa bench from t = 0, ff_cold, vdd25 2.4 V
-     - 1.428
-     - 2.763
+     - 1.426
+     - 2.925
    * - same, steady
-     - 1.276
-     - 2.740
+     - 1.278
+     - 2.842
    * - pa bench from t = 0, ff_cold, vdd25 2.6 V
-     - 1.425
-     - 2.589
+     - 1.423
+     - 2.726
    * - same, steady
      - 1.402
-     - 2.567
+     - 2.646
    * - pa bench from t = 0, ff_hot, vdd25 2.4 V
-     - 1.404
-     - 2.610
+     - 1.403
+     - 2.734
    * - pa bench from t = 0, ff_hot, vdd25 2.6 V
-     - 1.397
-     - 2.445
+     - 1.396
+     - 2.548
    * - release bench, ff_cold, vdd25 2.4 V
      - 1.426
-     - 2.808
+     - 2.939
    * - release bench, ff_cold, vdd25 2.6 V
-     - 1.426
-     - 2.642
+     - 1.425
+     - 2.740
    * - release bench, ff_hot, vdd25 2.4 V
-     - 1.402
-     - 2.695
+     - 1.401
+     - 2.749
    * - release bench, ff_hot, vdd25 2.6 V
-     - 1.399
-     - 2.535
+     - 1.398
+     - 2.565
    * - Limit
      - 1.5
      - 3.6
 
-Without a drain shunt and with R_L at 43 ohm the drain swings higher
-than in the previous design (3.97 V at ff_cold against 3.53 V), so the
-sg13_hv device now sees up to 2.76 V in the pa bench, with 0.84 V of
-margin. The lower vdd25 gives the larger sg13_hv peak, because the mid
-node sits lower. The soft start keeps the first pulses within 0.022 V of
-the steady peak on the sg13_hv device at ff_cold. The sg13_lv peak from
-t = 0 is set by the idle mid node, which sits at vdd_pa, and by the first
-gate edge that lifts it (doc/failures.rst, note 22), so it stays 0.152 V
-over the steady peak with vdd25 at 2.4 V, against the project's 0.03 V
-row, while the peak itself stays under its 1.5 V row. The release bench
-reads up to 2.81 V on the sg13_hv device and 4.07 V on the drain at
-ff_cold with vdd25 at 2.4 V, 0.07 V over the pa bench's steady peak.
-At the crossings of the ranges the peaks stay at or under 1.444 V and
-3.067 V, at ss_cold_1v32 (section 11).
+Without a drain shunt, with R_L at 43 ohm and X at +4 ohm the drain
+swings to 4.1 V at ff_cold, so the sg13_hv device sees up to 2.93 V in
+the pa bench, with 0.67 V of margin. The lower vdd25 gives the larger
+sg13_hv peak, because the mid node sits lower. The soft start keeps the
+first pulses within 0.082 V of the steady peak on the sg13_hv device at
+ff_cold; the largest peak of the run comes after the ramp, when the
+routing's ring lifts vdd_pa (section 9). The sg13_lv peak from t = 0 is
+set by the idle mid node, which sits at vdd_pa, and by the first gate
+edge that lifts it (doc/failures.rst, note 22), so it stays 0.148 V over
+the steady peak with vdd25 at 2.4 V, against the project's 0.03 V row,
+while the peak itself stays under its 1.5 V row. The release bench
+reads up to 2.94 V on the sg13_hv device and 4.21 V on the drain at
+ff_cold with vdd25 at 2.4 V, 0.10 V over the pa bench's steady peak.
+At the crossings of the ranges the peaks stay at or under 1.442 V and
+3.196 V, at ss_cold_1v32 (section 11).
 
 7. Packet start
 ---------------
@@ -664,18 +707,20 @@ of the ramp.
 
 Over the first 30 periods after en rises (doc/packet_start.png, the plot
 runs of section 9), the soft start ramps at ff_cold: the first
-switch-gate pulse comes in period 8 at 24 % duty, the pulses pass 45 % in
-period 13 and reach 50.7 % in period 17. The drain peaks at 3.87 V in
-period 9 and at 3.99 V in period 18, as the full-strength path comes in,
-against 3.97 V steady. The mid node, which idles at vdd_pa (1.32 V), is
-lifted to 1.42 V by the first gate edge and settles at 1.40 V peak. At tt
-the pulses run from 11 % in period 12 to 50 % in period 18. At ss_hot
-there is no ramp: the first pulse, in period 21, already has 48 % duty
-and puts 3.48 V on the drain against 2.93 V steady (2.38 V across the
-sg13_hv device, 0.50 V over its steady peak; the stress rows are judged
-at the fast corners only). In steady state at ff_cold the drain is still
-at 2.20 V and falling at 42 V/ns when the gate turns on, and the cascode
-gate moves 47 mV around 2.079 V.
+switch-gate pulse comes in period 7 at about a third of the period, the
+pulses pass 45 % in period 11 and settle near 51 % by period 16. The
+drain peaks at 3.86 V in period 8; the stage's current step then rings
+the routing with the decoupling, vdd_pa rises to 1.357 V, and the drain
+reaches 4.14 V in period 21, against at most 4.05 V in the measured
+window. The mid node, which idles at vdd_pa (1.32 V), is lifted to
+1.42 V by the first gate edge and settles at 1.40 V peak. At tt the first
+pulse comes in period 11, and vdd_pa sags to 1.162 V over periods 12 to
+14 before it rings back to 1.222 V. At ss_hot there is no ramp: the
+first pulse, in period 20, already has 45 % duty and puts 3.45 V on the
+drain against at most 3.13 V steady (2.36 V across the sg13_hv device;
+the stress rows are judged at the fast corners only). In steady state at
+ff_cold the drain is still at 1.79 V and falling at 41 V/ns when the gate
+turns on, and the cascode gate moves 48 mV around 2.079 V.
 
 .. figure:: packet_start.png
    :width: 80%
@@ -685,12 +730,12 @@ gate moves 47 mV around 2.079 V.
    `make plots`).
 
 The release bench gives the delay from en's falling edge to the last
-switch-gate pulse: 0.150 ns at ff_cold and 0.157 ns at ff_hot (CI run of commit 90454b3, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
-gives 0.352 ns (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V, `make crossings`), which sets the
+switch-gate pulse: 0.146 ns at ff_cold and 0.158 ns at ff_hot (CI run recorded last in doc/runs.rst, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
+gives 0.359 ns (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V, `make crossings`), which sets the
 rule of section 2 that the carrier runs on for that delay plus 1.4 ns.
 pd asserted in the middle of a packet stops the pulses at once: the
-last pulse starts 0.13 ns before pd rises. No switch-gate pulse stays between 0.3 and
-0.8 V for longer than 27.9 ps in the pa bench's ramp
+last pulse starts 0.13 to 0.14 ns before pd rises. No switch-gate pulse stays between 0.3 and
+0.8 V for longer than 30.8 ps in the pa bench's ramp
 (ss_hot), against half a carrier period (205 ps).
 
 8. Start-up
@@ -701,33 +746,45 @@ end of the ramp with en low, and also brings vdd25 up last. The settling
 row takes the later of the cascode gate and the buffer input to settle.
 The cascode gate sets it at every corner, at 454 to
 696 ns, and the buffer settles within
-65 ns with the carrier on (CI run of
-commit 90454b3, extracted core). During the ramp the switch gate
-stays under 0.21 V and the sg13_hv device sees at
+65 ns with the carrier on (CI run recorded last in doc/runs.rst,
+extracted core, with the routing of section 2). During the ramp
+the switch gate stays under 0.21 V and the sg13_hv device sees at
 most 1.25 V with vdd25 last.
 
 9. Waveforms
 ------------
 
-The waveforms of the pa bench with the extracted core were read over the
-last ten carrier periods and over the first 30 after en rises (`make
-plots`, 2026-12-24, on the design of commit 90454b3, read from the runs'
-waveform files). At tt the switch gate is high for 50.7 % of the period,
-with edges of 40 and 35 ps, and reaches 1.249 V before its fall and
--51 mV before its rise. When the switch opens the drain rises to a
-3.44 V peak about 125 ps after the gate falls, and it is still at 1.10 V
-and falling at 18 V/ns when the gate crosses half its rail on the way
-up, so the stage switches hard: this is the best periodic point of the
-search, not a class-E point, which the cascode cannot reach at this
-power. The mid node peaks at 1.22 V while the switch is off and is at
-1.12 V at turn-on. The cascode gate moves 36 mV peak to peak around
-2.000 V. At ss_hot, the corner of least drain efficiency, the drain
-peaks at 2.93 V about 106 ps after the gate falls and is at 0.76 V at
-turn-on, falling at only 1.5 V/ns. The mid node is then at 0.93 V, above
-the drain, so the sg13_hv device conducts from the mid node back into
-the drain just before the sg13_lv device turns on. The gate is high for
-49.4 % of the period, with 57 and 54 ps edges, and reaches 1.132 V and
--59 mV. The cascode gate moves 26 mV around 1.920 V.
+The waveforms of the pa bench with the extracted core and the routing
+of section 2 were read over the ten measured carrier periods and over
+the first 30 after en rises (`make plots`, 2026-12-25, and the same
+decks rerun by ngspice with the rails, the cascode gate and the buffer
+input written out, on the design of section 3). At tt the switch gate
+is high for 51.3 % of the period, with edges of 44 and 37 ps, and
+reaches 1.26 V before its fall and -51 mV before its rise. When the
+switch opens the drain rises to a 3.44 to 3.61 V peak about 117 ps after
+the gate falls, and it is still at 0.96 V and falling at 12 V/ns when the
+gate crosses half its rail on the way up, so the stage switches hard:
+this is the best periodic point of the search, not a class-E point,
+which the cascode cannot reach at this power. The mid node peaks at
+1.23 V while the switch is off and is at 1.12 V at turn-on. The cascode
+gate moves 36 mV peak to peak around 2.000 V, 13 mV under its level
+before the first pulse, and drifts by 0.01 mV over the window. At the
+pins vdd_pa moves 36 mV and vdd_drv 44 mV peak to peak, and vdd25 1 mV.
+The vdd_pa bank is damped by its rppd branch, but the vdd_drv bank in
+the core has none, and its ring with the routing, at about 490 MHz, is
+still alive through the measured window: over a five-period cycle the
+gate's high level moves between 1.22 and 1.27 V and the drain peak
+between 3.41 and 3.66 V, which puts sidebands at about 490 MHz from the
+carrier. Every row is judged with that ring in place.
+
+At ss_hot, the corner of least drain efficiency and output power, the
+drain peaks at 2.89 to 3.13 V about 103 ps after the gate falls and is
+at 0.71 V at turn-on, falling at only 0.9 V/ns, close to a zero-slope
+turn-on. The mid node is then at 0.85 V, above the drain, so the
+sg13_hv device conducts from the mid node back into the drain just
+before the sg13_lv device turns on. The gate is high for 49.4 % of the
+period, with 63 and 57 ps edges, and reaches 1.15 V and -60 mV. The
+cascode gate moves 27 mV around 1.920 V, and the rails 45 and 41 mV.
 
 .. figure:: waves_tt.png
    :width: 80%
@@ -743,19 +800,22 @@ the drain just before the sg13_lv device turns on. The gate is high for
 ----------
 
 pa_core is drawn by one Magic Tcl script (layout/pa_core.tcl) with the
-kit's device procedures. It measures 101,450 um2, passes DRC with zero
-errors in the kit's KLayout deck, matches its schematic in LVS, and is
-extracted with capacitance only (`signoff run signoff/pa_core.toml`,
-fresh-clone CI run of commit 90454b3). The sg13_lv fingers sit beside the
-sg13_hv instances on a wide mid-node strap, the switch gate is strapped
-from both ends, the divider is a row of equal rppd units with dummies at
-both ends, and the decoupling array sits beside the sg13_hv devices. The
-redraw for the re-centred switch narrowed the 252 sg13_hv fingers from
-4.91 to 4.43 um and left the rest of the floorplan as it was. Its drain
-wiring is 350 fF (163 fF to the mid node, 94 fF to vss and 94 fF to the
-cascode gate), which pa_switch carries as strap loads, and the core
-bench gives 8.35 dBm at ss_hot and 10.965 dBm at most over its three
-corners (same CI run). The planted cut of the mid-node strap fails LVS
+kit's device procedures. It measures 857.12 x 195.76 um (167,790 um2),
+passes DRC with zero errors in the kit's KLayout deck, matches its
+schematic in LVS, and is extracted with capacitance only (`signoff run
+signoff/pa_core.toml`, CI run recorded last in doc/runs.rst). The sg13_lv fingers sit beside
+the sg13_hv instances on a wide mid-node strap, the switch gate is
+strapped from both ends, the divider is a row of equal rppd units with
+dummies at both ends, and the cascode decoupling array sits beside the
+sg13_hv devices. The vdd_drv decoupling is one row of eleven 75 um
+cap_cmim units (93 pF) under the whole core, with their bottom plates
+straight up into the final driver's vdd_drv strap and their top plates
+joined in metal 6 and taken up the left side to vss, so that the
+driver's edge current closes inside the core. Its drain wiring is
+350 fF (163 fF to the mid node, 94 fF to vss and 94 fF to the cascode
+gate), which pa_switch carries as strap loads, and the core bench gives
+8.18 dBm at ss_hot, 10.34 dBm at tt and 11.32 dBm at ff_cold (same CI
+run). The planted cut of the mid-node strap fails LVS
 in the same run.
 
 11. Crossings of the ranges
@@ -763,11 +823,12 @@ in the same run.
 
 Outside CI the pa, release, idle, stability and start-up benches were
 run at four crossings of the specification's ranges (`make crossings`,
-2026-12-24, on commit 90454b3, extracted core, doc/crossings.csv). Each
-takes the tt deck that signoff writes and changes only its model
-corners, temperature and rails. The table gives the main figures, with
-those that miss a row in bold; the rows bind at the locked corners, and
-the misses stand on the project's pending list as crossing cases.
+2026-12-25, on the design of section 3, extracted core, with the
+routing of section 2, doc/crossings.csv). Each takes the tt deck that
+signoff writes and changes only its model corners, temperature and
+rails. The table gives the main figures, with those that miss a row in
+bold; the rows bind at the locked corners, and the misses stand on the
+project's pending list as crossing cases.
 
 .. list-table::
    :header-rows: 1
@@ -781,46 +842,56 @@ the misses stand on the project's pending list as crossing cases.
      - Last pulse after en falls, ns
      - Settling, ns
    * - ss_cold_1v32: ss, wcs, -20 C, 1.32 and 2.6 V
-     - 11.43
-     - 36.3 / 23.8
-     - 1.440 / 3.013
-     - 1.444 / 3.067
-     - **37.4** / **33.0**
-     - 0.227
+     - 11.23
+     - 35.5 / 23.1
+     - 1.438 / 3.170
+     - 1.442 / 3.196
+     - **39.9** / **34.5**
+     - 0.230
      - 683
    * - ff_hot_1v08: ff, bcs, 85 C, 1.08 and 2.4 V
-     - 8.45
-     - **27.9** / **17.7**
-     - 1.210 / 1.774
-     - 1.199 / 1.863
-     - **40.4** / **38.5**
-     - 0.221
+     - 8.77
+     - **28.2** / **18.4**
+     - 1.207 / 1.851
+     - 1.202 / 1.899
+     - **44.9** / **40.0**
+     - 0.216
      - 466
    * - ff_wcs_cold: ff, wcs, -20 C, 1.32 and 2.6 V
-     - 11.56
-     - 35.4 / 23.2
-     - 1.425 / 2.872
-     - 1.427 / 2.883
-     - 28.4 / 25.6
-     - 0.153
+     - 11.35
+     - 35.3 / 22.7
+     - 1.424 / 3.005
+     - 1.425 / 3.030
+     - **31.2** / 26.8
+     - 0.158
      - 684
    * - ss_bcs_hot: ss, bcs, 85 C, 1.08 and 2.4 V
-     - **7.91**
-     - 30.4 / **18.3**
-     - 1.171 / 2.383
-     - 1.173 / 2.142
-     - **57.2** / **52.6**
-     - 0.352
+     - 8.13
+     - **29.6** / **18.3**
+     - 1.170 / 2.302
+     - 1.171 / 2.219
+     - **62.4** / **55.4**
+     - 0.359
      - 463
 
 Every block keeps working at the crossings. Two rows miss there that
-hold at the locked corners: drain efficiency at ff_hot_1v08, 27.9 %
-with fast transistors, bcs passives, 85 C and both rails low, and output power at
-ss_bcs_hot, 7.91 dBm against the 8 dBm floor, where the locked ss_hot
-corner with wcs passives gives 8.33 dBm. The stress peaks stay under
-1.5 V and 3.6 V at every crossing, highest at ss_cold_1v32, where the
-drain swings to 4.34 V in the release bench. At ss_bcs_hot, as at
-ss_hot, the packet starts without a ramp and its first pulses put
-0.73 V more on the sg13_hv device than in steady state, 2.38 V in all.
-The slowest last pulse after en falls is 0.352 ns, at ss_bcs_hot, and
-the buffer loop keeps 81.5 to 90.2 degrees of phase margin.
+hold at the locked corners: drain efficiency at ff_hot_1v08, 28.2 %
+with fast transistors, bcs passives, 85 C and both rails low, and at
+ss_bcs_hot, 29.6 %, where the locked ss_hot corner with wcs passives
+gives 31.4 %. Both crossings hold the bcs passives at 1.08 V: cap_cmim
+is 10 % under its typical value there, so C2, which carries about
+220 ohm of reactance at f0, moves the branch reactance by about -24 ohm,
+while the wcs passives of ss_hot move it by about +20 ohm. Three
+recorded attempts on the network (X, R_L with X, L1; doc/failures.rst,
+note 33) found no network that holds ss_hot and meets 30 % at
+ff_hot_1v08, and the design took X of +4 ohm, which meets the 8 dBm
+floor at ss_bcs_hot (8.13 dBm, against 7.83 dBm at -6 ohm) and raised
+the drain efficiency at ff_hot_1v08 from 26.85 % and at ss_bcs_hot from
+29.04 %. The stress peaks stay under 1.5 V and 3.6 V at every crossing,
+highest at ss_cold_1v32, where the drain swings to 4.48 V in the release
+bench. At ss_bcs_hot, as at ss_hot, the packet starts without a ramp
+and its first pulses put 0.47 V more on the sg13_hv device than in
+steady state. vdd_drv carries 57 mV peak to peak at ff_wcs_cold, the
+most of any run, against the project's 60 mV row. The slowest last
+pulse after en falls is 0.359 ns, at ss_bcs_hot, and the buffer loop
+keeps 79.1 to 81.9 degrees of phase margin.

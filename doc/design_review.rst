@@ -23,6 +23,13 @@ The packet start and the second re-centring were read against the
 built design (R16 to R20), together with three findings on the drawn
 core (C9 to C11). Section 4 gives them.
 
+The supplies, the power control and the release were read against the
+signed-off re-centred design (R21 to R25), together with two findings
+on the design itself (C12 and C13). Section 5 gives them. R21 to R25
+concern pa_supply and powtank_pc, which are not built yet, so their
+tests are the benches that the power control will bring, and both cells
+stand on the pending list until then.
+
 2. Findings
 -----------
 
@@ -331,3 +338,95 @@ section 2.
        40 um, so that the duty stays near 50 % and the cascode gate
        swing under its row at ff_cold (failures, note 26).
      - pa bench, rows gate_duty and cas_swing
+
+5. Review of the supplies and the power control
+-----------------------------------------------
+
+The table below gives the fourth round's findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Closing the bypass of pa_supply with a fast edge rings vfeed to
+       about 2.3 V at ff_cold from the bottom level, over the sg13_lv
+       oxide limit; a pd release with full and en high does the same
+       from 0 V.
+     - blocker
+     - The bypass gate is driven through an rppd into its own gate
+       capacitance (50 to 100 ns), the pin node in front of pa_supply
+       gets its own decoupling, and full changes only with en low.
+     - not built yet: the supply bench's bypass-edge and pd-release
+       cases at ff_cold over vdd25 (pending: pa_supply)
+   * - R22
+     - A packet start steps the follower's current from a 0.15 mA bleed
+       to 5.3 mA at the bottom level, so vfeed falls to about 0.01 V
+       and the output to about -24 dBm for 0.1 to 0.3 us.
+     - major
+     - The level must be within 1 dB of its settled value from the end
+       of the soft start; an idle load that lets go along the soft start,
+       or a faster loop.
+     - not built yet: the pc bench's level at the end of the soft start
+       (pending: powtank_pc)
+   * - R23
+     - With the stage idle the follower's pole falls to a few MHz, so a
+       loop of 10 to 20 MHz keeps 25 to 35 deg.
+     - major
+     - The idle current is held by a sink of at least 0.4 mA or by the
+       idle load; the phase margin is taken idle and loaded at three
+       levels.
+     - not built yet: the supply AC bench (pending: pa_supply)
+   * - R24
+     - A pc deck that starts with en high skips the soft start and puts
+       about 3.9 V on the sg13_hv device at ff_cold; two levels in one
+       deck break the CI time.
+     - major
+     - Every pc run starts from the idle DC state with en rising at
+       1 ns, one level a run, and the mismatch row is an operating
+       point.
+     - not built yet: the pc bench's stress from t = 0 and the timed CI
+       run (pending: powtank_pc)
+   * - R25
+     - At ss_hot the follower is in triode near the rail and needs 2.15
+       to 2.28 V of gate, above what a simple amplifier on 2.4 V gives.
+     - major
+     - The amplifier swings to within 0.1 V of vdd25, the follower is
+       sized for at most 70 mV of drop, and full covers the top 0.1 V.
+     - not built yet: a DC sweep of vctrl and the supply AC bench at
+       ss_hot and ss_cold (pending: pa_supply)
+   * - C12
+     - Every bench fed the rails from ideal sources at the pins. Through
+       1 nH and 0.1 ohm a trial at tt gave 8.92 dBm and 18.7 % overall
+       efficiency against 10.28 dBm and 22.2 %; with only vdd_pa
+       decoupled, vdd_drv moved 0.69 V peak to peak and the duty fell to
+       38 %. The decoupling then rang with the routing near 460 MHz
+       through the measured window.
+     - blocker
+     - Every bench feeds the three rails through 1 nH and 0.1 ohm. The
+       drawn core holds 93 pF of cap_cmim on vdd_drv beside the final
+       driver; pa_network holds 169 pF on vdd_pa at the top of L1 and
+       101 pF through a 2.5 ohm rppd that damps the ring (failures,
+       notes 31 and 32).
+     - pa bench, rows ripple_pa and ripple_drv and every row of the
+       specification; release, startup, idle, stability and core
+       benches; signoff run of pa_core
+   * - C13
+     - After the re-centring the stage missed two rows at the crossings
+       of the ranges: 27.88 % drain efficiency at ff_hot_1v08 and
+       7.91 dBm at ss_bcs_hot (failures, note 30).
+     - major
+     - C2's 10 % spread moves X by about half R_L, and the locked ss_hot
+       corner and the crossings sit on opposite sides of it. Three
+       recorded network attempts (X, R_L with X, L1) could not meet
+       30 % at ff_hot_1v08 while ss_hot held 8 dBm; X was raised from
+       -6 to +4 ohm, which meets the 8 dBm floor at ss_bcs_hot, and the
+       two drain-efficiency cases stay listed (failures, note 33).
+     - ``make crossings`` (doc/crossings.csv); pending rows of both
+       crossings
+

@@ -659,3 +659,172 @@ no room for the bcs passives at the same rails. No change was made in
 this step. Both cases stand on the pending list; a search that also runs
 the two crossings would hold them as bounds.
 
+
+31. The IP ran on ideal supplies
+--------------------------------
+
+Every bench fed vdd_pa and vdd_drv from ideal sources at the pins, so
+the stage's current at f0 in L1 and the final driver's edge current
+never saw an impedance. With each rail fed through the chip's routing
+(1 nH and 0.1 ohm) and 14 cap_cmim units (118 pF) on vdd_pa, but no
+decoupling on vdd_drv, the pa bench at tt gave 9.10 dBm, 18.7 % overall
+efficiency and 38.3 % switch-gate duty, with 0.69 V peak to peak on
+vdd_drv (``signoff sim`` of the pa bench, 2026-12-25, extracted core
+before the redraw). The driver draws about 2.2 pC from vdd_drv at each
+rising edge in about 40 ps, which the routing cannot supply. The drawn
+core now holds eleven 75 um cap_cmim units (93 pF) between vdd_drv and
+vss in one row under the driver, with the bottom plates straight up
+into the driver's vdd_drv strap, so that the edge current closes inside
+the core. cap_cmim was taken over MOS capacitors because each unit is
+one extracted device with 55 mohm in series. An AC run of the kit's
+sg13_lv nMOS at tt as a capacitor (gate at 1.2 V, source, drain and
+bulk at 0 V, 10 um wide in ten fingers, ngspice at f0, 2026-12-25)
+gave 12.7 fF/um2, 8.4 times the 1.5 fF/um2 of cap_cmim, with a series
+resistance whose RC was 0.17 ps at lengths of 0.5, 1 and 2 um alike:
+the quasi-static model carries no channel resistance there. By hand
+the channel's distributed RC, L^2 / (12 mu Vov), is about 3.5 ps at
+1 um (a Q near 19 at f0) and 0.9 ps at 0.5 um, against 0.46 ps for one
+75 um cap_cmim unit, so a MOS bank would need short channels in many
+fingers, many extracted devices and a channel resistance that the
+model does not show. MOS capacitors were not drawn.
+
+32. The routing rang with the decoupling
+----------------------------------------
+
+With 118 pF on vdd_pa and 67 pF on vdd_drv, both undamped, the pa bench
+at tt gave 10.29 dBm and 34.1 % drain efficiency, but vdd_pa rang at
+about 460 MHz through the measured window: its two-period averages
+moved from 1.17 to 1.22 V, the drain peak varied from 3.39 to 3.62 V
+from one cycle to the next, and the pin read 91 mV peak to peak
+(``signoff sim`` of the pa bench, 2026-12-25, schematic core). The
+routing's 1 nH and the decoupling form a tank of about 3 ohm, which the
+0.1 ohm of the routing and the stage's own DC resistance (about 46 ohm)
+damp only to a Q near 10, and the soft start excites it at every packet
+start. pa_network now splits the vdd_pa bank: CD holds the f0 ripple,
+and CS in series with RS, an rppd near the tank's impedance, damps the
+ring. A small-signal sum of the rail's impedance (python, routing, CD,
+CS, RS and 46 ohm of load) put the peak at 29 ohm undamped and at 5 to
+8 ohm with the damping branch. The runs that set the sizes are below
+(pa bench, vdd25 at 2.4 V at ff_cold, ``signoff sim``, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdd_pa CD / CS, units; vdd_drv units; core
+     - Ripple vdd_pa / vdd_drv at tt, mV
+     - Ripple vdd_pa / vdd_drv at ff_cold, mV
+   * - 16 / 16 with RS 3.3 ohm; 8; schematic
+     - 42.6 / 47.5
+     - 55.5 / 61.0
+   * - 16 / 16 with RS 3.3 ohm; 12; schematic
+     - 42.0 / 46.0
+     - 57.0 / 51.4
+   * - 20 / 12 with RS 2.5 ohm; 11; extracted
+     - 36.8 / 44.3
+     - 48.5 / 50.6
+
+At ff_cold with 8 units on vdd_drv the pin carried 10.7 mV at f0 and
+10.7 mV at 2 f0, the edge droop, and a ring near 600 MHz of about
+8 mV, so the bank was raised to eleven units, the most that fit in one
+row under the core. The f0 component on vdd_pa was 24.7 mV with
+16 units, and CD was raised to 20.
+
+33. The series capacitor's spread sets the crossings
+----------------------------------------------------
+
+With the routing and the decoupling in place, ``make crossings``
+(2026-12-25, extracted core, network with X of -6 ohm) gave 26.85 %
+drain efficiency at ff_hot_1v08 and 7.83 dBm with 29.04 % at
+ss_bcs_hot, against 30.67 % at ff_hot and 8.23 dBm with 31.54 % at
+ss_hot (``signoff run`` of the same design, 2026-12-25). Both crossings
+hold the bcs passives at 1.08 V and 85 C. cap_cmim moves by 10 % from
+its typical value at the bcs and wcs corners, and C2 carries about
+220 ohm of reactance at f0 at a loaded Q of 5, so the branch reactance
+X moves by about -24 ohm at bcs and +20 ohm at wcs, half of R_L either
+way. The locked ss_hot corner holds the wcs side and the crossings the
+bcs side of that spread; a larger X helps the second and costs the
+first its output power.
+
+Three attempts were made on the network alone, each with the pa bench
+deck that ``signoff sim`` writes at tt, on the extracted core, rerun by
+ngspice with the header of each corner as ``make crossings`` reruns it
+(2026-12-25). The table gives output power and drain efficiency; every
+stress peak stayed under its row (at most 1.434 V and 3.377 V, both at
+ff_cold, over vdd25 of 2.4 and 2.6 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network (R_L ohm, X ohm, L1 nH)
+     - tt, dBm / %
+     - ss_hot, dBm / %
+     - least drain eff. of the locked corners, %
+     - ff_hot_1v08, %
+     - ss_bcs_hot, dBm / %
+   * - 43, -6, 2.525 (before)
+     - 10.26 / 33.82
+     - 8.23 / 31.54
+     - 30.67 (ff_hot)
+     - 26.85
+     - 7.83 / 29.04
+   * - 43, 0, 2.525 (attempt 1)
+     - 10.31 / 34.09
+     - 8.16 / 31.45
+     - 31.45 (ss_hot)
+     - 27.71
+     - 8.02 / 29.41
+   * - 43, +4, 2.525 (attempt 1, taken)
+     - 10.32 / 34.23
+     - 8.09 / 31.35
+     - 31.35 (ss_hot)
+     - 28.23
+     - 8.13 / 29.61
+   * - 43, +12, 2.525 (attempt 1)
+     - 10.27 / 34.39
+     - **7.93** / 31.08
+     - 31.08 (ss_hot)
+     - 28.99
+     - 8.28 / 29.89
+   * - 43, +20, 2.525 (attempt 1)
+     - 10.14 / 34.38
+     - **7.72** / 30.69
+     - 30.69 (ss_hot)
+     - 29.41
+     - 8.34 / 30.03
+   * - 40, +12, 2.525 (attempt 2)
+     - 10.40 / 34.25
+     - 8.00 / 30.60
+     - 30.60 (ss_hot)
+     - 29.18
+     - 8.39 / 29.80
+   * - 38, +20, 2.525 (attempt 2)
+     - 10.34 / 34.19
+     - **7.82** / **29.90**
+     - **29.90** (ss_hot)
+     - 29.67
+     - 8.52 / 29.86
+   * - 43, +4, 3.0 (attempt 3)
+     - 10.05 / 33.29
+     - **7.95** / 31.64
+     - **29.40** (ff_hot)
+     - 25.62
+     - **7.84** / 28.56
+   * - 43, +4, 2.1 (attempt 3)
+     - 10.52 / 34.30
+     - 8.19 / **29.64**
+     - **29.64** (ss_hot)
+     - 29.48
+     - 8.30 / 29.40
+
+Attempt 1 raised X by a larger C2, attempt 2 lowered R_L beside it for
+the output power at ss_hot, and attempt 3 moved L1. No network meets
+30 % at ff_hot_1v08 while ss_hot keeps its 8 dBm and 30 %: the best,
+29.67 %, put ss_hot at 7.82 dBm and 29.90 %. The design takes X of +4
+ohm (C2 of 14.29 um in place of 13.96 um), which meets the 8 dBm floor
+at ss_bcs_hot (8.13 dBm) and raises both crossings' drain efficiency,
+at 0.09 dB of margin at ss_hot, the most that the two output-power
+bounds leave together. ff_hot_1v08 (28.23 %) and ss_bcs_hot (29.61 %)
+stay on the pending list. A loaded Q under 5 would cut C2's reactance
+and its spread, but the loaded Q of 5 is the specification's sizing
+condition; the drive and the divider tap, which the drawn core fixes,
+were not tried.

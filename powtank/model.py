@@ -138,6 +138,8 @@ Element = namedtuple("Element", "name kind nodes value")
 ELEMENT = re.compile(r"^([lr]\S*)\s+(\S+)\s+(\S+)\s+('[^']*'|\{[^}]*\}|\S+)(.*)$", re.IGNORECASE)
 CAP_CMIM = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.IGNORECASE)
 RPPD = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+\S+\s+rppd\b(.*)$", re.IGNORECASE)
+# kit devices of the network: C for cap_cmim, D for the damping rppd
+KIT_ELEMENTS = (("C", "cap_cmim", CAP_CMIM), ("D", "rppd", RPPD))
 
 
 def _keywords(text, line):
@@ -208,8 +210,8 @@ def read_elements(text, folder, cell="pa_network"):
         if line.lower().startswith(".param"):
             continue
         plain = ELEMENT.match(line)
-        cap = CAP_CMIM.match(line)
-        damping = RPPD.match(line)
+        kit = next(((kind, device, match) for kind, device, pattern in KIT_ELEMENTS
+                    if (match := pattern.match(line))), None)
         if plain:
             kind = plain.group(1)[0].upper()
             nodes = (plain.group(2).lower(), plain.group(3).lower())
@@ -217,20 +219,14 @@ def read_elements(text, folder, cell="pa_network"):
             if not copies > 0:
                 raise ModelError(f"{cell}: element {line.split()[0]} needs a positive m")
             value = copies
-        elif cap:
-            kind = "C"
-            nodes = (cap.group(2).lower(), cap.group(3).lower())
-            keys = _keywords(cap.group(4), line)
+        elif kit:
+            kind, device, match = kit
+            nodes = (match.group(2).lower(), match.group(3).lower())
+            keys = _keywords(match.group(4), line)
             if "w" not in keys or "l" not in keys:
-                raise ModelError(f"cap_cmim without w and l: {line!r}")
-            value = (keys["w"], keys["l"], keys.get("m", 1.0))
-        elif damping:
-            kind = "D"
-            nodes = (damping.group(2).lower(), damping.group(3).lower())
-            keys = _keywords(damping.group(4), line)
-            if "w" not in keys or "l" not in keys:
-                raise ModelError(f"rppd without w and l: {line!r}")
-            value = (keys["w"], keys["l"])
+                raise ModelError(f"{device} without w and l: {line!r}")
+            # a cap_cmim counts its copies; the rppd stand-in is one device
+            value = (keys["w"], keys["l"], keys.get("m", 1.0)) if kind == "C" else (keys["w"], keys["l"])
         else:
             raise ModelError(f"{cell}: not an inductor, resistor, cap_cmim or rppd line: "
                              f"{line!r}")

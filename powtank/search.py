@@ -177,9 +177,19 @@ DECK = """stage with its drive chain, one search point
 
 .param vdd={vdd} vdd25={vdd25} f0={f0}
 
-vpa    vdd_pa   0  {{vdd}}
-vdrv   vdd_drv  0  {{vdd}}
-v25    vdd25    0  {{vdd25}}
+* supplies through the chip's routing, metered at the pins
+vpa    vpa_src   0        {{vdd}}
+lpa    vpa_src   vpa_l    1n
+rpa    vpa_l     vdd_pa   0.1
+vdrv   vdrv_src  0        {{vdd}}
+ldrv   vdrv_src  vdrv_l   1n
+rdrv   vdrv_l    vdd_drv  0.1
+v25    v25_src   0        {{vdd25}}
+l25    v25_src   v25_l    1n
+r25    v25_l     vdd25    0.1
+
+* the drawn core's vdd_drv decoupling and the network's vdd_pa decoupling
+{decoupling}
 
 * 0 dBm from 50 ohm, en through a gate-driver resistance
 vrf    src      0  sin(0 0.6325 {{f0}})
@@ -217,7 +227,7 @@ set num_threads=1
 let tper = 1/{f0}
 let t1   = 1n + 27*tper
 let t2   = t1 + 10*tper
-save v(rf_out) v(drain) v(mid) v(gate) i(vpa) i(vdrv) i(v25)
+save v(rf_out) v(drain) v(mid) v(gate) i(vpa) i(vdrv) i(v25) v(vdd_pa) v(vdd_drv) v(vdd25)
 option trtol=14
 tran 1p $&t2 0 3p
 let wt = 2*pi*{f0}*time
@@ -228,9 +238,9 @@ meas tran is1 integ s1 from=$&t1 to=$&t2
 let v1 = 2*sqrt(ic1^2 + is1^2)/(t2 - t1)
 let pout = v1^2/100
 let pout_dbm = 10*log10(pout/1e-3)
-let ppa_t  = -{vdd}*i(vpa)
-let pdrv_t = -{vdd}*i(vdrv)
-let p25_t  = -{vdd25}*i(v25)
+let ppa_t  = -v(vdd_pa)*i(vpa)
+let pdrv_t = -v(vdd_drv)*i(vdrv)
+let p25_t  = -v(vdd25)*i(v25)
 meas tran ppa avg ppa_t from=$&t1 to=$&t2
 meas tran pdrv avg pdrv_t from=$&t1 to=$&t2
 meas tran p25 avg p25_t from=$&t1 to=$&t2
@@ -264,7 +274,24 @@ FIGURES = ["pout_dbm", "de_pct", "eta_pct", "pdc_mw", "pdrv_mw", "vds_hv_v", "vd
            "rise_ps", "fall_ps"]
 
 
-def deck(point, corner):
+# Decoupling instances by name: xdecap in pa_core, CD, CS and RS in
+# pa_network. Both cells name their ground vss.
+DECOUPLING = re.compile(r"^x(?:decap\d+|cd\[\d+\]|cs\[\d+\]|rs)\s", re.IGNORECASE)
+
+
+def decoupling_lines(core_text, network_text):
+    """The rails' decoupling instances of pa_core and pa_network, with
+    the ground renamed to the deck's."""
+    lines = []
+    for cell, text in (("pa_core", core_text), ("pa_network", network_text)):
+        found = [line.strip() for line in text.splitlines() if DECOUPLING.match(line.strip())]
+        if not found:
+            raise switch.SwitchError(f"the {cell} netlist has no decoupling instance")
+        lines += [re.sub(r"(?<=\s)vss(?=\s)", "0", line) for line in found]
+    return "\n".join(lines)
+
+
+def deck(point, corner, decoupling):
     tail = elements(point)
 
     def loss(inductance):
@@ -275,7 +302,7 @@ def deck(point, corner):
         side = cmim_side(point.shunt * 1e-15)
         shunt = f"xcsh   drain   0       cap_cmim w={side:.4g}u l={side:.4g}u"
     return DECK.format(
-        libs=corner.model.lib_lines(), vdd=corner.vdd, vdd25=corner.vdd25, f0=FREQUENCY,
+        libs=corner.model.lib_lines(), decoupling=decoupling, vdd=corner.vdd, vdd25=corner.vdd25, f0=FREQUENCY,
         l1=point.l1, r1=loss(point.l1 * 1e-9), shunt=shunt,
         l2=tail.l2 * 1e9, r2=loss(tail.l2), c2=cmim_side(tail.c2),
         lm=tail.lm * 1e9, rm=loss(tail.lm), lt=tail.lt * 1e9, rt=loss(tail.lt),
@@ -327,6 +354,7 @@ class Search:
         switch.channel_netlist(self.texts["pa_switch"])
         switch.divider_chain(self.texts["pa_cascode_bias"])
         driver_netlist(self.texts["pa_driver_final"], 1.0)
+        self.decoupling = decoupling_lines(self.texts["pa_core"], self.texts["pa_network"])
         self.pool = ThreadPoolExecutor(max_workers=workers)
         self.known = {}
         self.rows = []
@@ -346,7 +374,8 @@ class Search:
         folder.mkdir(parents=True, exist_ok=True)
         for name, text in files.items():
             (folder / f"{name}.spice").write_text(text)
-        return ngspice.run(deck(point, corner), folder, FIGURES, name="point.sp")
+        return ngspice.run(deck(point, corner, self.decoupling), folder, FIGURES,
+                           name="point.sp")
 
     def evaluate(self, points):
         fresh = [p for p in dict.fromkeys(points) if p not in self.known]
@@ -451,7 +480,8 @@ def write_csv(path, rows, driver_text):
                                f"{value:.3f}", int(valid)])
 
 
-NETLISTS = ("pa_buffer", "pa_predriver", "pa_driver_final", "pa_cascode_bias", "pa_switch")
+NETLISTS = ("pa_buffer", "pa_predriver", "pa_driver_final", "pa_cascode_bias", "pa_switch",
+            "pa_core", "pa_network")
 
 
 def parser():

@@ -35,8 +35,54 @@ def test_point_switch_merges_repeated_instances():
     assert switch.schematic_widths(scaled) == pytest.approx((600e-6, 1237e-6))
 
 
+# ------------------------------------------------------------------
+#  Rails of a point
+# ------------------------------------------------------------------
+
+CORE = """.subckt pa_core in drain vdd_drv vdd25 vss
+xdriver  in     gate   vdd_drv  vss         pa_driver_final
+xdecap1  vss    vdd_drv                     cap_cmim  w=75u l=75u
+xdecap2  vss    vdd_drv                     cap_cmim  w=75u l=75u
+.ends pa_core
+"""
+NETWORK = """.subckt pa_network drain vdd_pa rf_out vss
+L1 vdd_pa feed {l_feed} m=1
+XCD[1] vdd_pa vss cap_cmim w=75e-6 l=75e-6 m=1
+XCS[1] vdd_pa damp cap_cmim w=75e-6 l=75e-6 m=1
+XRS damp vss vss rppd w=80e-6 l=0.5e-6 m=1 b=0
+XCT trap2 vss cap_cmim w=16.17e-6 l=16.17e-6 m=1
+.ends
+"""
+RAILS = search.decoupling_lines(CORE, NETWORK)
+
+
+def test_decoupling_lines_take_both_rails():
+    assert RAILS.splitlines() == [
+        "xdecap1  0    vdd_drv                     cap_cmim  w=75u l=75u",
+        "xdecap2  0    vdd_drv                     cap_cmim  w=75u l=75u",
+        "XCD[1] vdd_pa 0 cap_cmim w=75e-6 l=75e-6 m=1",
+        "XCS[1] vdd_pa damp cap_cmim w=75e-6 l=75e-6 m=1",
+        "XRS damp 0 0 rppd w=80e-6 l=0.5e-6 m=1 b=0"]
+
+
+@pytest.mark.parametrize("core, network", [
+    (CORE.replace("xdecap", "* xdecap"), NETWORK),
+    (CORE, NETWORK.replace("XC", "* XC").replace("XRS", "* XRS")),
+])
+def test_decoupling_lines_must_be_found(core, network):
+    with pytest.raises(switch.SwitchError, match="no decoupling"):
+        search.decoupling_lines(core, network)
+
+
+def test_deck_feeds_the_rails_through_the_routing():
+    text = search.deck(search.START, search.CORNERS[0], RAILS)
+    assert RAILS in text
+    assert "lpa    vpa_src   vpa_l    1n" in text
+    assert "let ppa_t  = -v(vdd_pa)*i(vpa)" in text
+
+
 def test_deck_holds_the_chain_and_the_switch():
-    text = search.deck(search.START, search.CORNERS[0])
+    text = search.deck(search.START, search.CORNERS[0], RAILS)
     assert ".include pa_switch.spice" in text
     assert "xswitch gate  cas   drain  0  mid  pa_switch" in text
     assert "xdrv   pre    gate  vdd_drv  0  pa_driver_final" in text
@@ -44,13 +90,13 @@ def test_deck_holds_the_chain_and_the_switch():
 
 
 def test_deck_draws_the_shunt_only_where_asked():
-    assert "xcsh" not in search.deck(replace(search.START, shunt=0.0), search.CORNERS[0])
-    assert "xcsh" in search.deck(replace(search.START, shunt=120.0), search.CORNERS[0])
+    assert "xcsh" not in search.deck(replace(search.START, shunt=0.0), search.CORNERS[0], RAILS)
+    assert "xcsh" in search.deck(replace(search.START, shunt=120.0), search.CORNERS[0], RAILS)
 
 
 def test_deck_puts_the_cascode_gate_at_the_tap():
     corner = search.CORNERS[1]
-    text = search.deck(replace(search.START, tap=1), corner)
+    text = search.deck(replace(search.START, tap=1), corner, RAILS)
     assert f".ic v(cas)={corner.vdd25 * 5 / 6}" in text
 
 
@@ -129,6 +175,8 @@ def _netlists(folder):
                "pa_predriver": CASES / "pa_driver_final_stages.spice"}
     for name, source in sources.items():
         (folder / f"{name}.spice").write_text(source.read_text())
+    (folder / "pa_core.spice").write_text(CORE)
+    (folder / "pa_network.spice").write_text(NETWORK)
 
 
 def test_main_needs_every_netlist(tmp_path, capsys):
@@ -153,3 +201,10 @@ def test_main_refuses_a_driver_without_devices(tmp_path, capsys):
         ".subckt pa_driver_final in out vdd_drv vss\n.ends\n")
     assert search.main(["--netlists", str(tmp_path), "--folder", str(tmp_path)]) == 2
     assert "no sg13_lv device" in capsys.readouterr().err
+
+
+def test_main_refuses_a_core_without_decoupling(tmp_path, capsys):
+    _netlists(tmp_path)
+    (tmp_path / "pa_core.spice").write_text(CORE.replace("xdecap", "* xdecap"))
+    assert search.main(["--netlists", str(tmp_path), "--folder", str(tmp_path)]) == 2
+    assert "no decoupling" in capsys.readouterr().err

@@ -32,13 +32,13 @@ C {lab_pin.sym} 460 130 0 1 {name=l8 lab=series1}
 C {res.sym} 460 200 0 0 {name=RL2 value=\{omega_design*l_series/q_inductor\} m=1}
 C {lab_pin.sym} 460 170 0 1 {name=l9 lab=series1}
 C {lab_pin.sym} 460 230 0 1 {name=l10 lab=series2}
-C {sg13g2_pr/cap_cmim.sym} 460 350 0 0 {name=C2 model=cap_cmim w=13.96e-6 l=13.96e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 350 0 0 {name=C2 model=cap_cmim w=14.29e-6 l=14.29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 320 0 1 {name=l11 lab=series2}
 C {lab_pin.sym} 460 380 0 1 {name=l12 lab=n2}
 T {L2 = 5 R_L / w0 = 14.02 nH,
 loss R_L / 2 = 21.5 ohm.
-C2 295 fF, 13.96 um square,
-leaves X = -6 ohm at f0} 400 400 0 0 0.2 0.2 {}
+C2 309 fF, 14.29 um square,
+leaves X = +4 ohm at f0} 400 400 0 0 0.2 0.2 {}
 C {ind.sym} 700 100 0 0 {name=LM value=\{l_match\} m=1}
 C {lab_pin.sym} 700 70 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 700 130 0 1 {name=l14 lab=match}

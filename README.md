@@ -4,7 +4,7 @@
 
 # powtank
 
-powtank is a 2.44 GHz class-E power amplifier IP on IHP SG13G2 for the radio of a coin-cell wearable patch. It delivers 10 dBm into 50 ohm from a 1.2 V drain rail (1.08 to 1.32 V), with the cascode gate taken from the 2.5 V rail (2.4 to 2.6 V), over -20 to 85 C. A 0 dBm carrier from a 50 ohm source is squared by a self-biased inverter, gated by en and pd in a predriver that ramps the switch-gate pulses at the start of a packet, and sharpened by a tapered driver that switches a cascode of an sg13_lv nMOS under an sg13_hv nMOS. A lumped DC-feed and output network with a 4.88 GHz trap turns the drain waveform into the output. The switch is sized by the class-E solution with finite switch-on resistance and finite DC-feed inductance (Wang, Larson and Asbeck, "Improved Design Technique of a Microwave Class-E Power Amplifier with Finite Switching-on Resistance", section II), solved by `make size` on Rs and Cds from ngspice runs of the switch, and the design point is set by a transistor search of the whole IP (`make search`). The pins, modes, packet rules, design point and every figure are in the datasheet, doc/datasheet.rst.
+powtank is a 2.44 GHz class-E power amplifier IP on IHP SG13G2 for the radio of a coin-cell wearable patch. It delivers 10 dBm into 50 ohm from a 1.2 V drain rail (1.08 to 1.32 V), with the cascode gate taken from the 2.5 V rail (2.4 to 2.6 V), over -20 to 85 C. A 0 dBm carrier from a 50 ohm source is squared by a self-biased inverter, gated by en and pd in a predriver that ramps the switch-gate pulses at the start of a packet, and sharpened by a tapered driver that switches a cascode of an sg13_lv nMOS under an sg13_hv nMOS. A lumped DC-feed and output network with a 4.88 GHz trap turns the drain waveform into the output. The switch is sized by the class-E solution with finite switch-on resistance and finite DC-feed inductance (Wang, Larson and Asbeck, "Improved Design Technique of a Microwave Class-E Power Amplifier with Finite Switching-on Resistance", section II), solved by `make size` on Rs and Cds from ngspice runs of the switch, and the design point is set by a transistor search of the whole IP (`make search`). Each supply reaches its pin through the chip's routing (1 nH and 0.1 ohm in every bench), and the IP carries its own decoupling: cap_cmim on vdd_drv in the drawn core, and a damped cap_cmim bank on vdd_pa at the top of L1. powtank has no logic: en and pd are plain transistor gates, so it has no logic testbench, no Icarus reset test and no OpenROAD flow. The pins, modes, packet rules, design point and every figure are in the datasheet, doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -20,50 +20,52 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network. The figures below come from the fresh-clone `.ci/run` of commit cde34e7 (2026-12-24, empty HOME, 25 min 52 s on 8 cores, 273 tests passed and 1 expected failure), whose figures are those of the run of commit 90454b3 to every digit that signoff records, whose `signoff run signoff/powtank.toml` ended in SIGNOFF OPEN with every failure on the pending list, signoff/pending, and whose `signoff run signoff/pa_core.toml` ended in SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. signoff's own table marks every row of the powtank configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. `signoff run signoff/powtank.toml --release` has not been run on this design, and no pending row is granted out of reach in the locked file, so the IP is not released. The record of every CI run is doc/runs.rst.
+The core (final driver, switch pair, divider and vdd_drv decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network, with each supply fed through the chip's routing (1 nH and 0.1 ohm). The figures below come from the fresh-clone `.ci/run` of this design recorded last in doc/runs.rst, whose `signoff run signoff/powtank.toml` ended in SIGNOFF OPEN with every failure on the pending list, signoff/pending, and whose `signoff run signoff/pa_core.toml` ended in SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. signoff's own table marks every row of the powtank configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Both `--release` runs of this design are recorded in doc/runs.rst, and the IP is not released: the open items stand on signoff/pending.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.28 | 8.33 | 8.90 | 10.96 | 10.60 |
-| Drain efficiency at the port, % | at least 30 | 33.9 | 30.3 | 34.2 | 33.0 | 30.6 |
-| Overall efficiency, % | at least 22 | **21.9** | **19.1** | **21.5** | **21.0** | **19.3** |
-| Total DC power, mW | at most 60 at tt | 48.7 | 35.7 | 36.0 | 59.4 | 59.4 |
-| Second harmonic at the port, dBc | at most -25 | -42.7 | -37.7 | -37.2 | -33.8 | -33.9 |
+| Output power, dBm | at least 10 at tt, 8 elsewhere | 10.32 | 8.09 | 8.66 | 11.31 | 10.93 |
+| Drain efficiency at the port, % | at least 30 | 34.2 | 31.4 | 33.0 | 34.1 | 32.0 |
+| Overall efficiency, % | at least 22 | 22.1 | **19.1** | **20.5** | **21.9** | **20.3** |
+| Total DC power, mW | at most 60 at tt | 48.8 | 33.8 | 35.7 | 61.7 | 60.9 |
+| Second harmonic at the port, dBc | at most -25 | -43.1 | -36.9 | -36.7 | -34.3 | -34.6 |
 | Peak VDS of the sg13_lv device from t = 0, V | at most 1.5 at ff | | | | 1.43 | 1.40 |
-| Peak VDS of the sg13_hv device from t = 0, V | at most 3.6 at ff | | | | 2.76 | 2.61 |
-| First-pulse sg13_hv peak over the steady one, V | at most 0.2 at ff_cold | | | | 0.022 | |
-| First-pulse sg13_lv peak over the steady one, V | at most 0.03 at ff_cold | | | | **0.152** | |
+| Peak VDS of the sg13_hv device from t = 0, V | at most 3.6 at ff | | | | 2.92 | 2.73 |
+| First-pulse sg13_hv peak over the steady one, V | at most 0.2 at ff_cold | | | | 0.082 | |
+| First-pulse sg13_lv peak over the steady one, V | at most 0.03 at ff_cold | | | | **0.148** | |
 | Peak VDS of sg13_lv across a packet's start and end, V | at most 1.5 at ff | | | | 1.43 | 1.40 |
-| Peak VDS of sg13_hv across a packet's start and end, V | at most 3.6 at ff | | | | 2.81 | 2.70 |
-| Switch gate, rise / fall, ps | at most 30 | **40.4 / 35.0** | **57.1 / 53.6** | **51.3 / 49.4** | 28.1 / 25.4 | **31.5** / 29.7 |
-| Switch-gate duty, % | 45 to 55 | 50.7 | 49.4 | 49.0 | 50.9 | 51.3 |
-| Longest stay of the switch gate between 0.3 and 0.8 V from en rising, ps | at most 205 | 16.1 | 27.9 | 26.0 | 10.5 | 12.3 |
+| Peak VDS of sg13_hv across a packet's start and end, V | at most 3.6 at ff | | | | 2.94 | 2.75 |
+| Switch gate, rise / fall, ps | at most 30 | **44.5 / 36.7** | **63.4 / 56.8** | **58.1 / 52.8** | **31.5** / 26.4 | **34.5 / 30.6** |
+| Switch-gate duty, % | 45 to 55 | 51.3 | 49.7 | 48.7 | 51.2 | 51.6 |
+| Longest stay of the switch gate between 0.3 and 0.8 V from en rising, ps | at most 205 | 17.8 | 30.8 | 29.3 | 11.5 | 13.3 |
 | Start-up settling, ns | at most 1000 | 571 | 696 | 684 | 454 | 464 |
-| Buffer loop phase margin, deg | at least 45 | 84.2 | 83.0 | 80.3 | 87.8 | 91.5 |
+| Buffer loop phase margin, deg | at least 45 | 80.7 | 82.7 | 80.3 | 77.0 | 79.7 |
 | Switch gate with en high, no carrier, V | at most 0.1 | 7.1e-08 | 1.2e-07 | 1.7e-09 | 1.1e-07 | 5.7e-06 |
-| Cascode gate, peak to peak while switching, mV | at most 50 | 35.6 | 26.1 | 27.3 | 47.4 | 46.3 |
+| Cascode gate, peak to peak while switching, mV | at most 50 | 36.2 | 27.0 | 28.2 | 47.5 | 46.2 |
+| vdd_pa ripple at the pin, peak to peak, mV | at most 60 | 36.0 | 44.5 | 45.0 | 47.2 | 42.6 |
+| vdd_drv ripple at the pin, peak to peak, mV | at most 60 | 44.3 | 40.7 | 41.0 | 51.0 | 47.1 |
 
-Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 33.81 to 33.94 %. The cascode gate average stays within -1.14 to -0.56 mV of the divider level and drifts by at most 0.02 mV over the measured cycles, and the buffer input drifts by at most 0.50 mV. The cascode gate swing has 2.6 mV of margin at ff_cold. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.35 dBm at ss_hot, and the drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run).
+Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 34.17 to 34.32 %. The cascode gate average stays within -1.22 to -0.55 mV of the divider level and drifts by at most 0.04 mV over the measured cycles, and the buffer input drifts by at most 0.57 mV. The cascode gate swing has 2.5 mV of margin at ff_cold. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.18 dBm at ss_hot (10.34 dBm at tt, 11.32 dBm at ff_cold), and the drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run).
 
-The drain efficiency row now holds at every corner, with 0.33 points of margin at ss_hot, after the re-centring by the transistor search (datasheet section 4). The overall efficiency misses at every corner, because the drive chain takes a third of the DC power: at ss_hot 22 % would need 38.5 % drain efficiency with this drive, and three recorded attempts (a smaller final driver, a higher R_L, both) reached at most 19.77 % (doc/failures.rst, note 29). The switch-gate rise misses 30 ps at every corner but ff_cold, and the fall at tt and the slow corners. Three larger final drivers made the rise at best 33 ps at tt and 49 ps at ss_hot while the duty at ss_hot collapsed, because the halved predriver sets the chain's edges (note 28). The sg13_lv first-pulse row misses with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa (note 22). Outside CI, the benches at four crossings of the ranges (`make crossings`, 2026-12-24, on commit 90454b3, datasheet section 11) miss drain efficiency at ff_hot_1v08 (27.9 %) and the 8 dBm floor at ss_bcs_hot (7.91 dBm), both listed on the pending list; every block keeps working there, and the stress peaks stay under their rows (at most 1.444 V and 3.067 V).
+Every supply now reaches its pin through 1 nH and 0.1 ohm, and the IP carries its own decoupling: 93 pF of cap_cmim on vdd_drv in the drawn core beside the final driver, and on vdd_pa at the top of L1 169 pF with a further 101 pF through a 2.5 ohm rppd that damps the routing's resonance (doc/failures.rst, notes 31 and 32). Fed through the routing without it, the IP gave 9.10 dBm and 38 % switch-gate duty at tt. The drain efficiency row holds at every corner, with 1.35 points of margin at ss_hot, and the output power at ss_hot has 0.09 dB of margin, after X was raised from -6 to +4 ohm for the crossings of the ranges (note 33). The overall efficiency meets 22 % at tt (22.06 %) and misses at the four other corners, because the drive chain takes a third of the DC power: at ss_hot 22 % would need about 40 % drain efficiency with this drive, and three recorded attempts (a smaller final driver, a higher R_L, both) reached at most 19.77 % there (note 29). The locked row grants it out of reach, but signoff reads the row's out_of_reach entries as paths of record files, and the locked row gives its records as text, so signoff reports the row as one that cannot be judged; its pending reason says so and starts with 'tool:'. The switch-gate rise misses 30 ps at every corner and the fall at all but ff_cold, and the project's configuration grants both rows out of reach with three records each (doc/attempts/), because faster edges cost more drive than they return in efficiency (notes 10 and 28). The sg13_lv first-pulse row misses with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa (note 22), and is granted out of reach the same way, while the absolute sg13_lv peak holds its 1.5 V row. Outside CI, the benches at four crossings of the ranges (`make crossings`, 2026-12-25, on the design of this run, datasheet section 11) miss drain efficiency at ff_hot_1v08 (28.23 %) and at ss_bcs_hot (29.61 %), both listed on the pending list with three recorded attempts (note 33); the 8 dBm floor now holds at ss_bcs_hot (8.13 dBm), every block keeps working there, and the stress peaks stay under their rows (at most 1.442 V and 3.196 V).
 
-The model (`powtank.model`) holds the stage and network fixed and solves their periodic steady state at a corner with conditions (8), (9) and (15) of the finite-resistance reference, section II, without the class-E conditions (10), which hold only at a design point. L1's series loss sits in the feed equation, the losses of L2, the match and the trap in the branch impedance, and the drain voltage left at turn-on discharges through the on-state channels inside the same solution. The switch is the two-region cascode drain law that `make size` uses, with Rs and the drain charge from ngspice runs of the drawn pa_core at the corner. The network's inductor and resistor values are read from the pa_network netlist by one short ngspice deck that prints them, and its cap_cmim units from their w and l; in place of the model's own SPICE expression reader, this left every figure that the model bench prints at tt unchanged (`signoff sim` of the model bench at tt before and after, 2026-12-24, extracted core) and model.py 16 lines shorter. The model is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. It meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.15 dB against the 4 dB goal.
+The model (`powtank.model`) holds the stage and network fixed and solves their periodic steady state at a corner with conditions (8), (9) and (15) of the finite-resistance reference, section II, without the class-E conditions (10), which hold only at a design point. L1's series loss sits in the feed equation, the losses of L2, the match and the trap in the branch impedance, and the drain voltage left at turn-on discharges through the on-state channels inside the same solution. The switch is the two-region cascode drain law that `make size` uses, with Rs and the drain charge from ngspice runs of the drawn pa_core at the corner. The network's inductor and resistor values are read from the pa_network netlist by one short ngspice deck that prints them, and its cap_cmim units from their w and l; in place of the model's own SPICE expression reader, this left every figure that the model bench prints at tt unchanged (`signoff sim` of the model bench at tt before and after, 2026-12-24, extracted core) and model.py 16 lines shorter. The model is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. It meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.70 dB against the 4 dB goal.
 
 | Corner | Model output power, dBm | Transistor output power, dBm | Error, dB | Model drain eff., % | Transistor drain eff., % |
 |---|---|---|---|---|---|
-| tt | 10.04 | 10.28 | 0.24 | 27.3 | 33.9 |
-| ss_hot | 8.48 | 8.33 | 0.15 | 25.0 | 30.3 |
-| ss_cold | 9.11 | 8.90 | 0.21 | 28.2 | 34.2 |
-| ff_cold | 10.63 | 10.96 | 0.32 | 26.5 | 33.0 |
-| ff_hot | 10.26 | 10.60 | 0.34 | 24.6 | 30.6 |
+| tt | 10.10 | 10.32 | 0.22 | 27.8 | 34.2 |
+| ss_hot | 8.31 | 8.09 | 0.21 | 24.6 | 31.4 |
+| ss_cold | 8.94 | 8.66 | 0.28 | 28.0 | 33.0 |
+| ff_cold | 11.01 | 11.31 | 0.30 | 28.4 | 34.1 |
+| ff_hot | 10.60 | 10.93 | 0.32 | 25.9 | 32.0 |
 
 The model reads drain efficiency 5 to 7 points low, because its cascode drain law leaves out the coupling of the drawn drain-to-mid wiring and the finite gate edge (doc/failures.rst, note 19). It holds the stage at its steady state and has no packet start, so the stress rows are judged on the transistors only.
 
-Two circuit faults and one layout fault are planted in copies of the project by `signoff run`, and each must be caught. C2 drawn with its decimal point one place off (tests/faults/c2_decimal_slip.patch, 1.396 um in place of 13.96 um) must fail the typical output power row, and moves the model, which reads C2 from the network netlist: the model bench at tt on the patched copy gives -38.15 dBm from the model against 10.04 dBm unpatched (`signoff sim`, 2026-12-24, extracted core). R2 of the soft start drawn with its width and length swapped (tests/faults/en_rc_swapped.patch) takes the ramp away and must fail the first-pulse row start_excess_hv. The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core. All three were caught in the CI run above: the C2 slip put -37.9 dBm at the port at tt, the swapped R2 1.15 V more across the sg13_hv device in the first pulses than in steady state at ff_cold, and the strap cut failed LVS.
+Two circuit faults and one layout fault are planted in copies of the project by `signoff run`, and each must be caught. C2 drawn with its decimal point one place off (tests/faults/c2_decimal_slip.patch, 1.429 um in place of 14.29 um) must fail the typical output power row, and moves the model, which reads C2 from the network netlist: the model bench at tt on a patched copy gives -37.75 dBm from the model against 10.10 dBm unpatched (`signoff sim` of the model bench, 2026-12-25, extracted core). R2 of the soft start drawn with its width and length swapped (tests/faults/en_rc_swapped.patch) takes the ramp away and must fail the first-pulse row start_excess_hv. The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core. All three were caught in the CI run above: the C2 slip put -37.46 dBm at the port at tt, the swapped R2 1.01 V more across the sg13_hv device in the first pulses than in steady state at ff_cold, and the strap cut failed LVS.
 
-The waveforms of the pa bench with the extracted core were read over the last ten carrier periods and the first 30 after en rises (`make plots`, 2026-12-24, on the design of commit 90454b3; doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png, read from the runs' waveform files). At tt the switch gate is high for 50.7 % of the period with 40 and 35 ps edges, and reaches 1.249 V before its fall and -51 mV before its rise. The drain peaks at 3.44 V about 125 ps after the gate falls and is still at 1.10 V, falling at 18 V/ns, when the gate crosses half its rail on the way up, so the stage switches hard: it sits at the search's best periodic point, not at a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.22 V and is at 1.12 V at turn-on, and the cascode gate moves 36 mV peak to peak around 2.000 V. At ss_hot, the corner of least drain efficiency, the drain peaks at 2.93 V and is at 0.76 V at turn-on, falling at only 1.5 V/ns, while the mid node is at 0.93 V, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 49.4 % with 57 and 54 ps edges, and the cascode gate moves 26 mV around 1.920 V. At ff_cold the drain peaks at 3.97 V and is at 2.20 V at turn-on, and the cascode gate moves 47 mV around 2.079 V.
+The waveforms of the pa bench with the extracted core and the routing in place were read over the ten measured carrier periods and over the first 30 after en rises (`make plots`, 2026-12-25, and the same decks rerun by ngspice with the rails, the cascode gate and the buffer input written out, on the design of this run; doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png). At tt the switch gate is high for 51.3 % of the period with 44 and 37 ps edges, and reaches 1.26 V before its fall and -51 mV before its rise. The drain peaks at 3.44 to 3.61 V about 117 ps after the gate falls and is still at 0.96 V, falling at 12 V/ns, when the gate crosses half its rail on the way up, so the stage switches hard: it sits at the search's best periodic point, not at a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.23 V and is at 1.12 V at turn-on, and the cascode gate moves 36 mV peak to peak around 2.000 V, 13 mV under its idle level before the first pulse. vdd_pa moves 36 mV and vdd_drv 44 mV peak to peak at the pins. The vdd_pa bank is damped, but vdd_drv's bank in the core has no damping branch, and its ring with the routing, at about 490 MHz, is still alive through the measured window: the gate's high level moves between 1.22 and 1.27 V and the drain peak between 3.41 and 3.66 V over a five-period cycle, and every row is judged with that ring in place. At ss_hot, the corner of least drain efficiency and output power, the drain peaks at 2.89 to 3.13 V and is at 0.71 V at turn-on, falling at only 0.9 V/ns, so it is close to a zero-slope turn-on, while the mid node is at 0.85 V, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 49.4 % with 63 and 57 ps edges and reaches 1.15 V, and the cascode gate moves 27 mV around 1.920 V. At ff_cold the drain peaks at up to 4.05 V in the window and is at 1.79 V at turn-on, falling at 41 V/ns, and the cascode gate moves 48 mV around 2.079 V.
 
-At the start of a packet the soft start ramps at ff_cold: the first gate pulse comes in period 8 at 24 % duty, the pulses pass 45 % in period 13 and reach 50.7 % in period 17, and the drain peaks at 3.87 V in period 9 and 3.99 V in period 18, as the full-strength path comes in, against 3.97 V steady. The mid node idles at vdd_pa (1.32 V) and is lifted to 1.42 V by the first gate edge, against 1.40 V steady, which is the sg13_lv first-pulse excess. At tt the pulses run from 11 % in period 12 to 50 % in period 18. At ss_hot there is no ramp: the first pulse, in period 21, already has 48 % duty and puts 3.48 V on the drain against 2.93 V steady (2.38 V across the sg13_hv device, 0.50 V over its steady peak; the stress rows are judged at the fast corners only).
+At the start of a packet the soft start ramps at ff_cold: the first gate pulse comes in period 7 at about a third of the period, the pulses pass 45 % in period 11 and settle near 51 % by period 16, and the drain peaks at 3.86 V in period 8. The rails' ring then lifts vdd_pa to 1.357 V and the drain to its highest peak of the run, 4.14 V in period 21, against 4.05 V in the measured window. The mid node idles at vdd_pa (1.32 V) and is lifted to 1.42 V by the first gate edge, against 1.40 V steady, which is the sg13_lv first-pulse excess. At tt the first pulse comes in period 11 and vdd_pa sags to 1.162 V over periods 12 to 14 as the stage's current steps, then rings back to 1.222 V. At ss_hot there is no ramp: the first pulse, in period 20, already has 45 % duty and puts 3.45 V on the drain against at most 3.13 V steady (2.36 V across the sg13_hv device; the stress rows are judged at the fast corners only), and vdd_pa sags by 40 mV at that step.
 
 ## 3. Set-up and commands
 
@@ -95,7 +97,7 @@ Other targets, none of them in CI:
 | `make model CORNER=tt` | the model bench at one corner |
 | `make signoff`, `make netlists` | the whole sign-off, the netlists |
 
-`make size` takes an exact class-E point where one reaches the power, and otherwise asks for the best periodic point of conditions (8), (9) and (11) by name and prints it as such. At this cascode no exact point reaches 11.2 mW at the port (at most 9.69 mW at the chosen size), so its design point is of the second kind, with the drain voltage and slope left at turn-on open (0.93 V at tt). It chose 600 um under 840 um at the 4/5 tap, with 29.1 % predicted, L1 2.01 nH and R_L 35.9 ohm, and printed the model at the five corners from 8.28 to 11.63 dBm, a spread of 3.36 dB against the 3.5 dB aim (`make size`, 2026-12-24, schematic switch, 35 minutes). The schematic follows the transistor search, which counts the drive chain and the packet start that the sizing leaves out: 600 um under 1116 um, L1 2.525 nH, no drain shunt, R_L 43 ohm and X of -6 ohm. The search says so where no point holds its bounds, and it found 34 of 146 that do.
+`make size` takes an exact class-E point where one reaches the power, and otherwise asks for the best periodic point of conditions (8), (9) and (11) by name and prints it as such. At this cascode no exact point reaches 11.2 mW at the port (at most 9.69 mW at the chosen size), so its design point is of the second kind, with the drain voltage and slope left at turn-on open (0.93 V at tt). It chose 600 um under 840 um at the 4/5 tap, with 29.1 % predicted, L1 2.01 nH and R_L 35.9 ohm, and printed the model at the five corners from 8.28 to 11.63 dBm, a spread of 3.36 dB against the 3.5 dB aim (`make size`, 2026-12-24, schematic switch, 35 minutes). The schematic follows the transistor search, which counts the drive chain and the packet start that the sizing leaves out: 600 um under 1116 um, L1 2.525 nH, no drain shunt, R_L 43 ohm and X of -6 ohm. The search says so where no point holds its bounds, and it found 34 of 146 that do. X was then raised to +4 ohm by hand runs on the extracted core at the locked corners and the crossings of the ranges (doc/failures.rst, note 33); the search was not run again with the crossings among its corners.
 
 ## 4. Files
 
@@ -108,4 +110,4 @@ Other targets, none of them in CI:
 | powtank/ | the class-E equations (circuit, drain, piecewise, conditions, solver, gathered in classe), the network, the switch extraction, the model, `make size`, `make search`, `make crossings` and `make plots` |
 | tests/ | pytest suite; tests/cases/ holds inputs written for it, tests/faults/ the planted faults |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | datasheet and its plots, design review table, design failures, the CI run record, and the records of `make search`, `make crossings` and `make plots` |
+| doc/ | datasheet and its plots, design review table, design failures, the CI run record, the records of `make search`, `make crossings` and `make plots`, and under doc/attempts/ the three records behind each own row granted out of reach |
