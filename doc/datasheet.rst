@@ -35,8 +35,13 @@ project's three rows are granted out of reach with their records. The
 locked overall-efficiency row is granted out of reach too, but signoff
 cannot read its records (section 3). Drain efficiency misses at two
 crossings of the ranges (section 11), and the power control, pa_supply
-and powtank_pc, is not built yet. The `--release` runs of this design
-are recorded in doc/runs.rst.
+and powtank_pc, is not built yet. On commit 0b21185 `signoff run
+signoff/pa_core.toml --release` ended in SIGNOFF PASS and `signoff run
+signoff/powtank.toml --release` in SIGNOFF FAIL: the only failed item
+not marked as one that may stand was the overall-efficiency row, whose
+records signoff cannot read, and the three own rows granted out of
+reach were printed as unmet and recorded
+(doc/runs.rst, section 2).
 
 .. figure:: pa_core_layout.png
    :width: 60%
@@ -156,8 +161,8 @@ The table gives every row of the specification at the five locked
 corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 -20 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with vdd25 at
 2.5, 2.4, 2.4, 2.6 and 2.6 V. The transistor and model figures come from
-the fresh-clone CI run recorded last in doc/runs.rst (`signoff run
-signoff/powtank.toml`, extracted core), with every supply fed through
+the fresh-clone CI run of commit 0b21185 (`signoff run
+signoff/powtank.toml`, 2026-12-25, extracted core), with every supply fed through
 the routing of section 2. Rows that miss their limit stand on the
 project's pending list.
 
@@ -566,14 +571,14 @@ doc/failures.rst, note 33), and the search was not run again. With the
 series losses of L2 and the match, the model sees 65.8 + 4.0j ohm at the
 drain at tt. The model puts Rs at 3.2 ohm at the drain current and the
 drain capacitance at 3720 fF below the cascode's knee (1.27 V) and
-754 fF above it (model bench at tt, extracted core, CI run recorded last in doc/runs.rst).
+754 fF above it (model bench at tt, extracted core, CI run of commit 0b21185).
 
 5. Loss split
 -------------
 
 The rail powers come from the pa bench at tt, and the split of the
 stage's own power from the model at tt (model bench at tt), both from
-the CI run recorded last in doc/runs.rst, extracted core. The model draws 36.8 mW from
+the CI run of commit 0b21185, extracted core. The model draws 36.8 mW from
 vdd_pa where the transistors draw 31.5 mW, so its split is a guide to
 where the power goes rather than a measure.
 
@@ -630,7 +635,7 @@ after en rises count, and prints the steady peaks over its measured
 window beside them. The release bench measures across a pd release with
 en high, an en gap with the carrier on, a packet whose carrier stops at
 the last-pulse delay after en falls, and pd asserted in the middle of a
-packet (CI run recorded last in doc/runs.rst, extracted core, with the routing of section 2).
+packet (CI run of commit 0b21185, extracted core, with the routing of section 2).
 
 .. list-table::
    :header-rows: 1
@@ -730,7 +735,7 @@ turns on, and the cascode gate moves 48 mV around 2.079 V.
    `make plots`).
 
 The release bench gives the delay from en's falling edge to the last
-switch-gate pulse: 0.146 ns at ff_cold and 0.158 ns at ff_hot (CI run recorded last in doc/runs.rst, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
+switch-gate pulse: 0.146 ns at ff_cold and 0.158 ns at ff_hot (CI run of commit 0b21185, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
 gives 0.359 ns (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V, `make crossings`), which sets the
 rule of section 2 that the carrier runs on for that delay plus 1.4 ns.
 pd asserted in the middle of a packet stops the pulses at once: the
@@ -746,7 +751,7 @@ end of the ramp with en low, and also brings vdd25 up last. The settling
 row takes the later of the cascode gate and the buffer input to settle.
 The cascode gate sets it at every corner, at 454 to
 696 ns, and the buffer settles within
-65 ns with the carrier on (CI run recorded last in doc/runs.rst,
+65 ns with the carrier on (CI run of commit 0b21185,
 extracted core, with the routing of section 2). During the ramp
 the switch gate stays under 0.21 V and the sg13_hv device sees at
 most 1.25 V with vdd25 last.
@@ -774,8 +779,9 @@ The vdd_pa bank is damped by its rppd branch, but the vdd_drv bank in
 the core has none, and its ring with the routing, at about 490 MHz, is
 still alive through the measured window: over a five-period cycle the
 gate's high level moves between 1.22 and 1.27 V and the drain peak
-between 3.41 and 3.66 V, which puts sidebands at about 490 MHz from the
-carrier. Every row is judged with that ring in place.
+between 3.41 and 3.66 V, an amplitude modulation that would put
+sidebands about 490 MHz from the carrier while the ring lasts; no
+spectrum was taken. Every row is judged with that ring in place.
 
 At ss_hot, the corner of least drain efficiency and output power, the
 drain peaks at 2.89 to 3.13 V about 103 ps after the gate falls and is
@@ -803,7 +809,7 @@ pa_core is drawn by one Magic Tcl script (layout/pa_core.tcl) with the
 kit's device procedures. It measures 857.12 x 195.76 um (167,790 um2),
 passes DRC with zero errors in the kit's KLayout deck, matches its
 schematic in LVS, and is extracted with capacitance only (`signoff run
-signoff/pa_core.toml`, CI run recorded last in doc/runs.rst). The sg13_lv fingers sit beside
+signoff/pa_core.toml`, CI run of commit 0b21185). The sg13_lv fingers sit beside
 the sg13_hv instances on a wide mid-node strap, the switch gate is
 strapped from both ends, the divider is a row of equal rppd units with
 dummies at both ends, and the cascode decoupling array sits beside the

@@ -10,8 +10,8 @@ powtank CI run record
 Every run below is a fresh-clone ``.ci/run`` on 8 cores with an empty
 HOME: the netlists and the drawn core built from source, ``make test``,
 and ``signoff run`` of signoff/pa_core.toml and signoff/powtank.toml side
-by side. The README gives the figures of the last run only. The
-release run of section 2 is the only ``--release`` run so far.
+by side. The README gives the figures of the last run only. Section 2
+gives the ``--release`` runs.
 
 1. CI runs
 ==========
@@ -100,13 +100,59 @@ outcome. Figures of earlier designs are in the commits named.
      - 25 min 50 s
      - exit 0, pa_core PASS, powtank OPEN, the same figures; the same
        commit in time on a second fresh clone
+   * - 0b21185
+     - 2026-12-25
+     - 23 min 56 s
+     - exit 0, 283 passed and 1 expected failure, pa_core PASS (core_pout
+       8.18 dBm at ss_hot), powtank OPEN (24 of 28 spec items, goals met,
+       faults 2 of 2); every supply through the chip's routing, the IP's
+       own decoupling, X of +4 ohm, ripple rows, and out_of_reach records
+       on three own rows. The idle deck's time-out was raised from 2 to 6
+       minutes and the release deck's from 20 to 30, after a whole
+       ``signoff run`` beside other runs of the same design timed the
+       idle deck out at tt; in this run the release deck at ff_hot with
+       vdd25 at 2.6 V was the longest job, about 15 minutes
 
-2. Release run
-==============
+2. Release runs
+===============
 
-``signoff run signoff/powtank.toml --release`` was run once, on commit
+``signoff run signoff/powtank.toml --release`` was first run on commit
 ad0e62d (2026-12-23, extracted core, 28 min on 8 cores). It ended in
 SIGNOFF FAIL with exit status 1 on the four rows then pending
 (drain_eff, overall_eff, gate_rise and gate_fall, at ss_hot), with the
-same figures as the CI run of that design. It has not been run on a
-later design.
+same figures as the CI run of that design.
+
+On commit 0b21185 (2026-12-25) both configurations were run with
+``--release`` in the fresh clone of that commit's CI run, side by side,
+after the CI run had ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Time
+     - Verdict
+     - Open items
+   * - signoff/pa_core.toml
+     - 2 min 35 s
+     - SIGNOFF PASS
+     - none: DRC, LVS, extraction, core_pout at its three corners and
+       the strap-cut fault all passed
+   * - signoff/powtank.toml
+     - 23 min 39 s
+     - SIGNOFF FAIL, exit status 1 (spec: 24 of 28 items passed, the
+       same figures as the CI run)
+     - overall_eff, reported as an error: "out_of_reach of overall_eff:
+       there is no file final driver at 0.8 ...". signoff reads each
+       out_of_reach entry as the path of a record file, and the locked
+       row gives its three records as text, so the row cannot stand at
+       the release although the locked limits grant it out of reach.
+       gate_rise, gate_fall and start_excess_lv failed, and report.json
+       marks each as an item that may stand (printed as "unmet and
+       recorded as out of reach"), each with its three records under
+       doc/attempts/. The crossing cases and the unbuilt power-control
+       cells of signoff/pending are the project's own rows, which the
+       verdict did not name.
+
+The IP is therefore not released. The pending row of overall_eff starts
+with 'tool:' and says why.

@@ -20,7 +20,7 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and vdd_drv decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network, with each supply fed through the chip's routing (1 nH and 0.1 ohm). The figures below come from the fresh-clone `.ci/run` of this design recorded last in doc/runs.rst, whose `signoff run signoff/powtank.toml` ended in SIGNOFF OPEN with every failure on the pending list, signoff/pending, and whose `signoff run signoff/pa_core.toml` ended in SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. signoff's own table marks every row of the powtank configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. Both `--release` runs of this design are recorded in doc/runs.rst, and the IP is not released: the open items stand on signoff/pending.
+The core (final driver, switch pair, divider and vdd_drv decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network, with each supply fed through the chip's routing (1 nH and 0.1 ohm). The figures below come from the fresh-clone `.ci/run` of commit 0b21185 (2026-12-25, empty HOME, 23 min 56 s on 8 cores, 283 tests passed and 1 expected failure), whose `signoff run signoff/powtank.toml` ended in SIGNOFF OPEN with every failure on the pending list, signoff/pending, and whose `signoff run signoff/pa_core.toml` ended in SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. signoff's own table marks every row of the powtank configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. The IP is not released: on the same commit `signoff run signoff/pa_core.toml --release` ended in SIGNOFF PASS, and `signoff run signoff/powtank.toml --release` in SIGNOFF FAIL (doc/runs.rst, section 2), because signoff cannot read the records of the locked overall-efficiency row (below), while the three own rows granted out of reach were printed as unmet and recorded. Drain efficiency also misses at two crossings of the ranges, and the power control (pa_supply, powtank_pc) is not built; all stand on signoff/pending.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The core (final driver, switch pair, divider and vdd_drv decoupling) is drawn an
 
 Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 34.17 to 34.32 %. The cascode gate average stays within -1.22 to -0.55 mV of the divider level and drifts by at most 0.04 mV over the measured cycles, and the buffer input drifts by at most 0.57 mV. The cascode gate swing has 2.5 mV of margin at ff_cold. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.18 dBm at ss_hot (10.34 dBm at tt, 11.32 dBm at ff_cold), and the drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run).
 
-Every supply now reaches its pin through 1 nH and 0.1 ohm, and the IP carries its own decoupling: 93 pF of cap_cmim on vdd_drv in the drawn core beside the final driver, and on vdd_pa at the top of L1 169 pF with a further 101 pF through a 2.5 ohm rppd that damps the routing's resonance (doc/failures.rst, notes 31 and 32). Fed through the routing without it, the IP gave 9.10 dBm and 38 % switch-gate duty at tt. The drain efficiency row holds at every corner, with 1.35 points of margin at ss_hot, and the output power at ss_hot has 0.09 dB of margin, after X was raised from -6 to +4 ohm for the crossings of the ranges (note 33). The overall efficiency meets 22 % at tt (22.06 %) and misses at the four other corners, because the drive chain takes a third of the DC power: at ss_hot 22 % would need about 40 % drain efficiency with this drive, and three recorded attempts (a smaller final driver, a higher R_L, both) reached at most 19.77 % there (note 29). The locked row grants it out of reach, but signoff reads the row's out_of_reach entries as paths of record files, and the locked row gives its records as text, so signoff reports the row as one that cannot be judged; its pending reason says so and starts with 'tool:'. The switch-gate rise misses 30 ps at every corner and the fall at all but ff_cold, and the project's configuration grants both rows out of reach with three records each (doc/attempts/), because faster edges cost more drive than they return in efficiency (notes 10 and 28). The sg13_lv first-pulse row misses with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa (note 22), and is granted out of reach the same way, while the absolute sg13_lv peak holds its 1.5 V row. Outside CI, the benches at four crossings of the ranges (`make crossings`, 2026-12-25, on the design of this run, datasheet section 11) miss drain efficiency at ff_hot_1v08 (28.23 %) and at ss_bcs_hot (29.61 %), both listed on the pending list with three recorded attempts (note 33); the 8 dBm floor now holds at ss_bcs_hot (8.13 dBm), every block keeps working there, and the stress peaks stay under their rows (at most 1.442 V and 3.196 V).
+Every supply now reaches its pin through 1 nH and 0.1 ohm, and the IP carries its own decoupling: 93 pF of cap_cmim on vdd_drv in the drawn core beside the final driver, and on vdd_pa at the top of L1 169 pF with a further 101 pF through a 2.5 ohm rppd that damps the routing's resonance (doc/failures.rst, notes 31 and 32). Fed through the routing with vdd_pa decoupled but no decoupling on vdd_drv, the IP gave 9.10 dBm and 38 % switch-gate duty at tt (note 31). The drain efficiency row holds at every corner, with 1.35 points of margin at ss_hot, and the output power at ss_hot has 0.09 dB of margin, after X was raised from -6 to +4 ohm for the crossings of the ranges (note 33). The overall efficiency meets 22 % at tt (22.06 %) and misses at the four other corners, because the drive chain takes a third of the DC power: at ss_hot 22 % would need about 40 % drain efficiency with this drive, and three recorded attempts (a smaller final driver, a higher R_L, both) reached at most 19.77 % there (note 29). The locked row grants it out of reach, but signoff reads the row's out_of_reach entries as paths of record files, and the locked row gives its records as text, so signoff reports the row as one that cannot be judged; its pending reason says so and starts with 'tool:'. The switch-gate rise misses 30 ps at every corner and the fall at all but ff_cold, and the project's configuration grants both rows out of reach with three records each (doc/attempts/), because faster edges cost more drive than they return in efficiency (notes 10 and 28). The sg13_lv first-pulse row misses with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa (note 22), and is granted out of reach the same way, while the absolute sg13_lv peak holds its 1.5 V row. Outside CI, the benches at four crossings of the ranges (`make crossings`, 2026-12-25, on the design of this run, datasheet section 11) miss drain efficiency at ff_hot_1v08 (28.23 %) and at ss_bcs_hot (29.61 %), both listed on the pending list with three recorded attempts (note 33); the 8 dBm floor now holds at ss_bcs_hot (8.13 dBm), every block keeps working there, and the stress peaks stay under their rows (at most 1.442 V and 3.196 V).
 
 The model (`powtank.model`) holds the stage and network fixed and solves their periodic steady state at a corner with conditions (8), (9) and (15) of the finite-resistance reference, section II, without the class-E conditions (10), which hold only at a design point. L1's series loss sits in the feed equation, the losses of L2, the match and the trap in the branch impedance, and the drain voltage left at turn-on discharges through the on-state channels inside the same solution. The switch is the two-region cascode drain law that `make size` uses, with Rs and the drain charge from ngspice runs of the drawn pa_core at the corner. The network's inductor and resistor values are read from the pa_network netlist by one short ngspice deck that prints them, and its cap_cmim units from their w and l; in place of the model's own SPICE expression reader, this left every figure that the model bench prints at tt unchanged (`signoff sim` of the model bench at tt before and after, 2026-12-24, extracted core) and model.py 16 lines shorter. The model is run by the model bench at each corner, on the same extracted core, beside a whole-IP transient of its own (the pa bench's deck). Its figures below come from the same CI run. It meets its 1 dB agreement row at every corner, and its spread of output power over the five corners is 2.70 dB against the 4 dB goal.
 
