@@ -112,6 +112,13 @@ outcome. Figures of earlier designs are in the commits named.
        ``signoff run`` beside other runs of the same design timed the
        idle deck out at tt; in this run the release deck at ff_hot with
        vdd25 at 2.6 V was the longest job, about 15 minutes
+   * - dbef510
+     - 2026-12-25
+     - 24 min 34 s
+     - exit 0, 283 passed and 1 expected failure, pa_core PASS, powtank
+       OPEN (24 of 28 spec items, faults 2 of 2); the records of 0b21185
+       and its release runs, with every figure of signoff's values equal
+       to those of 0b21185
 
 2. Release runs
 ===============
