@@ -119,6 +119,15 @@ outcome. Figures of earlier designs are in the commits named.
        OPEN (24 of 28 spec items, faults 2 of 2); the records of 0b21185
        and its release runs, with every figure of signoff's values equal
        to those of 0b21185
+   * - 61bca4c
+     - 2026-12-25
+     - 30 min 9 s
+     - exit 0, pa_core PASS, powtank OPEN, every figure of signoff's
+       values equal to those of 0b21185, but over 30 minutes: every
+       check ran slower than in the run of dbef510 (DRC 23 against 22 s,
+       the powtank spec check 1630 against 1328 s, its faults 170
+       against 136 s) with the same decks and nothing else of the
+       project running
 
 2. Release runs
 ===============
