@@ -12,6 +12,12 @@ powtank_pa packet start and end from pd and en, from settled biases
 * carrier
 .param f0=2.44e9 arf=0.6325
 
+* Every node is tied to ground through 1e12 ohm. Without it the sparse
+* solver kept the pivot order that it took at the gmin-stepped operating
+* point, which in some runs gave 60 times the fill-in and five times the
+* run time.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------
 *  Times set by the predriver
 * ------------------------------------------------------------------
@@ -25,6 +31,9 @@ powtank_pa packet start and end from pd and en, from settled biases
 .param tramp   = {20/f0}
 .param tpdhold = 10n
 .param tpdlast = 1n
+
+* length of the pd pulse in the middle of a packet, at least tpdlast
+.param tpdpulse = 5n
 
 * margin past each delay, buffer high after the carrier stops, and
 * full-duty cycles after the ramp in the first packet and in the others
@@ -54,10 +63,12 @@ powtank_pa packet start and end from pd and en, from settled biases
 .param tenda   = {tstop + tstuck + tspare}
 
 * Assert case, from the operating point with pd and en low: en rises at
-* tenb, and pd rises at tassert with the packet at full duty.
+* tenb, pd rises at tassert with the packet at full duty and falls again
+* at tpdfall, with en high and the carrier on, and the stage restarts.
 .param tenb    = {(ceil(1n*f0 - phase) + phase)/f0}
 .param tassert = {tenb + tramp + nshort/f0}
-.param tendb   = {tassert + tpdlast + tspare}
+.param tpdfall = {tassert + tpdpulse}
+.param tendb   = {tpdfall + tpdhold + tramp + nshort/f0 + tspare}
 
 * Each edge takes tedge and is centred on its time. case_assert selects
 * the assert sources (1) in place of the release sources (0).
@@ -75,6 +86,7 @@ powtank_pa packet start and end from pd and en, from settled biases
 .csparam tenda   = {tenda}
 .csparam tenb    = {tenb}
 .csparam tassert = {tassert}
+.csparam tpdfall = {tpdfall}
 .csparam tendb   = {tendb}
 
 * ------------------------------------------------------------------
@@ -99,7 +111,8 @@ vena   en_src   en_b  pwl(0 {case_release*vdd}  {tenoff-tedge/2} {case_release*v
 +                         {tenend-tedge/2} {case_release*vdd}  {tenend+tedge/2} 0)
 
 * assert case
-vpdb   pd_b     0     pwl(0 0  {tassert-tedge/2} 0  {tassert+tedge/2} {case_assert*vdd})
+vpdb   pd_b     0     pwl(0 0  {tassert-tedge/2} 0  {tassert+tedge/2} {case_assert*vdd}
++                         {tpdfall-tedge/2} {case_assert*vdd}  {tpdfall+tedge/2} 0)
 venb   en_b     0     pwl(0 0  {tenb-tedge/2} 0  {tenb+tedge/2} {case_assert*vdd})
 
 rpd    pd_src   pd  200
@@ -197,18 +210,18 @@ set dwell_to     = tenda
 source $ROOT/benches/measure/dwell.sp
 
 * ------------------------------------------------------------------
-*  Assert case: pd asserted in a packet with en high and the carrier on
+*  Assert case: pd pulse in a packet with en high and the carrier on
 * ------------------------------------------------------------------
 alterparam case_assert = 1
 reset
 option trtol=14
 tran 1p $&tendb 0 3p
 
-* stress from the en edge
+* stress from the en edge to the pd fall, and across the restart
 let vds_hv = v(xpa.drain) - v(xpa.xcore.mid)
 set peak_kind   = max
 set peak_from   = tenb
-set peak_to     = tendb
+set peak_to     = tpdfall
 set peak_name   = vds_lv_assert_v
 set peak_vector = "v(xpa.xcore.mid)"
 source $ROOT/benches/measure/peak.sp
@@ -218,12 +231,23 @@ source $ROOT/benches/measure/peak.sp
 set peak_name   = drain_assert_v
 set peak_vector = "v(xpa.drain)"
 source $ROOT/benches/measure/peak.sp
+set peak_from   = tpdfall
+set peak_to     = tendb
+set peak_name   = vds_lv_pulse_v
+set peak_vector = "v(xpa.xcore.mid)"
+source $ROOT/benches/measure/peak.sp
+set peak_name   = vds_hv_pulse_v
+set peak_vector = vds_hv
+source $ROOT/benches/measure/peak.sp
+set peak_name   = drain_pulse_v
+set peak_vector = "v(xpa.drain)"
+source $ROOT/benches/measure/peak.sp
 
 * last gate pulse after pd rises, as after en falls
 set last_reference = tassert
 set last_from      = "tassert - tper"
-set last_to        = tendb
-set last_hold      = "tendb - tassert - tpdlast"
+set last_to        = tpdfall
+set last_hold      = "tpdfall - tassert - tpdlast"
 source $ROOT/benches/measure/last.sp
 echo "pd_last_ns = $&last_delay_ns"
 
@@ -232,7 +256,7 @@ set dwell_to   = tendb
 source $ROOT/benches/measure/dwell.sp
 echo "gate_runt_ps = $dwell_worst"
 
-* worst of the two cases
+* worst of the release case, the assert and the restart after the pulse
 let vds_lv_packet_v = $vds_lv_release
 let vds_hv_packet_v = $vds_hv_release
 let drain_packet_v  = $drain_release
@@ -244,6 +268,15 @@ if vds_hv_assert_v > vds_hv_packet_v
 end
 if drain_assert_v > drain_packet_v
   let drain_packet_v = drain_assert_v
+end
+if vds_lv_pulse_v > vds_lv_packet_v
+  let vds_lv_packet_v = vds_lv_pulse_v
+end
+if vds_hv_pulse_v > vds_hv_packet_v
+  let vds_hv_packet_v = vds_hv_pulse_v
+end
+if drain_pulse_v > drain_packet_v
+  let drain_packet_v = drain_pulse_v
 end
 echo "vds_lv_packet_v = $&vds_lv_packet_v"
 echo "vds_hv_packet_v = $&vds_hv_packet_v"

@@ -430,3 +430,10 @@ The table below gives the fourth round's findings in the same form.
      - ``make crossings`` (doc/crossings.csv); pending rows of both
        crossings
 
+   * - C14
+     - A 5 ns pd pulse with en high restarted the stage at full width:
+       4.25 V across sg13_hv at ff_cold.
+     - blocker
+     - M24 lifts pd_slow at once; it falls through its RC (failures,
+       note 34).
+     - release bench, packet rows

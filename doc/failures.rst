@@ -828,3 +828,141 @@ stay on the pending list. A loaded Q under 5 would cut C2's reactance
 and its spread, but the loaded Q of 5 is the specification's sizing
 condition; the drive and the divider tap, which the drawn core fixes,
 were not tried.
+
+34. A short pd pulse restarted the stage at full width
+------------------------------------------------------
+
+pd reached the soft-start clamp on en_slow (M18) and the NOR hold (M7,
+M8) of pa_predriver only through pd_slow, R1 into C5 (about 9 ns), while
+it stops the buffer at once. A pd pulse of a few nanoseconds in a
+packet, released with en high and the carrier on, never lifted pd_slow
+far enough to empty en_slow, so en_slow and en_full stayed high, and
+when pd fell the buffer restarted into the full-strength gating path.
+The stage switched at full width from its first pulse. The release
+bench had missed it, because its assert case never released pd and its
+release case released pd only after it had been high since the
+operating point, with pd_slow settled high. The assert case now
+releases pd 5 ns after it rises and runs on through the restart. On the
+previous predriver it gave the peaks below (``signoff sim`` of the
+release bench, 2026-12-25, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - sg13_lv, V
+     - sg13_hv, V
+     - Drain, V
+   * - ff_cold, vdd25 2.4 V
+     - 1.394
+     - **4.245**
+     - 5.638
+   * - ff_cold, vdd25 2.6 V
+     - **1.516**
+     - **4.090**
+     - 5.604
+   * - ff_hot, vdd25 2.4 V
+     - 1.371
+     - **3.620**
+     - 4.930
+   * - ff_hot, vdd25 2.6 V
+     - 1.437
+     - 3.473
+     - 4.910
+
+pd now lifts pd_slow at once through an 8 um pMOS (M24) from vdd_drv,
+gated by pd inverted (M22, M23), and pd_slow still falls through R1 and
+C5. Any pd pulse long enough to lift pd_slow then empties en_slow and
+holds the NOR for the whole RC after pd falls, as a long one does, so
+the stage restarts through the ramp. Lifting pd_slow was chosen over a
+pd-gated clamp on en_slow alone, because it takes every release down
+the path that the release case already covers, with the NOR held too.
+The pulse case now gives 2.954 V on the sg13_hv device at ff_cold with
+vdd25 at 2.4 V, the highest of the bench (same bench, new predriver).
+Hand runs of the bench's assert case with the pulse's length set by
+tpdpulse gave the restarts below (ff_cold, vdd25 2.4 V, decks that
+signoff writes, extracted core, 2026-12-25). The widths are those of
+the first three switch-gate pulses after pd falls, in percent of the
+period, and the peak is the highest across the sg13_hv device from pd
+falling to the end of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd pulse, ns
+     - pd_slow peak, V
+     - First pulse after pd falls, ns
+     - First widths, %
+     - sg13_hv peak, V
+   * - 0.1
+     - 0.41
+     - 0.19
+     - 44, 47, 48
+     - 2.833
+   * - 0.15
+     - 0.82
+     - 7.59
+     - 26, 33, 38
+     - 2.910
+   * - 0.2
+     - 1.11
+     - 8.78
+     - 20, 30, 38
+     - 2.936
+   * - 0.3
+     - 1.32
+     - 9.09
+     - 20, 31, 38
+     - 2.887
+   * - 0.5
+     - 1.36
+     - 9.28
+     - 27, 32, 38
+     - 2.917
+   * - 1
+     - 1.36
+     - 9.19
+     - 27, 31, 37
+     - 2.972
+   * - 2
+     - 1.36
+     - 9.05
+     - 5, 29, 36
+     - 2.887
+   * - 5
+     - 1.36
+     - 8.91
+     - 10, 27, 34
+     - 2.954
+   * - 10
+     - 1.36
+     - 9.22
+     - 24, 30, 37
+     - 2.949
+   * - 20
+     - 1.36
+     - 9.07
+     - 18, 28, 36
+     - 2.949
+
+A 0.1 ns pulse, which reaches the pin through the bench's 200 ohm and
+50 ps edges as a spike, lifts pd_slow to only 0.41 V and does not stop
+the stage: the next switch-gate pulse comes 30 ps late at 44 % and the
+pulses run on, with the peaks under the steady ones. From 0.15 ns on,
+every pulse length restarts through the ramp.
+
+The restart made the release deck longer, and two of its four runs
+took 27 minutes each against 10 at the other two, close to the bench's
+30-minute limit. The release case alone at ff_cold with vdd25 at 2.4 V
+spent 1,087 of its 1,554 s in the LU factorization, with 88,073 fill-in
+elements, and 0.7 s in reordering, so it kept one poor pivot order from
+the operating point on (ngspice's rusage, hand run of the deck that
+signoff writes, stopped at every nanosecond to time it). Which runs got
+a poor order changed with small changes of the circuit: on the previous
+predriver the slow run was the one at ff_hot with vdd25 at 2.6 V. KLU ran three points in
+7 minutes but the fourth in 21. The release deck now sets rshunt to
+1e12 ohm, which puts 1 pS from every node to ground. The same release
+case then had 1,436 fill-in elements and took 299 s, its four runs and
+a run at tt took 10.5 to 12.3 minutes side by side, and the deck of the
+previous predriver that had taken 24 minutes took 11. The packet peaks
+moved by at most 0.9 mV.

@@ -124,14 +124,14 @@ C {lab_pin.sym} 400 2590 0 0 {name=l58 lab=pd_slow}
 C {sg13g2_pr/cap_cmim.sym} 560 2560 0 0 {name=C5 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 2530 0 1 {name=l59 lab=pd_slow}
 C {lab_pin.sym} 560 2590 0 1 {name=l60 lab=vss}
-T {pd reaches M7 and M8 through 25 kohm and about 0.35 pF
-(0.2 pF of cap_cmim and the M7 gate), about 9 ns. On a
-release with en high the buffer input starts from 0 V, so
-its output sits high for about 2 ns and the first switch
-gate pulse would last that long; the drain then rang to
-6.8 V at tt. Held until the buffer has settled, the stage
-starts with short pulses. On assertion the buffer stops
-at once and holds the gate low by itself.} 640 2520 0 0 0.2 0.2 {}
+T {pd_slow rises at once through M24 and falls through 25 kohm
+and about 0.35 pF (0.2 pF of cap_cmim and the M7 gate), about
+9 ns. On a release with en high the buffer input starts from
+0 V, so its output sits high for about 2 ns and the first
+switch gate pulse would last that long; the drain then rang
+to 6.8 V at tt. Held until the buffer has settled, the stage
+starts with short pulses. On assertion the buffer stops at
+once and holds the gate low by itself.} 640 2520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2720 0 0 {name=M13 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2750 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 80 2720 0 0 {name=l62 lab=en_slow}
@@ -203,3 +203,22 @@ C {lab_pin.sym} 80 3680 0 0 {name=l88 lab=en_fullb}
 C {lab_pin.sym} 120 3650 0 1 {name=l89 lab=en_full}
 C {lab_pin.sym} 120 3680 0 1 {name=l90 lab=vss}
 T {drives the gate of M2} 190 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2560 0 0 {name=M24 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2590 0 1 {name=l103 lab=pd_slow}
+C {lab_pin.sym} 1080 2560 0 0 {name=l104 lab=pd_b}
+C {lab_pin.sym} 1120 2530 0 1 {name=l105 lab=vdd_drv}
+C {lab_pin.sym} 1120 2560 0 1 {name=l106 lab=vdd_drv}
+T {lifts pd_slow within about 0.2 ns of pd rising, so that a pd
+pulse of any length empties en_slow and holds the NOR for the
+whole RC after pd falls, and the stage restarts through the ramp} 1190 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2720 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2750 0 1 {name=l107 lab=pd_b}
+C {lab_pin.sym} 1080 2720 0 0 {name=l108 lab=pd}
+C {lab_pin.sym} 1120 2690 0 1 {name=l109 lab=vdd_drv}
+C {lab_pin.sym} 1120 2720 0 1 {name=l110 lab=vdd_drv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2880 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2910 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1080 2880 0 0 {name=l112 lab=pd}
+C {lab_pin.sym} 1120 2850 0 1 {name=l113 lab=pd_b}
+C {lab_pin.sym} 1120 2880 0 1 {name=l114 lab=vss}
+T {pd inverted for M24} 1190 2860 0 0 0.2 0.2 {}
