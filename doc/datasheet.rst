@@ -35,8 +35,9 @@ project's three rows are granted out of reach with their records. The
 locked overall-efficiency row is granted out of reach too, but signoff
 cannot read its records (section 3). Drain efficiency misses at two
 crossings of the ranges (section 11), and the power control, pa_supply
-and powtank_pc, is not built yet. On commit 0b21185 `signoff run
-signoff/pa_core.toml --release` ended in SIGNOFF PASS and `signoff run
+and powtank_pc, is not built yet. The release runs were last made on
+commit 0b21185, before the predriver change of doc/failures.rst, note
+34: `signoff run signoff/pa_core.toml --release` ended in SIGNOFF PASS and `signoff run
 signoff/powtank.toml --release` in SIGNOFF FAIL: the only failed item
 not marked as one that may stand was the overall-efficiency row, whose
 records signoff cannot read, and the three own rows granted out of
@@ -164,7 +165,7 @@ The table gives every row of the specification at the five locked
 corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 -20 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with vdd25 at
 2.5, 2.4, 2.4, 2.6 and 2.6 V. The transistor and model figures come from
-the fresh-clone CI run of commit 0b21185 (`signoff run
+the fresh-clone CI run of commit eca078b (`signoff run
 signoff/powtank.toml`, 2026-12-25, extracted core), with every supply fed through
 the routing of section 2. Rows that miss their limit stand on the
 project's pending list.
@@ -209,9 +210,9 @@ previous design; doc/failures.rst, note 27).
      - extracted
    * - Drain efficiency over 10 mismatch samples, tt
      - at least 30
-     - 34.17
+     - 34.14
      - 
-     - 34.32
+     - 34.33
      - %
      - extracted
    * - Overall efficiency
@@ -244,9 +245,9 @@ previous design; doc/failures.rst, note 27).
      - extracted
    * - Peak VDS, sg13_hv, fast corners, from t = 0
      - at most 3.6
-     - 2.548
+     - 2.547
      - 
-     - 2.925 (ff_cold, vdd25 2.4 V)
+     - 2.926 (ff_cold, vdd25 2.4 V)
      - V
      - extracted
    * - Start-up settling after pd release
@@ -302,10 +303,8 @@ drive, against 31.35 %.
 
 The project adds rows of its own, which hold the packet start, the bias,
 the switch gate and the ripple on the supply pins (same CI run,
-extracted core, but for the two packet rows, which come from `signoff
-sim` of the release bench with its pd pulse case, section 6). The rows
-on the switch-gate rise and fall and on the sg13_lv first-pulse excess
-are granted out of reach in
+extracted core). The rows on the switch-gate rise and fall and on the
+sg13_lv first-pulse excess are granted out of reach in
 signoff/powtank.toml, each with three records under doc/attempts/.
 
 .. list-table::
@@ -319,9 +318,9 @@ signoff/powtank.toml, each with three records under doc/attempts/.
      - Unit
    * - First-pulse sg13_hv peak over the steady one, ff_cold
      - at most 0.2
-     - 0.080
+     - 0.079
      - 
-     - 0.082
+     - 0.083
      - V
    * - First-pulse sg13_lv peak over the steady one, ff_cold
      - at most 0.03
@@ -373,15 +372,15 @@ signoff/powtank.toml, each with three records under doc/attempts/.
      - mV
    * - Cascode gate drift over the measured cycles
      - -10 to 10
-     - -0.024
-     - 0.011
-     - 0.037
+     - -0.017
+     - 0.006
+     - 0.039
      - mV
    * - Buffer input drift over the measured cycles
      - -10 to 10
-     - 0.087
-     - 0.315
-     - 0.568
+     - 0.116
+     - 0.393
+     - 0.620
      - mV
    * - vdd_pa ripple at the pin while switching, peak to peak
      - at most 60
@@ -393,7 +392,7 @@ signoff/powtank.toml, each with three records under doc/attempts/.
      - at most 60
      - 40.7
      - 44.3
-     - 51.0 (ff_cold)
+     - 50.9 (ff_cold)
      - mV
    * - Switch-gate rise, 10 to 90 %
      - at most 30
@@ -465,8 +464,9 @@ the final driver.
      - 10.60
 
 The model bench was also run along the supply and the temperature at tt
-(`make plots`, 2026-12-25, on the design of this section, record
-doc/model_sweep.csv). Over those 13 runs the model's output power lies
+(`make plots`, 2026-12-25, on the design of commit 0b21185, whose
+predriver differs from this one only around pd, which the pa bench holds
+low, record doc/model_sweep.csv). Over those 13 runs the model's output power lies
 from 8.31 to 11.11 dBm, a spread of 2.80 dB over corners, supplies and
 temperatures against the 4 dB of the specification, and it agrees with
 the transistors within 0.32 dB (ff_hot).
@@ -580,14 +580,14 @@ doc/failures.rst, note 33), and the search was not run again. With the
 series losses of L2 and the match, the model sees 65.8 + 4.0j ohm at the
 drain at tt. The model puts Rs at 3.2 ohm at the drain current and the
 drain capacitance at 3720 fF below the cascode's knee (1.27 V) and
-754 fF above it (model bench at tt, extracted core, CI run of commit 0b21185).
+754 fF above it (model bench at tt, extracted core, CI run of commit eca078b).
 
 5. Loss split
 -------------
 
 The rail powers come from the pa bench at tt, and the split of the
 stage's own power from the model at tt (model bench at tt), both from
-the CI run of commit 0b21185, extracted core. The model draws 36.8 mW from
+the CI run of commit eca078b, extracted core. The model draws 36.8 mW from
 vdd_pa where the transistors draw 31.5 mW, so its split is a guide to
 where the power goes rather than a measure.
 
@@ -644,10 +644,8 @@ after en rises count, and prints the steady peaks over its measured
 window beside them. The release bench measures across a pd release with
 en high, an en gap with the carrier on, a packet whose carrier stops at
 the last-pulse delay after en falls, and a 5 ns pd pulse in the middle
-of a packet, released with en high and the carrier on. The pa bench
-figures come from the CI run of commit 0b21185 and the release bench
-figures from `signoff sim` of the release bench at the four points
-(2026-12-25), both on the extracted core with the routing of section 2.
+of a packet, released with en high and the carrier on (CI run of commit
+eca078b, extracted core, with the routing of section 2).
 
 .. list-table::
    :header-rows: 1
@@ -657,13 +655,13 @@ figures from `signoff sim` of the release bench at the four points
      - sg13_hv, V
    * - pa bench from t = 0, ff_cold, vdd25 2.4 V
      - 1.426
-     - 2.925
+     - 2.926
    * - same, steady
      - 1.278
-     - 2.842
+     - 2.843
    * - pa bench from t = 0, ff_cold, vdd25 2.6 V
      - 1.423
-     - 2.726
+     - 2.725
    * - same, steady
      - 1.402
      - 2.646
@@ -672,7 +670,7 @@ figures from `signoff sim` of the release bench at the four points
      - 2.734
    * - pa bench from t = 0, ff_hot, vdd25 2.6 V
      - 1.396
-     - 2.548
+     - 2.547
    * - release bench, ff_cold, vdd25 2.4 V
      - 1.426
      - 2.954
@@ -693,7 +691,7 @@ Without a drain shunt, with R_L at 43 ohm and X at +4 ohm the drain
 swings to 4.1 V at ff_cold, so the sg13_hv device sees up to 2.93 V in
 the pa bench, with 0.67 V of margin. The lower vdd25 gives the larger
 sg13_hv peak, because the mid node sits lower. The soft start keeps the
-first pulses within 0.082 V of the steady peak on the sg13_hv device at
+first pulses within 0.083 V of the steady peak on the sg13_hv device at
 ff_cold; the largest peak of the run comes after the ramp, when the
 routing's ring lifts vdd_pa (section 9). The sg13_lv peak from t = 0 is
 set by the idle mid node, which sits at vdd_pa, and by the first gate
@@ -749,7 +747,7 @@ turns on, and the cascode gate moves 48 mV around 2.079 V.
    `make plots`).
 
 The release bench gives the delay from en's falling edge to the last
-switch-gate pulse: 0.146 ns at ff_cold and 0.158 ns at ff_hot (CI run of commit 0b21185, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
+switch-gate pulse: 0.146 ns at ff_cold and 0.158 ns at ff_hot (CI run of commit eca078b, extracted core; the release bench runs at the fast corners only). The slowest crossing of the ranges
 gives 0.359 ns (ss_bcs_hot: slow transistors, bcs passives, 85 C, 1.08 V, `make crossings`), which sets the
 rule of section 2 that the carrier runs on for that delay plus 1.4 ns.
 pd asserted in the middle of a packet stops the pulses at once: the
@@ -778,7 +776,7 @@ end of the ramp with en low, and also brings vdd25 up last. The settling
 row takes the later of the cascode gate and the buffer input to settle.
 The cascode gate sets it at every corner, at 454 to
 696 ns, and the buffer settles within
-65 ns with the carrier on (CI run of commit 0b21185,
+65 ns with the carrier on (CI run of commit eca078b,
 extracted core, with the routing of section 2). During the ramp
 the switch gate stays under 0.21 V and the sg13_hv device sees at
 most 1.25 V with vdd25 last.
@@ -790,7 +788,9 @@ The waveforms of the pa bench with the extracted core and the routing
 of section 2 were read over the ten measured carrier periods and over
 the first 30 after en rises (`make plots`, 2026-12-25, and the same
 decks rerun by ngspice with the rails, the cascode gate and the buffer
-input written out, on the design of section 3). At tt the switch gate
+input written out, on the design of commit 0b21185, whose predriver
+differs from this one only around pd, which the pa bench holds low). At
+tt the switch gate
 is high for 51.3 % of the period, with edges of 44 and 37 ps, and
 reaches 1.26 V before its fall and -51 mV before its rise. When the
 switch opens the drain rises to a 3.44 to 3.61 V peak about 117 ps after
@@ -836,7 +836,7 @@ pa_core is drawn by one Magic Tcl script (layout/pa_core.tcl) with the
 kit's device procedures. It measures 857.12 x 195.76 um (167,790 um2),
 passes DRC with zero errors in the kit's KLayout deck, matches its
 schematic in LVS, and is extracted with capacitance only (`signoff run
-signoff/pa_core.toml`, CI run of commit 0b21185). The sg13_lv fingers sit beside
+signoff/pa_core.toml`, CI run of commit eca078b). The sg13_lv fingers sit beside
 the sg13_hv instances on a wide mid-node strap, the switch gate is
 strapped from both ends, the divider is a row of equal rppd units with
 dummies at both ends, and the cascode decoupling array sits beside the

@@ -128,6 +128,15 @@ outcome. Figures of earlier designs are in the commits named.
        the powtank spec check 1630 against 1328 s, its faults 170
        against 136 s) with the same decks and nothing else of the
        project running
+   * - eca078b
+     - 2026-12-25
+     - 30 min 30 s
+     - exit 0, 283 passed and 1 expected failure, pa_core PASS (core_pout
+       8.18 dBm at ss_hot), powtank OPEN (24 of 28 spec items, goals met,
+       faults 2 of 2); the release bench's pd pulse case and shunt, and
+       the predriver's pd_slow lift (doc/failures.rst, note 34). The
+       powtank spec check took 1568 s and its faults 249 s, over the
+       30-minute aim by 30 s
 
 2. Release runs
 ===============

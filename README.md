@@ -20,7 +20,7 @@ rf_in --Cc--+--[inv]--+-- predriver --+- - - - - - - - - - - - - - - - - - +
 
 ## 2. Results
 
-The core (final driver, switch pair, divider and vdd_drv decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network, with each supply fed through the chip's routing (1 nH and 0.1 ohm). The figures below come from the fresh-clone `.ci/run` of commit 0b21185 (2026-12-25, empty HOME, 23 min 56 s on 8 cores, 283 tests passed and 1 expected failure), whose `signoff run signoff/powtank.toml` ended in SIGNOFF OPEN with every failure on the pending list, signoff/pending, and whose `signoff run signoff/pa_core.toml` ended in SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. signoff's own table marks every row of the powtank configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. The IP is not released: on the same commit `signoff run signoff/pa_core.toml --release` ended in SIGNOFF PASS, and `signoff run signoff/powtank.toml --release` in SIGNOFF FAIL (doc/runs.rst, section 2), because signoff cannot read the records of the locked overall-efficiency row (below), while the three own rows granted out of reach were printed as unmet and recorded. Drain efficiency also misses at two crossings of the ranges, and the power control (pa_supply, powtank_pc) is not built; all stand on signoff/pending. The two packet rows come from `signoff sim` of the release bench at its four points (2026-12-25, extracted core), after a 5 ns pd pulse with en high was added to it and the predriver was mended so that such a pulse restarts the stage through the soft start (doc/failures.rst, note 34). At tt the pa, start-up, stability and idle benches print the same figures on the mended predriver as in the CI run above (`signoff sim`, 2026-12-25).
+The core (final driver, switch pair, divider and vdd_drv decoupling) is drawn and extracted, and every row of the whole IP is simulated with the extracted core beside the schematic buffer, predriver and network, with each supply fed through the chip's routing (1 nH and 0.1 ohm). The figures below come from the fresh-clone `.ci/run` of commit eca078b (2026-12-25, empty HOME, 30 min 30 s on 8 cores, 283 tests passed and 1 expected failure), whose `signoff run signoff/powtank.toml` ended in SIGNOFF OPEN with every failure on the pending list, signoff/pending, and whose `signoff run signoff/pa_core.toml` ended in SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. signoff's own table marks every row of the powtank configuration "on the schematic", because the buffer, predriver and network stay schematic; the pa_core netlist in each of its decks is the Magic extraction. The stress rows are judged at the fast corners only, each over vdd25 of 2.4 and 2.6 V, and the table gives the worse of the two. The IP is not released: on commit 0b21185, before the predriver change of doc/failures.rst, note 34, `signoff run signoff/pa_core.toml --release` ended in SIGNOFF PASS, and `signoff run signoff/powtank.toml --release` in SIGNOFF FAIL (doc/runs.rst, section 2), because signoff cannot read the records of the locked overall-efficiency row (below), while the three own rows granted out of reach were printed as unmet and recorded. Drain efficiency also misses at two crossings of the ranges, and the power control (pa_supply, powtank_pc) is not built; all stand on signoff/pending. The two packet rows include a 5 ns pd pulse in a packet, released with en high, which the predriver now restarts through the soft start (doc/failures.rst, note 34).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -30,8 +30,8 @@ The core (final driver, switch pair, divider and vdd_drv decoupling) is drawn an
 | Total DC power, mW | at most 60 at tt | 48.8 | 33.8 | 35.7 | 61.7 | 60.9 |
 | Second harmonic at the port, dBc | at most -25 | -43.1 | -36.9 | -36.7 | -34.3 | -34.6 |
 | Peak VDS of the sg13_lv device from t = 0, V | at most 1.5 at ff | | | | 1.43 | 1.40 |
-| Peak VDS of the sg13_hv device from t = 0, V | at most 3.6 at ff | | | | 2.92 | 2.73 |
-| First-pulse sg13_hv peak over the steady one, V | at most 0.2 at ff_cold | | | | 0.082 | |
+| Peak VDS of the sg13_hv device from t = 0, V | at most 3.6 at ff | | | | 2.93 | 2.73 |
+| First-pulse sg13_hv peak over the steady one, V | at most 0.2 at ff_cold | | | | 0.083 | |
 | First-pulse sg13_lv peak over the steady one, V | at most 0.03 at ff_cold | | | | **0.148** | |
 | Peak VDS of sg13_lv across a packet's start and end, V | at most 1.5 at ff | | | | 1.43 | 1.40 |
 | Peak VDS of sg13_hv across a packet's start and end, V | at most 3.6 at ff | | | | 2.95 | 2.75 |
@@ -43,9 +43,9 @@ The core (final driver, switch pair, divider and vdd_drv decoupling) is drawn an
 | Switch gate with en high, no carrier, V | at most 0.1 | 7.1e-08 | 1.2e-07 | 1.7e-09 | 1.1e-07 | 5.7e-06 |
 | Cascode gate, peak to peak while switching, mV | at most 50 | 36.2 | 27.0 | 28.2 | 47.5 | 46.2 |
 | vdd_pa ripple at the pin, peak to peak, mV | at most 60 | 36.0 | 44.5 | 45.0 | 47.2 | 42.6 |
-| vdd_drv ripple at the pin, peak to peak, mV | at most 60 | 44.3 | 40.7 | 41.0 | 51.0 | 47.1 |
+| vdd_drv ripple at the pin, peak to peak, mV | at most 60 | 44.3 | 40.7 | 41.0 | 50.9 | 47.1 |
 
-Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 34.17 to 34.32 %. The cascode gate average stays within -1.22 to -0.55 mV of the divider level and drifts by at most 0.04 mV over the measured cycles, and the buffer input drifts by at most 0.57 mV. The cascode gate swing has 2.5 mV of margin at ff_cold. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.18 dBm at ss_hot (10.34 dBm at tt, 11.32 dBm at ff_cold), and the drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run).
+Figures in bold miss their row, and each stands on signoff/pending with its reason. Over the ten mismatch samples at tt the drain efficiency lies from 34.14 to 34.33 %. The cascode gate average stays within -1.22 to -0.55 mV of the divider level and drifts by at most 0.04 mV over the measured cycles, and the buffer input drifts by at most 0.62 mV. The cascode gate swing has 2.5 mV of margin at ff_cold. All of these come from the extracted core. The pa_core configuration's own row, core_pout, gives 8.18 dBm at ss_hot (10.34 dBm at tt, 11.32 dBm at ff_cold), and the drawn core passes DRC with zero errors in the kit's KLayout deck and matches its schematic in LVS (same CI run).
 
 Every supply now reaches its pin through 1 nH and 0.1 ohm, and the IP carries its own decoupling: 93 pF of cap_cmim on vdd_drv in the drawn core beside the final driver, and on vdd_pa at the top of L1 169 pF with a further 101 pF through a 2.5 ohm rppd that damps the routing's resonance (doc/failures.rst, notes 31 and 32). Fed through the routing with vdd_pa decoupled but no decoupling on vdd_drv, the IP gave 9.10 dBm and 38 % switch-gate duty at tt (note 31). The drain efficiency row holds at every corner, with 1.35 points of margin at ss_hot, and the output power at ss_hot has 0.09 dB of margin, after X was raised from -6 to +4 ohm for the crossings of the ranges (note 33). The overall efficiency meets 22 % at tt (22.06 %) and misses at the four other corners, because the drive chain takes a third of the DC power: at ss_hot 22 % would need about 40 % drain efficiency with this drive, and three recorded attempts (a smaller final driver, a higher R_L, both) reached at most 19.77 % there (note 29). The locked row grants it out of reach, but signoff reads the row's out_of_reach entries as paths of record files, and the locked row gives its records as text, so signoff reports the row as one that cannot be judged; its pending reason says so and starts with 'tool:'. The switch-gate rise misses 30 ps at every corner and the fall at all but ff_cold, and the project's configuration grants both rows out of reach with three records each (doc/attempts/), because faster edges cost more drive than they return in efficiency (notes 10 and 28). The sg13_lv first-pulse row misses with vdd25 at 2.4 V, because the idle mid node sits at vdd_pa (note 22), and is granted out of reach the same way, while the absolute sg13_lv peak holds its 1.5 V row. Outside CI, the benches at four crossings of the ranges (`make crossings`, 2026-12-25, on the design of this run, datasheet section 11) miss drain efficiency at ff_hot_1v08 (28.23 %) and at ss_bcs_hot (29.61 %), both listed on the pending list with three recorded attempts (note 33); the 8 dBm floor now holds at ss_bcs_hot (8.13 dBm), every block keeps working there, and the stress peaks stay under their rows (at most 1.441 V and 3.199 V).
 
@@ -63,7 +63,7 @@ The model reads drain efficiency 5 to 7 points low, because its cascode drain la
 
 Two circuit faults and one layout fault are planted in copies of the project by `signoff run`, and each must be caught. C2 drawn with its decimal point one place off (tests/faults/c2_decimal_slip.patch, 1.429 um in place of 14.29 um) must fail the typical output power row, and moves the model, which reads C2 from the network netlist: the model bench at tt on a patched copy gives -37.75 dBm from the model against 10.10 dBm unpatched (`signoff sim` of the model bench, 2026-12-25, extracted core). R2 of the soft start drawn with its width and length swapped (tests/faults/en_rc_swapped.patch) takes the ramp away and must fail the first-pulse row start_excess_hv. The cut mid-node strap (tests/faults/mid_strap_cut.patch) must fail LVS of pa_core. All three were caught in the CI run above: the C2 slip put -37.46 dBm at the port at tt, the swapped R2 1.01 V more across the sg13_hv device in the first pulses than in steady state at ff_cold, and the strap cut failed LVS.
 
-The waveforms of the pa bench with the extracted core and the routing in place were read over the ten measured carrier periods and over the first 30 after en rises (`make plots`, 2026-12-25, and the same decks rerun by ngspice with the rails, the cascode gate and the buffer input written out, on the design of this run; doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png). At tt the switch gate is high for 51.3 % of the period with 44 and 37 ps edges, and reaches 1.26 V before its fall and -51 mV before its rise. The drain peaks at 3.44 to 3.61 V about 117 ps after the gate falls and is still at 0.96 V, falling at 12 V/ns, when the gate crosses half its rail on the way up, so the stage switches hard: it sits at the search's best periodic point, not at a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.23 V and is at 1.12 V at turn-on, and the cascode gate moves 36 mV peak to peak around 2.000 V, 13 mV under its idle level before the first pulse. vdd_pa moves 36 mV and vdd_drv 44 mV peak to peak at the pins. The vdd_pa bank is damped, but vdd_drv's bank in the core has no damping branch, and its ring with the routing, at about 490 MHz, is still alive through the measured window: the gate's high level moves between 1.22 and 1.27 V and the drain peak between 3.41 and 3.66 V over a five-period cycle, and every row is judged with that ring in place. At ss_hot, the corner of least drain efficiency and output power, the drain peaks at 2.89 to 3.13 V and is at 0.71 V at turn-on, falling at only 0.9 V/ns, so it is close to a zero-slope turn-on, while the mid node is at 0.85 V, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 49.4 % with 63 and 57 ps edges and reaches 1.15 V, and the cascode gate moves 27 mV around 1.920 V. At ff_cold the drain peaks at up to 4.05 V in the window and is at 1.79 V at turn-on, falling at 41 V/ns, and the cascode gate moves 48 mV around 2.079 V.
+The waveforms of the pa bench with the extracted core and the routing in place were read over the ten measured carrier periods and over the first 30 after en rises (`make plots`, 2026-12-25, and the same decks rerun by ngspice with the rails, the cascode gate and the buffer input written out, on the design of commit 0b21185, whose predriver differs from this one only around pd, which the pa bench holds low; doc/waves_tt.png, doc/waves_ss_hot.png and doc/packet_start.png). At tt the switch gate is high for 51.3 % of the period with 44 and 37 ps edges, and reaches 1.26 V before its fall and -51 mV before its rise. The drain peaks at 3.44 to 3.61 V about 117 ps after the gate falls and is still at 0.96 V, falling at 12 V/ns, when the gate crosses half its rail on the way up, so the stage switches hard: it sits at the search's best periodic point, not at a class-E point, which the cascode cannot reach at this power. The mid node peaks at 1.23 V and is at 1.12 V at turn-on, and the cascode gate moves 36 mV peak to peak around 2.000 V, 13 mV under its idle level before the first pulse. vdd_pa moves 36 mV and vdd_drv 44 mV peak to peak at the pins. The vdd_pa bank is damped, but vdd_drv's bank in the core has no damping branch, and its ring with the routing, at about 490 MHz, is still alive through the measured window: the gate's high level moves between 1.22 and 1.27 V and the drain peak between 3.41 and 3.66 V over a five-period cycle, and every row is judged with that ring in place. At ss_hot, the corner of least drain efficiency and output power, the drain peaks at 2.89 to 3.13 V and is at 0.71 V at turn-on, falling at only 0.9 V/ns, so it is close to a zero-slope turn-on, while the mid node is at 0.85 V, above the drain, so the sg13_hv device conducts back into the drain just before the sg13_lv device turns on. The gate is high for 49.4 % with 63 and 57 ps edges and reaches 1.15 V, and the cascode gate moves 27 mV around 1.920 V. At ff_cold the drain peaks at up to 4.05 V in the window and is at 1.79 V at turn-on, falling at 41 V/ns, and the cascode gate moves 48 mV around 2.079 V.
 
 At the start of a packet the soft start ramps at ff_cold: the first gate pulse comes in period 7 at about a third of the period, the pulses pass 45 % in period 11 and settle near 51 % by period 16, and the drain peaks at 3.86 V in period 8. The rails' ring then lifts vdd_pa to 1.357 V and the drain to its highest peak of the run, 4.14 V in period 21, against 4.05 V in the measured window. The mid node idles at vdd_pa (1.32 V) and is lifted to 1.42 V by the first gate edge, against 1.40 V steady, which is the sg13_lv first-pulse excess. At tt the first pulse comes in period 11 and vdd_pa sags to 1.162 V over periods 12 to 14 as the stage's current steps, then rings back to 1.222 V. At ss_hot there is no ramp: the first pulse, in period 20, already has 45 % duty and puts 3.45 V on the drain against at most 3.13 V steady (2.36 V across the sg13_hv device; the stress rows are judged at the fast corners only), and vdd_pa sags by 40 mV at that step.
 
