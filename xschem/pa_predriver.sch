@@ -131,7 +131,7 @@ and about 0.35 pF (0.2 pF of cap_cmim and the M7 gate), about
 switch gate pulse would last that long; the drain then rang
 to 6.8 V at tt. Held until the buffer has settled, the stage
 starts with short pulses. On assertion the buffer stops at
-once and holds the gate low by itself.} 640 2520 0 0 0.2 0.2 {}
+once and holds the gate low, and M24 lifts pd_slow.} 640 2520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2720 0 0 {name=M13 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2750 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 80 2720 0 0 {name=l62 lab=en_slow}
