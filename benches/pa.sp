@@ -49,14 +49,17 @@ set num_threads=1
 set noaskquit
 
 * carrier period and windows
-* The soft start reaches full duty within 20 cycles of en at every
-* corner, so the measured window lies behind that: 6 cycles settle
-* after cycle 21 before the 10 measured. The probe pass starts with en
-* already high, so that it switches at full duty from the first cycle,
-* and averages cycles 4 to 10. Against 11 settling cycles and a probe
-* of cycles 5 to 15, this moved output power by at most 0.006 dB, drain
-* efficiency by 0.002 points and the cascode offset by 0.18 mV at tt,
-* ss_hot and ff_cold, with a sixth fewer cycles a run (extracted core).
+* The first pulse comes within 20 cycles of en at every corner, so the
+* measured window lies behind it: 6 cycles settle after cycle 21 before
+* the 10 measured. At ss_hot the routing still hands the stage's current
+* step over to the rail in this window, and the vdd_pa power reads about
+* 6 % low there. The settled bench reads it 100 cycles later. The probe
+* pass starts with en already high, so that it switches at full duty
+* from the first cycle, and averages cycles 4 to 10. Against 11 settling
+* cycles and a probe of cycles 5 to 15, this moved output power by at
+* most 0.006 dB, drain efficiency by 0.002 points and the cascode offset
+* by 0.18 mV at tt, ss_hot and ff_cold, with a sixth fewer cycles a run
+* (extracted core).
 let f0     = 2.44e9
 let tper   = 1/f0
 let ten    = 1e-9
