@@ -345,9 +345,10 @@ def _rail_decoupling(paths):
 
 def _parts(elements):
     """The network's parts, each a list of elements: feed, drain shunt
-    (which may be empty), series (L2, C2), match and trap, and whether
-    the trap sits at rf_out. The rail decoupling holds vdd_pa, which the
-    model takes as an ideal rail, so it is set aside."""
+    (which may be empty), series (L2, C2), match (empty where C2 reaches
+    rf_out) and trap, and whether the trap sits at rf_out. The rail
+    decoupling holds vdd_pa, which the model takes as an ideal rail, so
+    it is set aside."""
     parts = {"shunt": []}
     trap_end, match_end = None, None
     _, paths = _rail_decoupling(_paths(elements))
@@ -368,12 +369,21 @@ def _parts(elements):
             if split is None:
                 raise ModelError(f"the series branch {_names(members)} has no capacitor")
             parts["series"] = members[:split + 1]
+            far = end if end != "drain" else start
+            if "match" in parts and (members[split + 1:] or far == "rf_out"):
+                raise ModelError(f"two matches reach rf_out: {_names(parts['match'])} and "
+                                 f"{_names(members[split + 1:]) or 'C2 itself'}")
             if members[split + 1:]:
-                parts["match"], match_end = members[split + 1:], (end if end != "drain"
-                                                                  else start)
+                parts["match"], match_end = members[split + 1:], far
+            elif far == "rf_out":
+                # C2 carries the match's series arm
+                parts["match"], match_end = [], far
         elif "vss" in ends and not ends & {"drain", "vdd_pa"} and kinds["L"]:
             parts["trap"], trap_end = members, (ends - {"vss"}).pop()
         elif "rf_out" in ends and not ends & {"vss", "drain", "vdd_pa"}:
+            if "match" in parts:
+                raise ModelError(f"two matches reach rf_out: "
+                                 f"{_names(parts['match']) or 'C2 itself'} and {_names(members)}")
             parts["match"], match_end = members, "rf_out"
         else:
             raise ModelError(f"the elements {_names(members)} between {start} and {end} fit "
@@ -409,6 +419,9 @@ def network_values(elements, capacitance, frequency=F0):
     inductors, quality = {}, []
     for part, (least, most) in shape.items():
         members = parts[part]
+        if part == "match" and not members:
+            inductors[part] = None
+            continue
         inductors[part] = _one(members, "L", part)
         resistor = _one(members, "R", part, least=0)
         _one(members, "C", part, most=most, least=least)
@@ -425,7 +438,8 @@ def network_values(elements, capacitance, frequency=F0):
 
     l1 = inductors["feed"].value
     tail = network.Network(frequency, math.nan, q, inductors["series"].value,
-                           farads(_one(parts["series"], "C", "series")), inductors["match"].value,
+                           farads(_one(parts["series"], "C", "series")),
+                           inductors["match"].value if inductors["match"] else 0.0,
                            inductors["trap"].value, farads(_one(parts["trap"], "C", "trap")),
                            trap_at_port)
     r_load = replace(tail, q=None).solve(frequency)["match_input"].real

@@ -6,11 +6,14 @@
 # n2 to the 50 ohm port, and a series L-C trap to ground resonant at
 # 2 f0. At f0 the trap is a capacitor of reactance -3 w0 Lt, so it is
 # the shunt element of the L-match, placed at the high-resistance end.
+# With R_L below 50 ohm that end is the port, so the match's series arm
+# lies in series with L2 and C2. C2 then takes the arm's reactance, and
+# the arm's inductor and its loss drop out.
 # Every inductor carries a series loss of w0 L / Q at all frequencies.
 # The 55 milliohm series resistance of each cap_cmim is left out.
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from scipy import optimize
 
@@ -46,7 +49,7 @@ class Network:
     q:            float | None   # inductor Q, None for lossless inductors
     l2:           float
     c2:           float
-    lm:           float
+    lm:           float          # 0 where C2 carries the match's series arm
     lt:           float
     ct:           float
     trap_at_port: bool           # True when R_L < 50 ohm
@@ -151,17 +154,21 @@ def match_elements(r_load, frequency):
     return lm, lt, ct, r_load < PORT
 
 
-def _load_resistance(r_branch, frequency, q, q_loaded):
+def branch_network(r_load, frequency, q=None, q_loaded=Q_LOADED, c2=1.0, arm_in_c2=True):
+    """Network for R_L with L2 at the loaded Q and the given C2. With the
+    trap at the port and arm_in_c2, the match's series arm is left to C2
+    (lm = 0)."""
+    lm, lt, ct, at_port = match_elements(r_load, frequency)
     omega = 2 * math.pi * frequency
+    return Network(frequency, r_load, q, q_loaded * r_load / omega, c2,
+                   0.0 if at_port and arm_in_c2 else lm, lt, ct, at_port)
 
-    def build(r_load):
-        lm, lt, ct, at_port = match_elements(r_load, frequency)
-        return Network(frequency, r_load, q, q_loaded * r_load / omega, 1.0, lm, lt, ct, at_port)
 
+def _load_resistance(r_branch, frequency, q, q_loaded, arm_in_c2):
     def excess(r_load):
         if abs(r_load - PORT) < 1e-8 * PORT:
             r_load = PORT + math.copysign(1e-8 * PORT, r_load - PORT)
-        network = build(r_load)
+        network = branch_network(r_load, frequency, q, q_loaded, arm_in_c2=arm_in_c2)
         return network.r_l2 + network.solve(frequency)["match_input"].real - r_branch
 
     if not q:
@@ -170,6 +177,18 @@ def _load_resistance(r_branch, frequency, q, q_loaded):
     if excess(low) > 0 or excess(high) < 0:
         raise NetworkError(f"no R_L gives a branch resistance of {r_branch:.3f} ohm")
     return optimize.brentq(excess, low, high, xtol=1e-12, maxiter=200)
+
+
+def _c2_reactance(network, x_branch):
+    """Reactance that C2 must cancel for a branch reactance x_branch."""
+    omega = 2 * math.pi * network.frequency
+    return omega * network.l2 + network.solve(network.frequency)["match_input"].imag - x_branch
+
+
+def arm_kept(network):
+    """True where the trap sits at the port but the match's series arm
+    keeps its own inductor, because C2 could not carry it."""
+    return network.trap_at_port and network.lm > 0
 
 
 @dataclass(frozen=True)
@@ -192,23 +211,34 @@ def design(r_branch, x_branch, frequency, q=None, q_loaded=Q_LOADED):
     """Network for a branch impedance r_branch + j x_branch at f0.
 
     With q set, L2 and the match add their losses to R_L, so R_L is
-    found such that R_L2 + Re(Z_match) = r_branch; the reactance the
-    match leaves at f0 is taken out of C2."""
+    found such that R_L2 + Re(Z_match) = r_branch. The reactance that
+    the match leaves at f0, its whole series arm where the trap sits at
+    the port, is taken out of C2. Where C2 would then be negative (R_L of
+    a few ohms, or X near w L2), the arm keeps its own inductor, which
+    arm_kept() reports."""
     if not r_branch > 0:
         raise NetworkError(f"the branch resistance must be positive, got {r_branch}")
     if q is not None and not q > 0:
         raise NetworkError(f"the inductor Q must be positive, got {q}")
-    omega = 2 * math.pi * frequency
+    return _with_c2((branch_network(_load_resistance(r_branch, frequency, q, q_loaded, arm),
+                                    frequency, q, q_loaded, arm_in_c2=arm)
+                     for arm in (True, False)), x_branch)
 
-    def build(r_load, c2=1.0):
-        lm, lt, ct, at_port = match_elements(r_load, frequency)
-        return Network(frequency, r_load, q, q_loaded * r_load / omega, c2, lm, lt, ct, at_port)
 
-    r_load = _load_resistance(r_branch, frequency, q, q_loaded)
-    network = build(r_load)
-    match_reactance = network.solve(frequency)["match_input"].imag
-    reactance = omega * network.l2 + match_reactance - x_branch
+def for_load(r_load, x_branch, frequency, q=None, q_loaded=Q_LOADED):
+    """Network for R_L itself and a branch reactance x_branch at f0, C2
+    taking the match's series arm as design() does."""
+    return _with_c2((branch_network(r_load, frequency, q, q_loaded, arm_in_c2=arm)
+                     for arm in (True, False)), x_branch)
+
+
+# the first of the networks, arm in C2 and then arm kept, whose C2 is positive
+def _with_c2(networks, x_branch):
+    for network in networks:
+        reactance = _c2_reactance(network, x_branch)
+        if reactance > 0 or not network.trap_at_port:
+            break
     if not reactance > 0:
         raise NetworkError(f"C2 would need a negative value: X = {x_branch:.2f} ohm exceeds "
-                           f"w L2 = {omega * network.l2:.2f} ohm")
-    return build(r_load, 1 / (omega * reactance))
+                           f"the series reactance of {reactance + x_branch:.2f} ohm")
+    return replace(network, c2=1 / (2 * math.pi * network.frequency * reactance))

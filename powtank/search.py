@@ -115,16 +115,8 @@ def cmim_side(capacitance):
 
 def elements(point):
     """Network values for a point: L2 at a loaded Q of 5, C2 from the
-    branch reactance, the L-match and the trap."""
-    omega = 2 * math.pi * FREQUENCY
-    lm, lt, ct, at_port = network.match_elements(point.r_load, FREQUENCY)
-    tail = network.Network(FREQUENCY, point.r_load, Q, network.Q_LOADED * point.r_load / omega,
-                           1.0, lm, lt, ct, at_port)
-    match_x = tail.solve(FREQUENCY)["match_input"].imag
-    series_x = omega * tail.l2 + match_x - point.reactance
-    if not series_x > 0:
-        raise ValueError(f"X = {point.reactance} ohm needs a negative C2")
-    return replace(tail, c2=1 / (omega * series_x))
+    branch reactance and the match's series arm, and the trap."""
+    return network.for_load(point.r_load, point.reactance, FREQUENCY, Q)
 
 
 def switch_netlist(point, text):
@@ -209,9 +201,8 @@ r1     feed    drain   {r1:.5g}
 {shunt}
 l2     drain   s1      {l2:.5g}n
 r2     s1      s2      {r2:.5g}
-xc2    s2      n2      cap_cmim w={c2:.4g}u l={c2:.4g}u
-lm     n2      m1      {lm:.5g}n
-rm     m1      rf_out  {rm:.5g}
+xc2    s2      {c2_end:<7} cap_cmim w={c2:.4g}u l={c2:.4g}u
+{match}
 lt     {trap}  t1      {lt:.5g}n
 rt     t1      t2      {rt:.5g}
 xct    t2      0       cap_cmim w={ct:.4g}u l={ct:.4g}u
@@ -297,6 +288,10 @@ def deck(point, corner, decoupling):
     def loss(inductance):
         return network.series_loss(FREQUENCY, inductance, Q)
 
+    match = "* match's series arm in C2"
+    if tail.lm:
+        match = (f"lm     n2      m1      {tail.lm * 1e9:.5g}n\n"
+                 f"rm     m1      rf_out  {loss(tail.lm):.5g}")
     shunt = "* no drain shunt"
     if point.shunt > 0:
         side = cmim_side(point.shunt * 1e-15)
@@ -305,7 +300,7 @@ def deck(point, corner, decoupling):
         libs=corner.model.lib_lines(), decoupling=decoupling, vdd=corner.vdd, vdd25=corner.vdd25, f0=FREQUENCY,
         l1=point.l1, r1=loss(point.l1 * 1e-9), shunt=shunt,
         l2=tail.l2 * 1e9, r2=loss(tail.l2), c2=cmim_side(tail.c2),
-        lm=tail.lm * 1e9, rm=loss(tail.lm), lt=tail.lt * 1e9, rt=loss(tail.lt),
+        c2_end="n2" if tail.lm else "rf_out", match=match, lt=tail.lt * 1e9, rt=loss(tail.lt),
         ct=cmim_side(tail.ct), trap="rf_out" if tail.trap_at_port else "n2",
         vcas=corner.vdd25 * point.level, low=0.1 * corner.vdd, high=0.9 * corner.vdd)
 

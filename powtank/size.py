@@ -694,11 +694,20 @@ def report(result, vdd):
         _row("Csh (cap_cmim)", f"{(result.c - result.cds) * 1e15:.0f}", "fF"),
         _row("L2", f"{tail.l2 * 1e9:.3f}", f"nH  series {tail.r_l2:.3f} ohm"),
         _row("C2", f"{tail.c2 * 1e15:.0f}", "fF"),
-        _row("Lm", f"{tail.lm * 1e9:.3f}", f"nH  series {tail.r_lm:.3f} ohm"),
+        _row("Lm", f"{tail.lm * 1e9:.3f}", _arm(tail)),
         _row("Lt", f"{tail.lt * 1e9:.3f}", f"nH  series {tail.r_lt:.3f} ohm"),
         _row("Ct", f"{tail.ct * 1e15:.0f}", f"fF  (trap at {2 * f0 / 1e9:.2f} GHz)"),
     ]
     return "\n".join(lines)
+
+
+def _arm(tail):
+    if tail.trap_at_port and not tail.lm:
+        return "nH  the match's series arm is in C2"
+    if network.arm_kept(tail):
+        return (f"nH  series {tail.r_lm:.3f} ohm, the match's series arm in its own inductor, "
+                f"because C2 cannot carry it")
+    return f"nH  series {tail.r_lm:.3f} ohm"
 
 
 def notes(settings):

@@ -172,8 +172,8 @@ def test_law_loaded_state_reproduces_design():
 #  Kinds of point where (10a) and (10b) cannot hold
 # ------------------------------------------------------------------
 
-# 900 um of the stepped table with a 10 % shunt, 12.6 mW at the port
-NO_EXACT_POWER = 12.6e-3
+# 900 um of the stepped table with a 10 % shunt, 14 mW at the port
+NO_EXACT_POWER = 14e-3
 NO_EXACT_RS    = 4.47
 
 

@@ -33,10 +33,13 @@ def side(capacitance):
 def network_netlist(l1, shunt, tail, q=None):
     """A pa_network netlist in the form that xschem writes, with each
     capacitor a square cap_cmim of the test's law. With q unset the
-    inductors carry no series R."""
+    inductors carry no series R. Where tail.lm is 0, C2 reaches rf_out."""
     trap_node = "rf_out" if tail.trap_at_port else "n2"
+    c2_end = "n2" if tail.lm else "rf_out"
     inductors = [("1", "vdd_pa", "drain", "l_feed"), ("2", "drain", "series", "l_series"),
                  ("M", "n2", "rf_out", "l_match"), ("T", trap_node, "trap", "l_trap")]
+    if not tail.lm:
+        inductors.remove(("M", "n2", "rf_out", "l_match"))
     lines = [".subckt pa_network drain vdd_pa rf_out vss",
              "*.PININFO drain:B vdd_pa:B rf_out:O vss:B"]
     for name, first, second, parameter in inductors:
@@ -45,13 +48,13 @@ def network_netlist(l1, shunt, tail, q=None):
         else:
             lines.append(f"L{name} {first} inner{name} {{{parameter}}} m=1")
             lines.append(f"RL{name} inner{name} {second} {{omega_design*{parameter}/q_inductor}} m=1")
-    for name, first, second, value in (("CSH", "drain", "vss", shunt), ("C2", "series", "n2", tail.c2),
+    for name, first, second, value in (("CSH", "drain", "vss", shunt), ("C2", "series", c2_end, tail.c2),
                                        ("CT", "trap", "vss", tail.ct)):
         lines.append(f"X{name} {first} {second} cap_cmim w={side(value):.12g} l={side(value):.12g} m=1")
     lines += [
         f".param l_feed       = {l1:.12g}",
         f".param l_series     = {tail.l2:.12g}",
-        f".param l_match      = {tail.lm:.12g}",
+        f".param l_match      = {tail.lm:.12g}" if tail.lm else "* match's series arm in C2",
         f".param l_trap       = {tail.lt:.12g}",
         f".param q_inductor   = {q or 1}",
         ".param omega_design = '2*3.14159265358979*2.44e9'",
@@ -91,6 +94,29 @@ def test_read_network(drawn):
         assert getattr(values.network, name) == pytest.approx(getattr(tail, name), rel=1e-9)
     assert values.network.r_load == pytest.approx(tail.r_load, rel=1e-9)
     assert model.output_condition(values) == pytest.approx(45.84 - 1.99j, rel=1e-8)
+
+
+# a match inductor of its own between C2 and the port reads as before
+def test_read_network_with_match_inductor(drawn):
+    tail, _ = drawn
+    lm = network.match_elements(tail.r_load, F0)[0]
+    arm = OMEGA * lm
+    held = replace(tail, lm=lm, c2=1 / (OMEGA * (1 / (OMEGA * tail.c2) + arm)))
+    values = values_of(network_netlist(2.525e-9, 75e-15, held, q=10))
+    assert values.network.lm == pytest.approx(lm, rel=1e-9)
+    assert values.network.r_load == pytest.approx(tail.r_load, rel=1e-9)
+    assert model.output_condition(values) == pytest.approx(held.impedance(F0), rel=1e-8)
+    assert held.impedance(F0).imag == pytest.approx(tail.impedance(F0).imag, rel=1e-9)
+    assert held.impedance(F0).real == pytest.approx(tail.impedance(F0).real + held.r_lm,
+                                                    rel=1e-3)
+
+
+def test_two_matches(drawn):
+    tail, text = drawn
+    assert tail.lm == 0
+    second = "LM rf_out n3 1n m=1\nRM n3 port 1 m=1\n.ends"
+    with pytest.raises(ModelError, match="two matches|fit no part"):
+        values_of(edited(text, ".ends", second))
 
 
 def test_read_network_with_trap_at_n2():
@@ -162,13 +188,14 @@ def edited(text, old, new):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("XCT trap vss", "* XCT trap vss"), "fit no part|lacks"),
+    (("XCT trap vss", "* XCT trap vss"), "fit no part|lacks|two matches"),
     (("LT rf_out", "* LT rf_out"), "lacks its trap|fit no part"),
     (("L2 drain inner2 {l_series}", "L2 drain inner2 -1n"), "positive values"),
     (("L2 drain inner2 {l_series} m=1", "L2 drain inner2 {l_series} m=1 x"), "garbled"),
     (("XCSH drain vss cap_cmim w=", "XCSH drain vss cap_cmim v="), "without w and l"),
     (("XCSH drain vss cap_cmim", "XCSH drain vss cap_mystery"), "not an inductor"),
-    (("{omega_design*l_match/q_inductor}", "{omega_design*l_match/q_inductor/2}"), "Q differ"),
+    (("{omega_design*l_trap/q_inductor}", "{omega_design*l_trap/q_inductor/2}"), "Q differ"),
+    (("XC2 series rf_out", "XC2 series n2"), "lacks its match"),
     ((".subckt pa_network drain vdd_pa rf_out vss", ".subckt pa_network drain vdd_pa out vss"),
      "must have the ports"),
     ((".subckt pa_network", ".subckt pa_other"), "no .subckt pa_network"),

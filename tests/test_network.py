@@ -34,13 +34,20 @@ def test_match_elements(r_load, at_port):
     assert trap == pytest.approx(-high / ratio, rel=1e-12)
 
 
+# Below 50 ohm C2 takes the match's series arm, so n2 is the port and
+# the match leaves the arm's reactance, negative, at n2.
 @pytest.mark.parametrize("r_load", [20.0, 120.0])
 def test_lossless_match_input(r_load):
     tail = network.design(r_load, 0.4 * r_load, F0)
+    arm = OMEGA * network.match_elements(r_load, F0)[0]
+    left = -arm if tail.trap_at_port else 0.0
+
     assert tail.r_load == r_load
-    assert tail.solve(F0)["match_input"] == pytest.approx(complex(r_load, 0), abs=1e-9)
+    assert tail.lm == (0.0 if tail.trap_at_port else pytest.approx(arm / OMEGA, rel=1e-12))
+    assert tail.solve(F0)["match_input"] == pytest.approx(complex(r_load, left), abs=1e-9)
     assert tail.impedance(F0) == pytest.approx(complex(r_load, 0.4 * r_load), abs=1e-9)
     assert tail.l2 == pytest.approx(5 * r_load / OMEGA, rel=1e-12)
+    assert 1 / (OMEGA * tail.c2) == pytest.approx(5 * r_load + left - 0.4 * r_load, rel=1e-12)
 
 
 # ------------------------------------------------------------------
@@ -63,6 +70,35 @@ def test_lossy_design(r_branch, x_branch):
     assert sum(losses.values()) == pytest.approx(branch, rel=1e-9)
     assert network.PortLoad(F0, 10)(r_branch) == pytest.approx(losses["port"] / branch, rel=1e-9)
     assert 0.4 < losses["port"] / branch < 0.8
+
+
+# With the trap at the port, C2 carries the match's series arm and its
+# loss is saved, unless C2 would be negative.
+def test_arm_in_c2():
+    tail = network.design(51.3, -5.07, F0, q=10)
+    arm = network.match_elements(tail.r_load, F0)[0]
+    assert tail.trap_at_port and tail.lm == 0 and not network.arm_kept(tail)
+
+    own = network.Network(**{**tail.__dict__, "lm": arm,
+                             "c2": 1 / (OMEGA * (1 / (OMEGA * tail.c2) + OMEGA * arm))})
+    assert own.impedance(F0).imag == pytest.approx(tail.impedance(F0).imag, rel=1e-9)
+    assert own.impedance(F0).real == pytest.approx(tail.impedance(F0).real + own.r_lm, rel=1e-3)
+
+
+def test_arm_kept_where_c2_cannot_carry_it():
+    tail = network.design(1.5, 0.0, F0, q=10)
+    assert network.arm_kept(tail) and tail.c2 > 0
+    assert tail.impedance(F0) == pytest.approx(complex(1.5, 0.0), abs=1e-6)
+    with pytest.raises(NetworkError, match="negative"):
+        network.design(1.5, 200.0, F0, q=10)
+
+
+@pytest.mark.parametrize("r_load, x_branch", [(43.0, 4.0), (120.0, 60.0), (1.2, 0.0)])
+def test_for_load(r_load, x_branch):
+    tail = network.for_load(r_load, x_branch, F0)
+    assert tail.r_load == r_load
+    assert tail.impedance(F0) == pytest.approx(complex(r_load, x_branch), abs=1e-9)
+    assert network.arm_kept(tail) is (r_load == 1.2)
 
 
 def test_lossless_load_fraction():

@@ -463,7 +463,7 @@ def fake_simulate(rs_per_um, capacitance_scale):
 def test_main_sweep(monkeypatch, capsys):
     monkeypatch.setattr(size.switch, "simulate", fake_simulate(1341.0, 3.0))
     case = str(CASES / "pa_switch_scaling.spice")
-    code = size.main(arguments(wmin="200u", wmax="500u", steps="4")
+    code = size.main(arguments(pout="14.5m", wmin="200u", wmax="500u", steps="4")
                      + ["--switch-netlist", case, "--bias-netlist", case])
     output = capsys.readouterr()
 

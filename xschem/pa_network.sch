@@ -32,21 +32,14 @@ C {lab_pin.sym} 460 130 0 1 {name=l8 lab=series1}
 C {res.sym} 460 200 0 0 {name=RL2 value=\{omega_design*l_series/q_inductor\} m=1}
 C {lab_pin.sym} 460 170 0 1 {name=l9 lab=series1}
 C {lab_pin.sym} 460 230 0 1 {name=l10 lab=series2}
-C {sg13g2_pr/cap_cmim.sym} 460 350 0 0 {name=C2 model=cap_cmim w=14.29e-6 l=14.29e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 350 0 0 {name=C2 model=cap_cmim w=14.92e-6 l=14.92e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 320 0 1 {name=l11 lab=series2}
-C {lab_pin.sym} 460 380 0 1 {name=l12 lab=n2}
+C {lab_pin.sym} 460 380 0 1 {name=l12 lab=rf_out}
 T {L2 = 5 R_L / w0 = 14.02 nH,
 loss R_L / 2 = 21.5 ohm.
-C2 309 fF, 14.29 um square,
-leaves X = +4 ohm at f0} 400 400 0 0 0.2 0.2 {}
-C {ind.sym} 700 100 0 0 {name=LM value=\{l_match\} m=1}
-C {lab_pin.sym} 700 70 0 1 {name=l13 lab=n2}
-C {lab_pin.sym} 700 130 0 1 {name=l14 lab=match}
-C {res.sym} 700 200 0 0 {name=RLM value=\{omega_design*l_match/q_inductor\} m=1}
-C {lab_pin.sym} 700 170 0 1 {name=l15 lab=match}
-C {lab_pin.sym} 700 230 0 1 {name=l16 lab=rf_out}
-T {LM 1.13 nH, series arm
-of the L-match 43 to 50 ohm} 640 340 0 0 0.2 0.2 {}
+C2 336 fF, 14.92 um square, also
+takes the match's 17.4 ohm series
+arm and leaves X = +4 ohm at f0} 400 400 0 0 0.2 0.2 {}
 C {ind.sym} 940 100 0 0 {name=LT value=\{l_trap\} m=1}
 C {lab_pin.sym} 940 70 0 1 {name=l17 lab=rf_out}
 C {lab_pin.sym} 940 130 0 1 {name=l18 lab=trap1}
@@ -58,10 +51,11 @@ C {lab_pin.sym} 940 320 0 1 {name=l21 lab=trap2}
 C {lab_pin.sym} 940 380 0 1 {name=l22 lab=vss}
 T {LT 2.69 nH, CT 395 fF, 16.17 um
 square: trap at 2 f0 whose -3 w0 LT
-= -124 ohm at f0 is the match's shunt
-arm. It sits at rf_out while R_L is
-below 50 ohm. For R_L above 50 ohm
-relabel the LT top pin to n2.} 880 400 0 0 0.2 0.2 {}
+= -124 ohm at f0 is the shunt arm of
+the match from 50 to 43 ohm. With the
+trap at rf_out the match's series arm
+lies in series with L2, so C2 takes it
+and it needs no inductor of its own.} 880 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 140 470 0 0 {name=CD[1:20] model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 140 440 0 1 {name=l23 lab=vdd_pa}
 C {lab_pin.sym} 140 500 0 1 {name=l24 lab=vss}
@@ -79,7 +73,6 @@ peak behind the chip's routing. The routing's 1 nH rings with CD near
 C {code_shown.sym} 0 560 0 0 {name=s1 only_toplevel=false value="
 .param l_feed       = 2.525n
 .param l_series     = 14.02n
-.param l_match      = 1.132n
 .param l_trap       = 2.694n
 .param q_inductor   = 10
 .param omega_design = '2*3.14159265*2.44e9'
