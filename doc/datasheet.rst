@@ -134,13 +134,15 @@ A packet starts through a soft start. en reaches the gating stage of the predriv
 through an RC of about 43 kohm and a cap_cmim (en_slow), which opens a
 weak gating path first, so the switch-gate pulses grow over several
 carrier periods before the full-strength path is switched in, at ff_cold
-and tt (section 7). The rules below keep every packet on that start:
+and tt (section 7). The rules below keep every packet on that start and
+keep the switch within its stress rows. At the fast corners, a carrier
+that appears under a settled en, stops or pauses while en is high, or
+stops too soon after en falls fails the sg13_hv stress row.
 
 - The carrier runs before en rises and before pd is released.
 - The carrier does not stop or pause while en is high. en high without
-  a carrier is a static state only: the switch gate then stays low
-  (at most 5.7e-06 V, idle bench), but a carrier that appears under
-  a settled en starts the stage without the ramp.
+  a carrier is a static state only, in which the switch gate stays low
+  (at most 5.7e-06 V, idle bench).
 - After en falls the carrier runs on for the delay to the last
   switch-gate pulse plus 1.4 ns, because the switch gate stays high
   for about 1.4 ns after the carrier ends. That delay is at

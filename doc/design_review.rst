@@ -24,8 +24,8 @@ built design (R16 to R20), together with three findings on the drawn
 core (C9 to C11). Section 4 gives them.
 
 The supplies, the power control and the release were read against the
-signed-off re-centred design (R21 to R25), together with two findings
-on the design itself (C12 and C13). Section 5 gives them. R21 to R25
+signed-off re-centred design (R21 to R25), together with findings
+on the design itself (C12 to C15). Section 5 gives them. R21 to R25
 concern pa_supply and powtank_pc, which are not built yet, so their
 tests are the benches that the power control will bring, and both cells
 stand on the pending list until then.
@@ -437,3 +437,9 @@ The table below gives the fourth round's findings in the same form.
      - M24 lifts pd_slow at once; it falls through its RC (failures,
        note 34).
      - release bench, packet rows
+   * - C15
+     - The packet rules read as shaping the ramp only, though breaking
+       them at the fast corners fails the sg13_hv stress row.
+     - minor
+     - Datasheet section 2 says so where it introduces the rules.
+     - none, a datasheet change only
