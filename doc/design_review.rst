@@ -25,7 +25,7 @@ core (C9 to C11). Section 4 gives them.
 
 The supplies, the power control and the release were read against the
 signed-off re-centred design (R21 to R25), together with findings
-on the design itself (C12 to C15). Section 5 gives them. R21 to R25
+on the design itself (C12 to C16). Section 5 gives them. R21 to R25
 concern pa_supply and powtank_pc, which are not built yet, so their
 tests are the benches that the power control will bring, and both cells
 stand on the pending list until then.
@@ -443,3 +443,10 @@ The table below gives the fourth round's findings in the same form.
      - minor
      - Datasheet section 2 says so where it introduces the rules.
      - none, a datasheet change only
+   * - C16
+     - At ss_hot the pa bench read 31.35 % drain efficiency, but 29.97 %
+       with the rails settled.
+     - major
+     - C2 takes the match's series arm, saving Lm's loss (failures,
+       note 35).
+     - settled bench, row drain_eff_settled

@@ -388,7 +388,7 @@ change of the cascode bias and is not made here. The peak itself stays
 under its 1.5 V row (1.424 V).
 
 23. The planted pd resistor fault was no longer caught
------------------------------------------------------
+------------------------------------------------------
 
 The planted fault that swaps the width and length of R1 (pd into the
 predriver) let a pd release with en high start the stage before the
@@ -966,3 +966,74 @@ case then had 1,436 fill-in elements and took 299 s, its four runs and
 a run at tt took 10.5 to 12.3 minutes side by side, and the deck of the
 previous predriver that had taken 24 minutes took 11. The packet peaks
 moved by at most 0.9 mV.
+
+35. Drain efficiency at ss_hot was read before the rail settled
+---------------------------------------------------------------
+
+The pa bench measures periods 28 to 37 after en rises. At ss_hot the
+first switch-gate pulse comes in period 20 at full width, and in that
+window the routing's 1 nH and the vdd_pa bank still hand the stage's
+current step over to the rail: the pin delivered 20.57 mW there against
+21.95 mW once settled, so the drain efficiency read 31.35 % where the
+settled stage gave 29.97 %, under the specification's 30 % (pa bench in
+the CI run of commit eca078b, settled bench by ``signoff sim`` on the
+same design, 2026-12-25, extracted core). Windows 60, 100 and 140
+periods after the first pulse read 29.972, 29.973 and 29.973 % (hand run
+of the settled deck that signoff writes). The settled bench now starts
+the cascode gate at its switching level, as the pa bench does, and
+measures 20 periods from 100 periods after the first pulse at every
+corner, against the own row drain_eff_settled.
+
+The loss was cut where it could go without moving anything else. The
+trap, the shunt arm of the match from 50 to 43 ohm, sits at the port,
+so the match's series inductor Lm (1.132 nH, 17.4 ohm at f0) lay in
+series with L2 and C2, and its Q of 10 put 1.74 ohm in series with the
+43 ohm load, about 4 % of the port's power (0.29 mW at ss_hot in the
+model). C2 now takes the arm's reactance, 336 fF (14.92 um) in place
+of 309 fF and Lm, and the branch impedance at f0 is the same less that
+loss. C2's spread at the cap corners moves X by 8 % less. network.design
+and the search leave the arm to C2 wherever C2 stays positive, and the
+model reads a series branch that ends at the port as a match without an
+inductor. The figures below are from the settled bench before (``signoff
+sim``, 2026-12-25) and after the change (CI run of commit 9cb6b9d), both
+with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled, before, % / dBm
+     - Settled, after, % / dBm
+     - pa bench, after, %
+   * - tt
+     - 33.93 / 10.34
+     - 34.94 / 10.53
+     - 35.26
+   * - ss_hot
+     - **29.97** / 8.18
+     - 30.85 / 8.38
+     - 32.31
+   * - ss_cold
+     - 34.03 / 8.76
+     - 35.03 / 8.97
+     - 33.91
+   * - ff_cold
+     - 34.32 / 11.32
+     - 35.58 / 11.55
+     - 35.32
+   * - ff_hot
+     - 31.72 / 10.93
+     - 32.85 / 11.15
+     - 33.13
+
+The change was the first attempt. It worsened no listed miss by more
+than a tenth: the overall efficiency rose at every corner (19.06 to
+19.76 % at ss_hot) and now meets 22 % at ff_cold (22.85 %), the
+sg13_lv first-pulse excess moved from 0.148 to 0.149 V, the switch-gate
+edges moved by at most 0.15 ps, and the sg13_hv packet peak by at most
+6 mV (same runs). At the crossings of the ranges the drain efficiency in
+the pa bench's window rose from 28.23 to 29.28 % at ff_hot_1v08 and from
+29.61 to 30.49 % at ss_bcs_hot, and the settled bench, now among the
+crossing benches, gives 29.99 and 31.64 % there (``make crossings``,
+2026-12-25, extracted core). ff_hot_1v08 stays listed, and ss_bcs_hot
+now meets the row.

@@ -137,6 +137,16 @@ outcome. Figures of earlier designs are in the commits named.
        the predriver's pd_slow lift (doc/failures.rst, note 34). The
        powtank spec check took 1568 s and its faults 249 s, over the
        30-minute aim by 30 s
+   * - 9cb6b9d
+     - 2026-12-25
+     - 21 min 47 s
+     - exit 0, 291 passed and 1 expected failure, pa_core PASS (core_pout
+       8.38 dBm at ss_hot), powtank OPEN (25 of 29 spec items, goals met,
+       faults 2 of 2); the settled bench and its row, and C2 taking the
+       match's series arm (doc/failures.rst, note 35). The powtank spec
+       check took 1127 s and its faults 172 s, with the settled bench's
+       five runs added, while one settled run of the previous design
+       finished beside it
 
 2. Release runs
 ===============

@@ -21,7 +21,7 @@ from powtank import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/powtank.toml"
-BENCHES = ("pa", "release", "idle", "stability", "startup")
+BENCHES = ("pa", "settled", "release", "idle", "stability", "startup")
 
 
 @dataclass(frozen=True)
