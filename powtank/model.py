@@ -351,6 +351,15 @@ def _parts(elements):
     it is set aside."""
     parts = {"shunt": []}
     trap_end, match_end = None, None
+
+    # the match, empty where C2 itself reaches rf_out; one only
+    def take_match(members, end):
+        if "match" in parts:
+            raise ModelError(f"two matches reach rf_out: {_names(parts['match']) or 'C2 itself'} "
+                             f"and {_names(members) or 'C2 itself'}")
+        parts["match"] = members
+        return end
+
     _, paths = _rail_decoupling(_paths(elements))
     for start, end, members in paths:
         ends = {start, end}
@@ -370,21 +379,12 @@ def _parts(elements):
                 raise ModelError(f"the series branch {_names(members)} has no capacitor")
             parts["series"] = members[:split + 1]
             far = end if end != "drain" else start
-            if "match" in parts and (members[split + 1:] or far == "rf_out"):
-                raise ModelError(f"two matches reach rf_out: {_names(parts['match'])} and "
-                                 f"{_names(members[split + 1:]) or 'C2 itself'}")
-            if members[split + 1:]:
-                parts["match"], match_end = members[split + 1:], far
-            elif far == "rf_out":
-                # C2 carries the match's series arm
-                parts["match"], match_end = [], far
+            if members[split + 1:] or far == "rf_out":
+                match_end = take_match(members[split + 1:], far)
         elif "vss" in ends and not ends & {"drain", "vdd_pa"} and kinds["L"]:
             parts["trap"], trap_end = members, (ends - {"vss"}).pop()
         elif "rf_out" in ends and not ends & {"vss", "drain", "vdd_pa"}:
-            if "match" in parts:
-                raise ModelError(f"two matches reach rf_out: "
-                                 f"{_names(parts['match']) or 'C2 itself'} and {_names(members)}")
-            parts["match"], match_end = members, "rf_out"
+            match_end = take_match(members, "rf_out")
         else:
             raise ModelError(f"the elements {_names(members)} between {start} and {end} fit "
                              f"no part of the class-E network")

@@ -154,13 +154,13 @@ def match_elements(r_load, frequency):
     return lm, lt, ct, r_load < PORT
 
 
-def branch_network(r_load, frequency, q=None, q_loaded=Q_LOADED, c2=1.0, arm_in_c2=True):
-    """Network for R_L with L2 at the loaded Q and the given C2. With the
-    trap at the port and arm_in_c2, the match's series arm is left to C2
-    (lm = 0)."""
+def branch_network(r_load, frequency, q=None, q_loaded=Q_LOADED, arm_in_c2=True):
+    """Network for R_L with L2 at the loaded Q and C2 still to be set
+    (1 F, which leaves the match's input as it is). With the trap at the
+    port and arm_in_c2, the match's series arm is left to C2 (lm = 0)."""
     lm, lt, ct, at_port = match_elements(r_load, frequency)
     omega = 2 * math.pi * frequency
-    return Network(frequency, r_load, q, q_loaded * r_load / omega, c2,
+    return Network(frequency, r_load, q, q_loaded * r_load / omega, 1.0,
                    0.0 if at_port and arm_in_c2 else lm, lt, ct, at_port)
 
 

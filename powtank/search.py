@@ -288,10 +288,10 @@ def deck(point, corner, decoupling):
     def loss(inductance):
         return network.series_loss(FREQUENCY, inductance, Q)
 
-    match = "* match's series arm in C2"
+    c2_end, match = "rf_out", "* match's series arm in C2"
     if tail.lm:
-        match = (f"lm     n2      m1      {tail.lm * 1e9:.5g}n\n"
-                 f"rm     m1      rf_out  {loss(tail.lm):.5g}")
+        c2_end, match = "n2", (f"lm     n2      m1      {tail.lm * 1e9:.5g}n\n"
+                               f"rm     m1      rf_out  {loss(tail.lm):.5g}")
     shunt = "* no drain shunt"
     if point.shunt > 0:
         side = cmim_side(point.shunt * 1e-15)
@@ -300,7 +300,7 @@ def deck(point, corner, decoupling):
         libs=corner.model.lib_lines(), decoupling=decoupling, vdd=corner.vdd, vdd25=corner.vdd25, f0=FREQUENCY,
         l1=point.l1, r1=loss(point.l1 * 1e-9), shunt=shunt,
         l2=tail.l2 * 1e9, r2=loss(tail.l2), c2=cmim_side(tail.c2),
-        c2_end="n2" if tail.lm else "rf_out", match=match, lt=tail.lt * 1e9, rt=loss(tail.lt),
+        c2_end=c2_end, match=match, lt=tail.lt * 1e9, rt=loss(tail.lt),
         ct=cmim_side(tail.ct), trap="rf_out" if tail.trap_at_port else "n2",
         vcas=corner.vdd25 * point.level, low=0.1 * corner.vdd, high=0.9 * corner.vdd)
 

@@ -36,10 +36,9 @@ def network_netlist(l1, shunt, tail, q=None):
     inductors carry no series R. Where tail.lm is 0, C2 reaches rf_out."""
     trap_node = "rf_out" if tail.trap_at_port else "n2"
     c2_end = "n2" if tail.lm else "rf_out"
+    match = [("M", "n2", "rf_out", "l_match")] if tail.lm else []
     inductors = [("1", "vdd_pa", "drain", "l_feed"), ("2", "drain", "series", "l_series"),
-                 ("M", "n2", "rf_out", "l_match"), ("T", trap_node, "trap", "l_trap")]
-    if not tail.lm:
-        inductors.remove(("M", "n2", "rf_out", "l_match"))
+                 *match, ("T", trap_node, "trap", "l_trap")]
     lines = [".subckt pa_network drain vdd_pa rf_out vss",
              "*.PININFO drain:B vdd_pa:B rf_out:O vss:B"]
     for name, first, second, parameter in inductors:
