@@ -147,6 +147,14 @@ outcome. Figures of earlier designs are in the commits named.
        check took 1127 s and its faults 172 s, with the settled bench's
        five runs added, while one settled run of the previous design
        finished beside it
+   * - 63530e7
+     - 2026-12-25
+     - 23 min 20 s
+     - exit 0, 291 passed and 1 expected failure, pa_core PASS, powtank
+       OPEN (25 of 29 spec items, goals met, faults 2 of 2); the records
+       of 9cb6b9d, the datasheet's packet rules and a clean-up of the
+       network reader, with all 140 figures of signoff's values equal to
+       those of 9cb6b9d
 
 2. Release runs
 ===============
